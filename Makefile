@@ -1,0 +1,30 @@
+PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+
+LEAVES := kostep_ldo kostep_bias kostep_dac kostep_stage kostep_replica kostep_combiner kostep_buffer kostep_div8
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+
+.PHONY: all netlist test signoff main clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+# xschem comments out the top .subckt; restore it so the cell can be included as it is
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist/raw $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist/raw $< >build/netlist/raw/$*.log 2>&1
+	test -s build/netlist/raw/$*.spice
+	$(PYTHON) tools/subckt.py build/netlist/raw/$*.spice >$@
+
+test: netlist
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/kostep.toml
+
+main: netlist
+	signoff sim signoff/kostep.toml start --corner tt
+
+clean:
+	rm -rf build

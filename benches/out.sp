@@ -1,0 +1,23 @@
+KOSTEP output spectrum, swing and supply current
+.include kostep.inc
+
+vsup vsup_in 0 {vdd}
+rsup vsup_in vdd33 0.5
+ven en_in 0 1.2
+ren en_in en 1k
+
+* kick the ring off its balanced operating point
+.ic v(xk.xcore.p1)=1.1 v(xk.xcore.n1)=0.9
+
+.options method=gear reltol=1e-4
+.save v(out) v(xk.xcore.p1) v(xk.xcore.n1) i(vsup)
+.tran 1p 25n
+
+.control
+run
+meas tran idd avg i(vsup) from=10n to=25n
+let idd_ma = -idd*1e3
+print idd_ma
+wrdata out.txt v(out) v(xk.xcore.p1)-v(xk.xcore.n1)
+.endc
+.end

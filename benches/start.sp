@@ -1,0 +1,33 @@
+KOSTEP start-up from enable at the trimmed code
+.include kostep.inc
+
+* en held high for the search and the steady reference, low until 5 ns for the start-up run
+.param en_static=1.2 kick=0.1
+vsup vsup_in 0 {vdd}
+rsup vsup_in vdd33 0.5
+ven en_in 0 pwl(0 {en_static} 5n {en_static} 6n 1.2)
+ren en_in en 1k
+
+.ic v(xk.xcore.p1)={0.85*en_static+kick} v(xk.xcore.n1)={0.85*en_static-kick}
+
+.options method=gear reltol=1e-4
+.save v(out) v(xk.xcore.p1) v(xk.xcore.n1) v(clk_div) v(en)
+.tran 2p 20n
+
+.control
+.include search.inc
+echo start_code = $found
+alterparam code = $found
+reset
+run
+wrdata start_steady.txt v(xk.xcore.p1)-v(xk.xcore.n1)
+destroy all
+
+* from enable, with no kick: the ring must start by itself
+alterparam en_static = 0
+alterparam kick = 0
+reset
+tran 2p 555n
+wrdata start_run.txt v(out) v(xk.xcore.p1)-v(xk.xcore.n1) v(clk_div) v(en)
+.endc
+.end

@@ -1,0 +1,42 @@
+KOSTEP trim search at transistor level
+.include kostep.inc
+
+vsup vsup_in 0 {vdd}
+rsup vsup_in vdd33 0.5
+ven en_in 0 1.2
+ren en_in en 1k
+
+* kick the ring off its balanced operating point
+.ic v(xk.xcore.p1)=1.1 v(xk.xcore.n1)=0.9
+
+.options method=gear reltol=1e-4
+.save v(out) v(xk.xcore.p1) v(xk.xcore.n1)
+.tran 2p 20n
+
+.control
+.include search.inc
+echo $found > trim_code.txt
+echo trim_code = $found
+
+* found code, the next code and both ends
+alterparam code = $found
+reset
+run
+wrdata trim_found.txt v(out) v(xk.xcore.p1)-v(xk.xcore.n1)
+destroy all
+alterparam code = $next
+reset
+run
+wrdata trim_next.txt v(out) v(xk.xcore.p1)-v(xk.xcore.n1)
+destroy all
+alterparam code = 0
+reset
+run
+wrdata trim_0.txt v(out) v(xk.xcore.p1)-v(xk.xcore.n1)
+destroy all
+alterparam code = 31
+reset
+run
+wrdata trim_31.txt v(out) v(xk.xcore.p1)-v(xk.xcore.n1)
+.endc
+.end

@@ -1,0 +1,121 @@
+Design review findings
+======================
+
+The plan of KOSTEP was reviewed before any circuit was drawn. Each finding below is a failing case that was
+worked through by hand against the plan, its severity, the change made to the design, and the run that covers
+it. A run named as ``signoff sim signoff/kostep.toml BENCH`` is one bench of ``signoff run
+signoff/kostep.toml``, which CI runs whole at the three corners. Findings 14 to 16 came from a second reading of
+the plan. Parts named as not built yet stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Taps tied directly to the ring sit at its 1.0 V common mode and run class A, so they make almost no
+       third harmonic. The output at ff_hot would be a few tens of millivolts, and the fundamental would cancel
+       only with sub-degree phase matching.
+     - swing and fundamental rejection fail
+     - Each tap gate is coupled from its ring node by a cap_cmim and biased near threshold from a replica
+       diode through rhigh. The dummies are identical.
+     - out bench, rows swing and fundamental_rejection at codes 0 and 31, and the 30-sample row at code 16
+   * - 2
+     - A buffer tied directly to the summing node loads it with about 155 fF including Miller, a pole near
+       3 GHz, and its bias follows the summing node into triode at ff_hot.
+     - swing fails
+     - The buffer gate is coupled by a cap_cmim and biased from its own mirror, keeping the summing-node pole
+       above 10 GHz.
+     - out bench, row swing at every corner
+   * - 3
+     - With the vbp capacitor to vss, a 5 mV step on vdd12 changes every load's source-gate voltage by 5 mV and
+       moves the frequency by 1 to 5% until the replica loop reacts.
+     - supply_ripple fails
+     - The vbp capacitor returns to vdd12.
+     - ripple bench at codes 0 and 31; rep_loop bench
+   * - 4
+     - The followers' gate-drain capacitance against a 3 pF gate capacitor couples 10% of a vdd33 edge onto the
+       gate, about 9 mV on vdd12.
+     - ripple budget exceeded
+     - The gate capacitor is 10 pF to vss, so the coupling is 3.5%.
+     - ripple bench, which also prints the vdd12 peak (vdd12_peak_mv)
+   * - 5
+     - A 40 uA OTA tail slews the gate to 2.6 V in over 200 ns at ss_cold, and start-up totals about 520 ns.
+     - startup fails
+     - The OTA tail is 200 uA with the 10 pF gate, about 140 ns, and the tail device keeps 50 mV above
+       saturation at ss_cold.
+     - start bench at every corner
+   * - 6
+     - vx is held to vdd12 by a capacitor, so the 1.2 V rise of vdd12 at enable kicks it. A divider time
+       constant of 50 to 60 ns recovers too late, and one of 160 ns collapses the swing for over 1 us. Too short
+       a time constant passes ripple.
+     - startup or supply_ripple fails
+     - The vx divider time constant is 30 to 40 ns at typical.
+     - start and ripple benches at every corner
+   * - 7
+     - The calibration opened its first window at start. With start and en together, clk_div is missing for
+       about 170 ns at ff_hot and the search ends 4% high. With no clk_div at all it waits forever.
+     - calibrated error fails in use
+     - Wait 64 reference cycles after start and 16 after each code change, and time out on the close
+       handshake with error high.
+     - logic bench with a late and a missing clk_div; not built yet
+   * - 8
+     - An rhigh pull-up of the enable shifter to vdd33 puts up to 3.65 V on hv switch gates.
+     - oxide reliability
+     - The pull-up is a divider to about 0.6 of vdd33, and the hv switches have L of 0.6 um or more.
+     - start bench prints the largest hv gate voltage with en low and high
+   * - 9
+     - The first plan's runs summed to about 257 CPU minutes, over the CI time.
+     - CI limit exceeded
+     - Start runs 550 ns and ripple one ripple period at 2 ps, out runs 25 ns, and the DAC base is one device.
+     - CI's own time, recorded for each bench in the README
+   * - 10
+     - The replica OTA's NMOS pair at 0.8 V leaves its tail near 0.12 V at ss_cold, and a minimum-length load at
+       code 31 needs vbp near 0.15 V, where the pair leaves saturation.
+     - risk to swing and rep_loop
+     - Load size chosen so that vbp stays at 0.3 V or more at ss_cold and code 31.
+     - rep_loop bench prints vbp at codes 0 and 31
+   * - 11
+     - Stage gain falls with temperature, and at 2.2 the pair never steers fully, so the ring swing is well
+       under the replica's 400 mV.
+     - risk to swing and rejection
+     - Stage gain of 2.5 or more is a budget at every corner; the row holds it at ss_cold.
+     - stage bench at every corner, figures in the README
+   * - 12
+     - With frequency going as current to the power 0.73, a 64-unit base gives only +13% and -15% around mid
+       code against a 12% corner spread.
+     - risk to trim_error
+     - The base current N is chosen from the measured alpha for a 1.45 to 1 range.
+     - trim bench at every corner, which prints the frequency at codes 0 and 31
+   * - 13
+     - A tap below threshold turns threshold mismatch into current mismatch exponentially, and the worst of 30
+       samples would leave a few dB of fundamental rejection.
+     - risk to fundamental_rejection_mismatch
+     - Taps driven as hard as the ring allows, biased near threshold, and sized for a threshold sigma of 3 mV
+       or less.
+     - out bench, 30-sample rows at code 16
+   * - 14
+     - Only a configuration of kind models exists, so a layout that slows the ring by 10% could leave the
+       extracted output near 5.5 GHz at ss_cold while every schematic row passes.
+     - trim and rejection rows unguarded after layout
+     - The core cell will get a configuration of kind analog with DRC and LVS, and trim, out and the model's
+       agreement will run on the extracted core. Only the mismatch samples stay on the schematic.
+     - layout, not built yet (pending)
+   * - 15
+     - The model uses N + code, so a DAC bit built with the wrong weight leaves a 3.9% step that code_step and
+       the calibrated error never see.
+     - code_step and calibrated error unguarded
+     - The model bench will run kostep_dac at DC for all 32 codes at each corner and use that current table
+       for step_pct and cal_err_pct.
+     - model, not built yet (pending)
+   * - 16
+     - With start raised before en, the first window sees clk_div for only part of its time, keeps bit 4 on a
+       fast die and ends about 15% high with done set and error low.
+     - calibrated error fails in use
+     - The start-up wait will begin only after clk_div edges are seen, with a time-out to error, and the logic
+       bench will start the clock before, during and after the first window.
+     - logic bench, not built yet (pending)

@@ -1,0 +1,181 @@
+"""Frequency, harmonic rejection, swing and per-period frequency of KOSTEP waveforms."""
+import math
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file, which repeats the time before every vector."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if table.shape[0] < 16 or table.shape[1] != 2 * len(names):
+        raise MeasureError(f"{path}: expected {2 * len(names)} columns and 16 rows or more, found {table.shape[1]} and {table.shape[0]}")
+    time = table[:, 0]
+    if not np.all(np.isfinite(table)) or np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path}: time does not rise strictly, or a value is not finite")
+    return time, {name: table[:, 2 * index + 1] for index, name in enumerate(names)}
+
+
+def rising_crossings(time, value, level):
+    """Times at which value rises through level, interpolated, with half-swing hysteresis against noise."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.shape != value.shape or time.size < 4:
+        raise MeasureError("time and value must be equal vectors of 4 points or more")
+    span = value.max() - value.min()
+    if not span > 0:
+        raise MeasureError("the signal is flat")
+    low, armed, found = level - 0.25 * span, False, []
+    for index in range(1, value.size):
+        if value[index] < low:
+            armed = True
+        elif armed and value[index - 1] < level <= value[index]:
+            fraction = (level - value[index - 1]) / (value[index] - value[index - 1])
+            found.append(time[index - 1] + fraction * (time[index] - time[index - 1]))
+            armed = False
+    return np.array(found)
+
+
+def period_frequencies(time, value, level=None):
+    """Midpoint times and frequencies of every whole period."""
+    value = np.asarray(value, float)
+    edges = rising_crossings(time, value, 0.5 * (value.max() + value.min()) if level is None else level)
+    if edges.size < 3:
+        raise MeasureError(f"{edges.size} rising edges found; a frequency needs three or more")
+    return 0.5 * (edges[1:] + edges[:-1]), 1.0 / np.diff(edges)
+
+
+def frequency(time, value, level=None):
+    """Average frequency over the whole periods in the record."""
+    value = np.asarray(value, float)
+    edges = rising_crossings(time, value, 0.5 * (value.max() + value.min()) if level is None else level)
+    if edges.size < 3:
+        raise MeasureError(f"{edges.size} rising edges found; a frequency needs three or more")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def harmonics(time, value, reference, orders=(1, 2, 3), points_per_period=512):
+    """Amplitudes of the harmonics of the reference's frequency in value, over whole reference periods.
+
+    The record is cut at the first and last rising edge of the reference and resampled on a uniform grid, so
+    harmonic k falls exactly in bin k * periods of the FFT.
+    """
+    time = np.asarray(time, float)
+    edges = rising_crossings(time, reference, 0.5 * (np.max(reference) + np.min(reference)))
+    if edges.size < 3:
+        raise MeasureError(f"{edges.size} reference edges found; harmonics need two whole periods")
+    periods = edges.size - 1
+    grid = np.linspace(edges[0], edges[-1], periods * points_per_period, endpoint=False)
+    samples = np.interp(grid, time, np.asarray(value, float))
+    spectrum = np.fft.rfft(samples) / samples.size
+    if max(orders) * periods >= spectrum.size:
+        raise MeasureError("too few points per period for the highest harmonic")
+    return {order: 2.0 * abs(spectrum[order * periods]) for order in orders}, periods / (edges[-1] - edges[0])
+
+
+def output_figures(time, out, ring):
+    """Rejection of the fundamental and second harmonic, swing of the third, and the output frequency.
+
+    ring is a differential ring node (one stage's outputs subtracted), whose frequency is the fundamental.
+    """
+    amplitude, ring_hz = harmonics(time, out, ring)
+    if not amplitude[3] > 0:
+        raise MeasureError("no third harmonic at the output")
+    if amplitude[1] <= 0 or amplitude[2] <= 0:
+        raise MeasureError("a harmonic is exactly zero, which no simulation gives")
+    return {
+        "frej_db": 20 * math.log10(amplitude[3] / amplitude[1]),
+        "h2rej_db": 20 * math.log10(amplitude[3] / amplitude[2]),
+        "swing_mvpp": 2e3 * amplitude[3],
+        "fout_ghz": 3 * ring_hz / 1e9,
+    }
+
+
+def largest_deviation_pct(time, ring, reference_hz, start, stop):
+    """Largest distance of the per-period frequency from reference_hz, for periods wholly inside start to stop."""
+    if not reference_hz > 0:
+        raise MeasureError("the reference frequency must be positive")
+    middle, per_period = period_frequencies(time, ring, 0.0)
+    spans = 0.5 / per_period
+    inside = (middle - spans >= start) & (middle + spans <= stop)
+    if not inside.any():
+        raise MeasureError(f"no whole period between {start:g} and {stop:g} s")
+    return 100 * np.max(np.abs(per_period[inside] / reference_hz - 1))
+
+
+def settle_time(time, ring, final_hz, tolerance=0.01):
+    """Time after which every period's frequency stays within tolerance of final_hz."""
+    middle, per_period = period_frequencies(time, ring, 0.0)
+    outside = np.abs(per_period / final_hz - 1) > tolerance
+    if outside[-1]:
+        raise MeasureError("the last period is still outside the tolerance")
+    if not outside.any():
+        return middle[0] - 0.5 / per_period[0]
+    last = np.nonzero(outside)[0][-1]
+    return middle[last] + 0.5 / per_period[last]
+
+
+def _print(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main(arguments):
+    """Command-line use by the benches' post steps."""
+    if len(arguments) < 2:
+        raise MeasureError("usage: measure.py out|ripple|start|trim FILE|FOLDER [FILE]")
+    kind, path = arguments[0], arguments[1]
+    if kind == "out":
+        time, columns = read_wrdata(path, ["out", "ring"])
+        keep = time >= time[-1] - 15e-9
+        _print(output_figures(time[keep], columns["out"][keep], columns["ring"][keep]))
+    elif kind == "ripple":
+        time, columns = read_wrdata(path, ["ring", "vdd33"])
+        before = (time >= 12e-9) & (time <= 20e-9)
+        reference = frequency(time[before], columns["ring"][before], 0.0)
+        _print({"dev_pct": largest_deviation_pct(time, columns["ring"], reference, 20e-9, time[-1])})
+    elif kind == "start":
+        steady_time, steady = read_wrdata(path, ["ring"])
+        time, columns = read_wrdata(arguments[2], ["out", "ring", "clk_div", "en"])
+        final = frequency(steady_time, steady["ring"], 0.0)
+        enabled = rising_crossings(time, columns["en"], 0.6)
+        if enabled.size != 1:
+            raise MeasureError(f"en rose {enabled.size} times; the start-up run needs exactly one edge")
+        tail = time >= time[-1] - 100e-9
+        last = time >= time[-1] - 15e-9
+        figures = output_figures(time[last], columns["out"][last], columns["ring"][last])
+        divided = frequency(time[tail], columns["clk_div"][tail], 0.6)
+        ring = frequency(time[tail], columns["ring"][tail], 0.0)
+        _print({
+            "settle_ns": 1e9 * (settle_time(time, columns["ring"], final) - enabled[0]),
+            "fout_ghz": figures["fout_ghz"],
+            "div_ratio": 3 * ring / divided,
+        })
+    elif kind == "trim":
+        figures = {}
+        for name in ("found", "next", "0", "31"):
+            time, columns = read_wrdata(f"{path}/trim_{name}.txt", ["out", "ring"])
+            last = time >= time[-1] - 10e-9
+            figures[name] = output_figures(time[last], columns["out"][last], columns["ring"][last])
+        swings = [figures[name]["swing_mvpp"] for name in figures]
+        _print({
+            "err_pct": min(100 * abs(figures[name]["fout_ghz"] / 6.0 - 1) for name in ("found", "next")),
+            "swing_flat_db": 20 * math.log10(max(swings) / min(swings)),
+            "fout_code0_ghz": figures["0"]["fout_ghz"],
+            "fout_code31_ghz": figures["31"]["fout_ghz"],
+        })
+    else:
+        raise MeasureError(f"unknown measurement {kind}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except MeasureError as error:
+        sys.exit(f"measure: {error}")

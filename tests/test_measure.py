@@ -1,0 +1,107 @@
+import math
+import pathlib
+
+import numpy as np
+import pytest
+
+from kostep import measure
+
+CASES = pathlib.Path(__file__).parent / "cases"
+RING_HZ = 2e9
+
+
+def tones(amplitudes, phases=None, periods=20, points=200, ring_hz=RING_HZ, offset=0.3):
+    """A sum of harmonics of ring_hz on a slightly uneven time grid, as a simulator gives."""
+    count = periods * points
+    time = np.linspace(0, periods / ring_hz, count)
+    time[1:-1] += (np.random.default_rng(7).random(count - 2) - 0.5) * 0.2 / (points * ring_hz)
+    phases = phases or [0.0] * len(amplitudes)
+    value = offset + sum(a * np.sin(2 * np.pi * (k + 1) * ring_hz * time + p) for k, (a, p) in enumerate(zip(amplitudes, phases)))
+    ring = np.sin(2 * np.pi * ring_hz * time)
+    return time, value, ring
+
+
+def test_rejection_swing_and_frequency_of_a_known_tone_sum():
+    time, out, ring = tones([0.010, 0.004, 0.100], phases=[0.3, 1.1, 0.7])
+    figures = measure.output_figures(time, out, ring)
+    assert figures["frej_db"] == pytest.approx(20.0, abs=0.05)
+    assert figures["h2rej_db"] == pytest.approx(20 * math.log10(25), abs=0.05)
+    assert figures["swing_mvpp"] == pytest.approx(200.0, rel=2e-3)
+    assert figures["fout_ghz"] == pytest.approx(6.0, rel=1e-4)
+
+
+def test_rejection_sign_follows_which_tone_is_larger():
+    time, out, ring = tones([0.100, 0.004, 0.010])
+    assert measure.output_figures(time, out, ring)["frej_db"] == pytest.approx(-20.0, abs=0.05)
+
+
+def test_fundamental_and_second_are_not_swapped():
+    time, out, ring = tones([0.010, 0.001, 0.100])
+    figures = measure.output_figures(time, out, ring)
+    assert figures["frej_db"] == pytest.approx(20.0, abs=0.05)
+    assert figures["h2rej_db"] == pytest.approx(40.0, abs=0.1)
+
+
+def test_frequency_counts_rising_edges_not_both():
+    time, _, ring = tones([0.1], ring_hz=1.5e9)
+    assert measure.frequency(time, ring) == pytest.approx(1.5e9, rel=1e-4)
+
+
+def test_rising_crossings_fall_on_rising_edges():
+    time = np.linspace(0, 2e-9, 4001)
+    value = np.sin(2 * np.pi * 1e9 * time + 0.5 * np.pi)
+    edges = measure.rising_crossings(time, value, 0.0)
+    assert edges == pytest.approx([0.75e-9, 1.75e-9], abs=1e-13)
+
+
+def test_largest_deviation_picks_the_worse_side_in_either_order():
+    for first, second in ((0.004, -0.007), (-0.007, 0.004)):
+        time = np.linspace(0, 60e-9, 120001)
+        hz = np.where(time < 20e-9, RING_HZ, np.where(time < 40e-9, RING_HZ * (1 + first), RING_HZ * (1 + second)))
+        phase = 2 * np.pi * np.cumsum(hz) * (time[1] - time[0])
+        ring = np.sin(phase)
+        deviation = measure.largest_deviation_pct(time, ring, RING_HZ, 20e-9, 60e-9)
+        assert deviation == pytest.approx(0.7, abs=0.02)
+
+
+def test_settle_time_is_the_last_period_outside_the_tolerance():
+    time = np.linspace(0, 200e-9, 400001)
+    hz = np.where(time < 80e-9, RING_HZ * 0.95, np.where(time < 120e-9, RING_HZ * 1.02, RING_HZ))
+    ring = np.sin(2 * np.pi * np.cumsum(hz) * (time[1] - time[0]))
+    assert measure.settle_time(time, ring, RING_HZ) == pytest.approx(120e-9, abs=1e-9)
+    hz = np.where(time < 80e-9, RING_HZ * 1.02, np.where(time < 120e-9, RING_HZ * 0.95, RING_HZ))
+    ring = np.sin(2 * np.pi * np.cumsum(hz) * (time[1] - time[0]))
+    assert measure.settle_time(time, ring, RING_HZ) == pytest.approx(120e-9, abs=1e-9)
+
+
+def test_unsettled_record_fails():
+    time = np.linspace(0, 20e-9, 40001)
+    ring = np.sin(2 * np.pi * RING_HZ * 1.05 * time)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, ring, RING_HZ)
+
+
+def test_wrdata_case_file_reads_back_its_tones():
+    time, columns = measure.read_wrdata(CASES / "tones.txt", ["out", "ring"])
+    figures = measure.output_figures(time, columns["out"], columns["ring"])
+    assert figures["frej_db"] == pytest.approx(20 * math.log10(0.1 / 0.02), abs=0.1)
+    assert figures["swing_mvpp"] == pytest.approx(200.0, rel=5e-3)
+
+
+@pytest.mark.parametrize("name", ["garbled.txt", "missing_column.txt", "absent.txt", "empty.txt"])
+def test_bad_wrdata_fails(name):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(CASES / name, ["out", "ring"])
+
+
+def test_flat_or_edgeless_signal_fails():
+    time = np.linspace(0, 1e-9, 100)
+    with pytest.raises(measure.MeasureError):
+        measure.frequency(time, np.full(100, 0.6))
+    with pytest.raises(measure.MeasureError):
+        measure.output_figures(time, np.sin(time * 1e9), np.linspace(-1, 1, 100))
+
+
+def test_command_line_fails_on_unknown_kind(capsys):
+    with pytest.raises(measure.MeasureError):
+        measure.main(["spectrum", str(CASES / "tones.txt")])
