@@ -2,13 +2,13 @@ KOSTEP start-up from enable at the trimmed code
 .include kostep.inc
 
 * en held high for the search and the steady reference, low until 5 ns for the start-up run
-.param en_static=1.2 kick=0.1
+.param en_static=1 kick=0.01
 vsup vsup_in 0 {vdd}
 rsup vsup_in vdd33 0.5
-ven en_in 0 pwl(0 {en_static} 5n {en_static} 6n 1.2)
+ven en_in 0 pwl(0 {1.2*en_static} 5n {1.2*en_static} 6n 1.2)
 ren en_in en 1k
 
-.ic v(xk.xcore.p1)={0.85*en_static+kick} v(xk.xcore.n1)={0.85*en_static-kick}
+.ic v(xk.xcore.p1)={en_static*ring_cm+kick} v(xk.xcore.n1)={en_static*ring_cm-kick}
 
 .options method=gear reltol=1e-4
 .save v(out) v(xk.xcore.p1) v(xk.xcore.n1) v(clk_div) v(en)

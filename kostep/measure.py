@@ -60,23 +60,29 @@ def frequency(time, value, level=None):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def harmonics(time, value, reference, orders=(1, 2, 3), points_per_period=512):
+def harmonics(time, value, reference, orders=(1, 2, 3), points_per_period=256, highest=8):
     """Amplitudes of the harmonics of the reference's frequency in value, over whole reference periods.
 
-    The record is cut at the first and last rising edge of the reference and resampled on a uniform grid, so
-    harmonic k falls exactly in bin k * periods of the FFT.
+    The record is cut at the first and last rising edge of the reference and resampled on a uniform grid. The
+    harmonics up to the eighth are fitted by least squares together with a straight line, so that the settling
+    of a coupling capacitor does not leak into them.
     """
     time = np.asarray(time, float)
     edges = rising_crossings(time, reference, 0.5 * (np.max(reference) + np.min(reference)))
     if edges.size < 3:
         raise MeasureError(f"{edges.size} reference edges found; harmonics need two whole periods")
+    if max(orders) > highest:
+        raise MeasureError(f"harmonics above the {highest}th are not fitted")
     periods = edges.size - 1
+    hz = periods / (edges[-1] - edges[0])
     grid = np.linspace(edges[0], edges[-1], periods * points_per_period, endpoint=False)
     samples = np.interp(grid, time, np.asarray(value, float))
-    spectrum = np.fft.rfft(samples) / samples.size
-    if max(orders) * periods >= spectrum.size:
-        raise MeasureError("too few points per period for the highest harmonic")
-    return {order: 2.0 * abs(spectrum[order * periods]) for order in orders}, periods / (edges[-1] - edges[0])
+    phase = 2 * np.pi * hz * (grid - grid[0])
+    columns = [np.ones_like(grid), (grid - grid[0]) * hz]
+    for order in range(1, highest + 1):
+        columns += [np.cos(order * phase), np.sin(order * phase)]
+    fit = np.linalg.lstsq(np.column_stack(columns), samples, rcond=None)[0]
+    return {order: float(np.hypot(fit[2 * order], fit[2 * order + 1])) for order in orders}, hz
 
 
 def output_figures(time, out, ring):

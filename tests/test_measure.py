@@ -105,3 +105,11 @@ def test_flat_or_edgeless_signal_fails():
 def test_command_line_fails_on_unknown_kind(capsys):
     with pytest.raises(measure.MeasureError):
         measure.main(["spectrum", str(CASES / "tones.txt")])
+
+
+def test_settling_ramp_does_not_count_as_fundamental():
+    time, out, ring = tones([0.0, 0.0, 0.100])
+    ramp = 0.05 * time / time[-1]
+    figures = measure.output_figures(time, out + ramp, ring)
+    assert figures["frej_db"] > 40
+    assert figures["swing_mvpp"] == pytest.approx(200.0, rel=2e-3)
