@@ -17,7 +17,10 @@ vinject fb vbp dc 0 ac 1
 .control
 op
 let vbp_v = v(vbp)
-print vbp_v
+let ota_pair_margin_v = @n.xcore.xreplica.xm6.nsg13_lv_nmos[vds]-@n.xcore.xreplica.xm6.nsg13_lv_nmos[vdss]
+let ota_diode_margin_v = @n.xcore.xreplica.xm5.nsg13_lv_nmos[vds]-@n.xcore.xreplica.xm5.nsg13_lv_nmos[vdss]
+let ota_tail_margin_v = @n.xcore.xreplica.xm10.nsg13_lv_nmos[vds]-@n.xcore.xreplica.xm10.nsg13_lv_nmos[vdss]
+print vbp_v ota_pair_margin_v ota_diode_margin_v ota_tail_margin_v
 ac dec 40 1e3 1e10
 let loop = -v(vbp)/v(fb)
 let loop_db = db(loop)

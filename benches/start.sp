@@ -2,7 +2,7 @@ KOSTEP start-up from enable at the trimmed code
 .include kostep.inc
 
 * en held high for the search and the steady reference, low until 5 ns for the start-up run
-.param en_static=1 kick=0.01
+.param en_static=1 kick=0.001
 vsup vsup_in 0 {vdd}
 rsup vsup_in vdd33 0.5
 ven en_in 0 pwl(0 {1.2*en_static} 5n {1.2*en_static} 6n 1.2)
@@ -11,7 +11,8 @@ ren en_in en 1k
 .ic v(xk.xcore.p1)={en_static*ring_cm+kick} v(xk.xcore.n1)={en_static*ring_cm-kick}
 
 .options method=gear reltol=1e-4
-.save v(out) v(xk.xcore.p1) v(xk.xcore.n1) v(clk_div) v(en)
+.save v(out) v(xk.xcore.p1) v(xk.xcore.n1) v(clk_div) v(en) v(xk.vdd12) v(xk.xcore.xreplica.vx) v(xk.xcore.vbp)
++ v(xk.xcore.vtail) v(xk.xldo.gate) v(xk.xldo.en_hv) v(xk.xldo.en_hv_b)
 .tran 2p 20n
 
 .control
@@ -28,6 +29,7 @@ alterparam en_static = 0
 alterparam kick = 0
 reset
 tran 2p 555n
-wrdata start_run.txt v(out) v(xk.xcore.p1)-v(xk.xcore.n1) v(clk_div) v(en)
+wrdata start_run.txt v(out) v(xk.xcore.p1)-v(xk.xcore.n1) v(clk_div) v(en) v(xk.vdd12) v(xk.xcore.xreplica.vx)
++ v(xk.xcore.vbp) v(xk.xcore.vtail) v(xk.xldo.gate) v(xk.xldo.en_hv) v(xk.xldo.en_hv_b)
 .endc
 .end

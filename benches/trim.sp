@@ -7,7 +7,7 @@ ven en_in 0 1.2
 ren en_in en 1k
 
 * kick the ring off its balanced operating point
-.ic v(xk.xcore.p1)={ring_cm+0.01} v(xk.xcore.n1)={ring_cm-0.01}
+.ic v(xk.xcore.p1)={ring_cm+0.001} v(xk.xcore.n1)={ring_cm-0.001}
 
 .options method=gear reltol=1e-4
 .save v(out) v(xk.xcore.p1) v(xk.xcore.n1)

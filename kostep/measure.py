@@ -127,6 +127,16 @@ def settle_time(time, ring, final_hz, tolerance=0.01):
     return middle[last] + 0.5 / per_period[last]
 
 
+def level_settle_time(time, value, tolerance, final_span=50e-9):
+    """Time after which value stays within tolerance of its mean over the last final_span."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    final = value[time >= time[-1] - final_span].mean()
+    outside = np.nonzero(np.abs(value - final) > tolerance)[0]
+    if outside.size and outside[-1] == value.size - 1:
+        raise MeasureError("the last point is still outside the tolerance")
+    return time[outside[-1] + 1] if outside.size else time[0]
+
+
 def _print(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -148,7 +158,8 @@ def main(arguments):
         _print({"dev_pct": largest_deviation_pct(time, columns["ring"], reference, 20e-9, time[-1])})
     elif kind == "start":
         steady_time, steady = read_wrdata(path, ["ring"])
-        time, columns = read_wrdata(arguments[2], ["out", "ring", "clk_div", "en"])
+        names = ["out", "ring", "clk_div", "en", "vdd12", "vx", "vbp", "vtail", "gate", "en_hv", "en_hv_b"]
+        time, columns = read_wrdata(arguments[2], names)
         final = frequency(steady_time, steady["ring"], 0.0)
         enabled = rising_crossings(time, columns["en"], 0.6)
         if enabled.size != 1:
@@ -158,11 +169,19 @@ def main(arguments):
         figures = output_figures(time[last], columns["out"][last], columns["ring"][last])
         divided = frequency(time[tail], columns["clk_div"][tail], 0.6)
         ring = frequency(time[tail], columns["ring"][tail], 0.0)
-        _print({
+        low, high = time < enabled[0], time > enabled[0] + 20e-9
+        gates = np.maximum.reduce([columns[name] for name in ("gate", "en_hv", "en_hv_b")])
+        figures = {
             "settle_ns": 1e9 * (settle_time(time, columns["ring"], final) - enabled[0]),
             "fout_ghz": figures["fout_ghz"],
             "div_ratio": 3 * ring / divided,
-        })
+            "vdd12_settle_ns": 1e9 * (level_settle_time(time, columns["vdd12"], 0.012) - enabled[0]),
+        }
+        for name in ("vx", "vbp", "vtail"):
+            figures[f"{name}_settle_ns"] = 1e9 * (level_settle_time(time, columns[name], 0.004) - enabled[0])
+        figures["hv_gate_en_low_v"] = gates[low].max()
+        figures["hv_gate_en_high_v"] = gates[high].max()
+        _print(figures)
     elif kind == "trim":
         figures = {}
         for name in ("found", "next", "0", "31"):

@@ -113,3 +113,16 @@ def test_settling_ramp_does_not_count_as_fundamental():
     figures = measure.output_figures(time, out + ramp, ring)
     assert figures["frej_db"] > 40
     assert figures["swing_mvpp"] == pytest.approx(200.0, rel=2e-3)
+
+
+def test_level_settle_time_takes_the_last_excursion_either_side():
+    time = np.linspace(0, 300e-9, 3001)
+    for sign in (1, -1):
+        value = 1.2 + sign * np.where(time < 100e-9, 0.5, np.where(time < 150e-9, -0.02, 0.0))
+        assert measure.level_settle_time(time, value, 0.004) == pytest.approx(150e-9, abs=0.2e-9)
+
+
+def test_level_still_moving_at_the_end_fails():
+    time = np.linspace(0, 300e-9, 3001)
+    with pytest.raises(measure.MeasureError):
+        measure.level_settle_time(time, 1.2 + 0.1 * (time > 299e-9), 0.004)

@@ -19,10 +19,10 @@ C {sg13g2_pr/cap_cmim.sym} 300 -600 0 0 {name=C1 model=cap_cmim w=21u l=21u m=1 
 C {devices/lab_pin.sym} 300 -630 0 1 {name=l1 lab=g1}
 C {devices/lab_pin.sym} 300 -570 0 1 {name=l2 lab=t1}
 T {21u x 21u, 660 fF: the gate gets 92% of the ring swing} 280 -550 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 900 -600 0 0 {name=R1 w=0.5u l=4u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 900 -600 0 0 {name=R1 w=0.5u l=2u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 900 -630 0 1 {name=l3 lab=g1}
 C {devices/lab_pin.sym} 900 -570 0 1 {name=l4 lab=itap}
-T {13k: 9 ns with the coupling cap, far above the cap's 120 ohm at 2 GHz} 880 -550 0 0 0.2 0.2 {}
+T {6.6k: 4.4 ns with the coupling cap, so the tap bias settles within the first 15 ns, and still far above the cap's 120 ohm at 2 GHz} 880 -550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -600 0 0 {name=M1 l=0.13u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1480 -600 0 0 {name=l5 lab=g1}
 C {devices/lab_pin.sym} 1520 -630 0 1 {name=l6 lab=tapdrain}
@@ -40,7 +40,7 @@ T {wire} 170 -610 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 -350 0 0 {name=C2 model=cap_cmim w=21u l=21u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -380 0 1 {name=l13 lab=g2}
 C {devices/lab_pin.sym} 300 -320 0 1 {name=l14 lab=t2}
-C {sg13g2_pr/rhigh.sym} 900 -350 0 0 {name=R2 w=0.5u l=4u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 900 -350 0 0 {name=R2 w=0.5u l=2u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 900 -380 0 1 {name=l15 lab=g2}
 C {devices/lab_pin.sym} 900 -320 0 1 {name=l16 lab=itap}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -350 0 0 {name=M2 l=0.13u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -59,7 +59,7 @@ T {wire} 170 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 -100 0 0 {name=C3 model=cap_cmim w=21u l=21u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -130 0 1 {name=l25 lab=g3}
 C {devices/lab_pin.sym} 300 -70 0 1 {name=l26 lab=t3}
-C {sg13g2_pr/rhigh.sym} 900 -100 0 0 {name=R3 w=0.5u l=4u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 900 -100 0 0 {name=R3 w=0.5u l=2u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 900 -130 0 1 {name=l27 lab=g3}
 C {devices/lab_pin.sym} 900 -70 0 1 {name=l28 lab=itap}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -100 0 0 {name=M3 l=0.13u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -80,7 +80,7 @@ T {same parts as the taps, so every ring node sees the same load} 2400 -660 0 0 
 C {sg13g2_pr/cap_cmim.sym} 2700 -600 0 0 {name=C4 model=cap_cmim w=21u l=21u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2700 -630 0 1 {name=l37 lab=g4}
 C {devices/lab_pin.sym} 2700 -570 0 1 {name=l38 lab=d1}
-C {sg13g2_pr/rhigh.sym} 3300 -600 0 0 {name=R4 w=0.5u l=4u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 3300 -600 0 0 {name=R4 w=0.5u l=2u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 3300 -630 0 1 {name=l39 lab=g4}
 C {devices/lab_pin.sym} 3300 -570 0 1 {name=l40 lab=itap}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3900 -600 0 0 {name=M4 l=0.13u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -99,7 +99,7 @@ T {wire} 2570 -610 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2700 -350 0 0 {name=C5 model=cap_cmim w=21u l=21u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2700 -380 0 1 {name=l49 lab=g5}
 C {devices/lab_pin.sym} 2700 -320 0 1 {name=l50 lab=d2}
-C {sg13g2_pr/rhigh.sym} 3300 -350 0 0 {name=R5 w=0.5u l=4u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 3300 -350 0 0 {name=R5 w=0.5u l=2u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 3300 -380 0 1 {name=l51 lab=g5}
 C {devices/lab_pin.sym} 3300 -320 0 1 {name=l52 lab=itap}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3900 -350 0 0 {name=M5 l=0.13u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -118,7 +118,7 @@ T {wire} 2570 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2700 -100 0 0 {name=C6 model=cap_cmim w=21u l=21u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2700 -130 0 1 {name=l61 lab=g6}
 C {devices/lab_pin.sym} 2700 -70 0 1 {name=l62 lab=d3}
-C {sg13g2_pr/rhigh.sym} 3300 -100 0 0 {name=R6 w=0.5u l=4u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 3300 -100 0 0 {name=R6 w=0.5u l=2u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 3300 -130 0 1 {name=l63 lab=g6}
 C {devices/lab_pin.sym} 3300 -70 0 1 {name=l64 lab=itap}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3900 -100 0 0 {name=M6 l=0.13u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
