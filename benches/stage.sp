@@ -14,10 +14,14 @@ rsup vsup_in vdd33 0.5
 ven en_in 0 1.2
 ren en_in en 1k
 
-* stage 1 driven at the common mode that stage 3 puts out
-ecm cm 0 vol='(v(p1x)+v(n1x))/2'
-vdrivep p1 cm dc 0 ac 0.5
-vdriven n1 cm dc 0 ac -0.5
+* ring closed at DC through 1 TH, so stage 1 sits at the ring's own bias; opened for AC, where 1 TF ties its
+* inputs to a unit differential drive
+lringp p1x p1 1T
+lringn n1x n1 1T
+vdrivep drivep 0 dc 0 ac 0.5
+vdriven driven 0 dc 0 ac -0.5
+cdrivep p1 drivep 1T
+cdriven n1 driven 1T
 
 .control
 op

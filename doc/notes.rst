@@ -74,3 +74,70 @@ Tap threshold mismatch larger than the plan assumed
 A DC run of eight 50 um taps in the kit's mismatch models gave a current sigma of 5.6%, about 2.8 mV of threshold,
 against 1.5 mV from the area rule in the plan. With a third over first harmonic of only -22 to -25 dB per tap,
 that leaves a fundamental residue near the summed third harmonic in the worst samples.
+
+Ring swing limited by the stage gain
+------------------------------------
+
+The ring oscillates nearly sinusoidally at about 100 mV peak-to-peak on each node, far under the 400 mV that
+the replica sets at the whole tail current. At the balanced point only about 0.1 V drops across a triode load, so
+its small-signal resistance is about 0.27 V over the tail current rather than 0.4 V, and the stage gain is about
+0.13 times the pair's gm/Id, 2.4 at typical and 2.1 at ff_hot. A ring whose stage gain at 60 degrees of phase is
+only just above one settles where the pair's gm has barely compressed. Longer loads or pairs gave no more gain,
+and linear resistor loads still gave only 176 mV. This small swing starves the taps, and it is the cause of the
+small output swing of the whole circuit.
+
+Ring dead at ff_hot with wide loads
+-----------------------------------
+
+With 11 to 13 um loads the ring did not start at ff_hot at codes 0 and 1, where the stage gain was 1.97. The
+loads were narrowed to 9 um, which costs the replica OTA's saturation at code 31 (vbp 0.24 V at ss_cold).
+
+Replica OTA could not pull vbp low
+----------------------------------
+
+With an L of 1 um, the OTA's NMOS input pair has a threshold of only 0.25 to 0.3 V and could not drive vbp below
+about 0.5 V. A 0.13 um pair in strong inversion (threshold 0.47 V at typical) reaches about 0.8 V less its
+threshold.
+
+Tail current moved with vdd12
+-----------------------------
+
+A 0.5 um tail moved 0.41% for 10 mV on vdd12, and a weak-inversion DAC sink made the whole core move 0.55%. The
+tail unit became 12/3 um, the DAC sinks 3/4 um with a 2 um PMOS mirror, and the tail alone now moves 0.14%.
+
+Regulator output high at ff_hot
+-------------------------------
+
+With 0.45 um inputs the regulator OTA had only 30 dB of gain and vdd12 sat 13 mV high. A 1 um input pair gave
+40 dB and 4 mV.
+
+Regulator ripple over budget
+----------------------------
+
+vdd12 moved 5.4 to 5.6 mV for the 100 mV, 1 ns step on vdd33, because drain feedthrough of a 0.45 um follower
+added about 2 mV to the gate coupling. The follower was lengthened to 0.8 um (1100 um wide), and the vdd12d
+follower kept short and narrow, so that it adds only a third of the gate-drain capacitance. The ripple is now 4.2
+to 4.4 mV.
+
+Slow regulator start at ss_cold
+-------------------------------
+
+vdd12 settled in 190 ns at ss_cold against the 180 ns budget, because the followers add about 2.5 pF of gate
+charge and the sink gave only 178 uA at its low drain voltage. A wider OTA pair (320 um) raised the tail node and
+the unity-gain frequency from 14 to 17.6 MHz, and the start took 175 ns.
+
+Divider converter asymmetric and slow
+-------------------------------------
+
+A plain five-transistor converter loaded the two sides of phase 1 with 11.6 and 5.6 fF, and at ss_cold and 3 GHz
+its tail fell to 0.12 V and it divided by 12. A resistively loaded preamplifier in front gives about 2 fF on every
+ring node, equal within 0.3 fF, and the divider works to 3.6 GHz at ss_cold.
+
+Operating point lost in the trim search
+---------------------------------------
+
+In the trim search, some codes failed gmin and source stepping, fell back to ngspice's transient operating
+point, and lost the ring's kick, so the ring stayed at its balanced point or started in an odd state and the
+search ended at code 9 instead of 15. The whole circuit's operating point also failed at ff_hot in the stage
+bench. A shunt of 100 Mohm from every node to ground (the simulator option rshunt), 10 nA at 1 V against the
+microamperes of the weakest bias branch, made every code's operating point converge at every corner tried.
