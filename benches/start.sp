@@ -17,8 +17,8 @@ ren en_in en 1k
 
 .control
 .include search.inc
-echo start_code = $found
-alterparam code = $found
+echo start_code = $code
+alterparam code = $code
 reset
 run
 wrdata start_steady.txt v(xk.xcore.p1)-v(xk.xcore.n1)

@@ -15,8 +15,8 @@ ren en_in en 1k
 
 .control
 .include search.inc
-echo $found > trim_code.txt
-echo trim_code = $found
+
+echo trim_code = $code
 
 * found code, the next code and both ends
 alterparam code = $found

@@ -141,3 +141,39 @@ point, and lost the ring's kick, so the ring stayed at its balanced point or sta
 search ended at code 9 instead of 15. The whole circuit's operating point also failed at ff_hot in the stage
 bench. A shunt of 100 Mohm from every node to ground (the simulator option rshunt), 10 nA at 1 V against the
 microamperes of the weakest bias branch, made every code's operating point converge at every corner tried.
+
+Attempts at the output swing
+----------------------------
+
+The swing row (150 mVpp of the 6 GHz component into 30 fF) is unmet after three recorded attempts.
+
+1. First combiner: 20 um taps idling 40 mV below threshold, 180 ohm summing load and a two-stage buffer. With an
+   ideal 300 mVpp three-phase drive the output was 11.6 mVpp at typical, 19.7 at ss_cold and 5.6 at ff_hot.
+2. Second combiner: 50 um taps near threshold at about 150 uA, a common-gate cascode under a 680 ohm load, and a
+   buffer of about 4 at 6 GHz. With an ideal 350 mVpp drive the output was 161 mVpp at typical, 238 at ss_cold and
+   103 at ff_hot. In the whole circuit the ring gives only about 100 mVpp, and the output falls to about 8 mVpp at
+   typical, because the tap's third harmonic goes as about the 2.4th power of its drive.
+3. Ring swing: 6 um loads in place of 9 um raised the ring swing by about 40% (136 mV at typical), but need vbp
+   near 0.13 V, which the replica's NMOS-input OTA cannot reach from a vx of 0.8 V.
+
+The analysis behind these is in the entry on the ring swing above. A stage of PMOS triode loads set to drop
+400 mV at the whole tail current gains at most about 0.13 times the pair's gm/Id, about 3.3 in weak inversion,
+so the ring stays near-sinusoidal and cannot drive the taps into the strongly nonlinear region that the output
+swing needs. The row stays pending with its figure.
+
+Ring does not start at ff_hot in the whole circuit
+--------------------------------------------------
+
+The ring core was sized with 25 fF on each ring node, and at ff_hot its stage gain is 2.1, just above the 2 that
+three stages need. The second combiner loads each node with about 51 fF. In the whole circuit at ff_hot the ring
+then grows only very slowly from a 2 mV kick (under 1 mV of swing after 25 ns) and does not start from enable
+within 555 ns, so the output, ripple and start-up rows have no value or fail there. The fix needs more stage
+gain at ff_hot, which the triode-load stage cannot give without pulling vbp below what the replica OTA reaches
+(see Ring dead at ff_hot with wide loads). It is open.
+
+Trimmed code one step low
+-------------------------
+
+The first start bench ran at the code where the binary search stopped, the highest code at or under 6.0 GHz,
+and gave 5.942 GHz at typical, 0.03% inside the limit. The calibration keeps whichever of that code and the next
+one is nearer 6.0 GHz, so the search now does the same before the start-up run.

@@ -22,6 +22,19 @@ logic.
 
 RESULTS_TABLE
 
+The figures are from the schematics with estimated wire loads, at the three corners of the specification (tt:
+3.3 V, 27 C; ss_cold: 3.0 V, -20 C, slow MOS, worst-case resistors and capacitors; ff_hot: 3.6 V, 85 C). Every
+row that is not met, and every part that is not built yet, stands with its reason in `signoff/pending`.
+
+The circuit works at typical and at ss_cold: from enable, the regulator, bias, replica and ring start by
+themselves, the trim search finds a code near the middle of the range, and the output settles at 6.0 GHz with
+the divider giving exactly one twenty-fourth of it. The regulator and replica loops are stable at every corner.
+The output swing is far under the specification, because the ring swings only about 100 mV and the taps then make
+little third harmonic, and the rejection rows are met only in part. At ff_hot the ring's stage gain is 2.1 and
+the ring does not start from enable.
+The design notes give the analysis (Ring swing limited by the stage gain) and the three attempts (Attempts at
+the output swing).
+
 ## Blocks
 
 | Cell | Source | Function |
@@ -37,7 +50,10 @@ RESULTS_TABLE
 | `kostep_core` | spice/kostep_core.spice | everything on vdd12 and vdd12d |
 | `kostep` | spice/kostep.spice | analog top: regulator and core |
 
-The leaf cells are xschem schematics, netlisted to `build/netlist/` by `make netlist`. The two levels above are
+The leaf cells are xschem schematics, netlisted to `build/netlist/` by `make netlist`. The regulator, divider and
+the four core cells (bias, DAC, stage, replica) are typed out by the scripts in `xschem/gen/` (`ldo.py`,
+`div8.py`, `core.py`), and a test checks that the committed schematics equal their output, so a change goes into
+the script. The combiner and buffer schematics are edited as text directly. The two levels above are
 hand-written SPICE. The regulator's feedback input and the replica's load gate are ports of their cells and are
 tied one level up, so that the loop benches can open them without a change to the product netlist.
 
@@ -79,4 +95,20 @@ with one loop opened) with real source impedances and edges, a 30 fF next stage 
 Frequency, rejection, swing and per-period frequency come from one numpy measurement, `kostep/measure.py`, run
 after the deck.
 
-BENCH_TABLE
+| Bench | Deck | What it runs | Figures judged | Design figures printed | Wall time a corner |
+|---|---|---|---|---|---|
+| out | benches/out.sp | `kostep` at codes 0 and 31 (and 30 mismatch samples at code 16, tt), from its operating point with a 2 mV kick, 25 ns at 1 ps, measured over the last 15 ns | frej_db, h2rej_db, swing_mvpp, idd_ma | fout_ghz | T_OUT |
+| trim | benches/trim.sp | binary search over code (20 ns runs at 2 ps), then the found and next codes and codes 0 and 31 | err_pct, swing_flat_db | trim_code, fout_code0_ghz, fout_code31_ghz | T_TRIM |
+| ripple | benches/ripple.sp | `kostep` at codes 0 and 31, 20 ns at the corner's rail, then a 100 mV, 10 MHz square with 1 ns edges to 130 ns, 2 ps | dev_pct | vdd12_peak_mv | T_RIPPLE |
+| start | benches/start.sp | the trim search, a steady reference at the found code, then 555 ns from en rising at 5 ns, 2 ps | settle_ns, fout_ghz, div_ratio | start_code, vdd12, vx, vbp and vtail settle times, largest hv gate voltage with en low and high | T_START |
+| reg_loop | benches/reg_loop.sp | regulator loop opened at the OTA's feedback input, AC | pm_deg | unity_hz, vdd12_v, vdd12d_v | T_REG |
+| rep_loop | benches/rep_loop.sp | replica loop opened between the OTA output and the replica load, AC | pm_deg | vbp_v, OTA pair, diode and tail margins (vds less vdsat) | T_REP |
+| stage | benches/stage.sp | stage 1 at code 31, ring closed at DC and opened for AC | gain | gain_2ghz, ring_cm_v | T_STAGE |
+
+The whole run of `.ci/run` took T_CI on eight cores (commit COMMIT).
+
+## Documents
+
+The design notes (`doc/notes.rst`) record each design failure met so far, with its cause and fix, and the
+attempts at the rows that are still unmet. The project's table of the plan's review findings, with the run that
+covers each, is in `doc/design_review.rst`.
