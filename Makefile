@@ -23,8 +23,10 @@ test: netlist
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/kostep.toml
 
+# the whole circuit from enable at typical, then its spectrum at mid code
 main: netlist
-	signoff sim signoff/kostep.toml start --corner tt
+	signoff sim signoff/kostep.toml start --corner tt --out build/main/start
+	signoff sim signoff/kostep.toml out --corner tt --at code=16 --samples 0 --out build/main/out
 
 clean:
 	rm -rf build

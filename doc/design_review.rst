@@ -78,13 +78,13 @@ the plan. Parts named as not built yet stand in ``signoff/pending``.
        code 31 needs vbp near 0.15 V, where the pair leaves saturation.
      - risk to swing and rep_loop
      - Load size chosen so that vbp stays at 0.3 V or more at ss_cold and code 31.
-     - rep_loop bench prints vbp at codes 0 and 31
+     - rep_loop bench prints vbp and the OTA's saturation margins at codes 0 and 31
    * - 11
      - Stage gain falls with temperature, and at 2.2 the pair never steers fully, so the ring swing is well
        under the replica's 400 mV.
      - risk to swing and rejection
      - Stage gain of 2.5 or more is a budget at every corner; the row holds it at ss_cold.
-     - stage bench at every corner, figures in the README
+     - stage bench at ss_cold (row stage_gain) and at every corner (own stretch row stage_gain_budget)
    * - 12
      - With frequency going as current to the power 0.73, a 64-unit base gives only +13% and -15% around mid
        code against a 12% corner spread.
