@@ -24,7 +24,7 @@ def read_wrdata(path, names):
 
 
 def rising_crossings(time, value, level):
-    """Times at which value rises through level, interpolated, with half-swing hysteresis against noise."""
+    """Times at which value rises through level, interpolated, re-armed only a quarter of the span below it."""
     time, value = np.asarray(time, float), np.asarray(value, float)
     if time.shape != value.shape or time.size < 4:
         raise MeasureError("time and value must be equal vectors of 4 points or more")

@@ -140,7 +140,7 @@ after the deck.
 | rep_loop | benches/rep_loop.sp | replica loop opened between the OTA output and the replica load, AC | pm_deg | vbp_v, OTA pair, diode and tail margins (vds less vdsat) | 1 s to 7 s |
 | stage | benches/stage.sp | stage 1 at code 31, ring closed at DC and opened for AC | gain | gain_2ghz, ring_cm_v | 2 s |
 
-Wall times are of single runs with up to eight runs at once. The whole of `.ci/run` took 31 minutes on eight cores (commit a8af0c4), over the 30 minutes aimed at; the start bench's 555 ns runs at 2 ps take most of it.
+Wall times are of single runs with up to eight runs at once. The whole of `.ci/run` took 31 minutes on eight cores at commit a8af0c4 and 28 minutes at commit 0bb66c5, near the 30 minutes aimed at; the start bench's 555 ns runs at 2 ps take most of it.
 
 ## Documents
 
