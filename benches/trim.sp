@@ -15,7 +15,6 @@ ren en_in en 1k
 
 .control
 .include search.inc
-
 echo trim_code = $code
 
 * found code, the next code and both ends

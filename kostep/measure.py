@@ -166,14 +166,14 @@ def main(arguments):
             raise MeasureError(f"en rose {enabled.size} times; the start-up run needs exactly one edge")
         tail = time >= time[-1] - 100e-9
         last = time >= time[-1] - 15e-9
-        figures = output_figures(time[last], columns["out"][last], columns["ring"][last])
+        spectrum = output_figures(time[last], columns["out"][last], columns["ring"][last])
         divided = frequency(time[tail], columns["clk_div"][tail], 0.6)
         ring = frequency(time[tail], columns["ring"][tail], 0.0)
         low, high = time < enabled[0], time > enabled[0] + 20e-9
         gates = np.maximum.reduce([columns[name] for name in ("gate", "en_hv", "en_hv_b")])
         figures = {
             "settle_ns": 1e9 * (settle_time(time, columns["ring"], final) - enabled[0]),
-            "fout_ghz": figures["fout_ghz"],
+            "fout_ghz": spectrum["fout_ghz"],
             "div_ratio": 3 * ring / divided,
             "vdd12_settle_ns": 1e9 * (level_settle_time(time, columns["vdd12"], 0.012) - enabled[0]),
         }
