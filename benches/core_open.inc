@@ -2,7 +2,7 @@
 .subckt kostep_core_open vdd12 vdd12d vss vref iref ifine code0 code1 code2 code3 code4 ildo out clk_div vbp fb p1 n1 p1x n1x
 xbias vdd12 vss iref ifine ildo idac ifn irep itap ibuf kostep_bias
 xdac vdd12 vss idac ifn code0 code1 code2 code3 code4 vtail kostep_dac
-xreplica vdd12 vss vref vtail irep vbp fb kostep_replica
+xreplica vdd12 vss vref vtail irep vbp fb vx kostep_replica
 xstage1 vdd12 vss p1 n1 p2 n2 vtail vbp kostep_stage
 xstage2 vdd12 vss p2 n2 p3 n3 vtail vbp kostep_stage
 xstage3 vdd12 vss p3 n3 n1x p1x vtail vbp kostep_stage

@@ -11,7 +11,7 @@ ren en_in en 1k
 .ic v(xk.xcore.p1)={en_static*ring_cm+kick} v(xk.xcore.n1)={en_static*ring_cm-kick}
 
 .options method=gear reltol=1e-4
-.save v(out) v(xk.xcore.p1) v(xk.xcore.n1) v(clk_div) v(en) v(xk.vdd12) v(xk.xcore.xreplica.vx) v(xk.xcore.vbp)
+.save v(out) v(xk.xcore.p1) v(xk.xcore.n1) v(clk_div) v(en) v(xk.vdd12) v(xk.xcore.vx) v(xk.xcore.vbp)
 + v(xk.xcore.vtail) v(xk.xldo.gate) v(xk.xldo.en_hv) v(xk.xldo.en_hv_b)
 .tran 2p 20n
 
@@ -29,7 +29,7 @@ alterparam en_static = 0
 alterparam kick = 0
 reset
 tran 2p 555n
-wrdata start_run.txt v(out) v(xk.xcore.p1)-v(xk.xcore.n1) v(clk_div) v(en) v(xk.vdd12) v(xk.xcore.xreplica.vx)
+wrdata start_run.txt v(out) v(xk.xcore.p1)-v(xk.xcore.n1) v(clk_div) v(en) v(xk.vdd12) v(xk.xcore.vx)
 + v(xk.xcore.vbp) v(xk.xcore.vtail) v(xk.xldo.gate) v(xk.xldo.en_hv) v(xk.xldo.en_hv_b)
 .endc
 .end

@@ -11,6 +11,7 @@ C {devices/ipin.sym} -400 -910 0 0 {name=p4 lab=vtail}
 C {devices/ipin.sym} -400 -880 0 0 {name=p5 lab=irep}
 C {devices/opin.sym} -400 -850 0 0 {name=p6 lab=vbp}
 C {devices/ipin.sym} -400 -820 0 0 {name=p7 lab=fb}
+C {devices/opin.sym} -400 -790 0 0 {name=p8 lab=vx}
 T {half stage} 0 -560 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -440 0 0 {name=M2 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -410 0 1 {name=l1 lab=out}

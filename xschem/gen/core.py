@@ -104,7 +104,7 @@ def stage():
 # replica
 def replica():
     sh = Sheet("kostep_replica", [("io", "vdd12"), ("io", "vss"), ("in", "vref"), ("in", "vtail"),
-                                  ("in", "irep"), ("out", "vbp"), ("in", "fb")])
+                                  ("in", "irep"), ("out", "vbp"), ("in", "fb"), ("out", "vx")])
     sh.group(0, -560, "half stage")
     pm(0, -440, sh, "M2", "out", "fb", "vdd12", "0.9u", "0.13u", 1, "one tenth of a stage, same finger widths")
     nm(0, -240, sh, "M1", "out", "vdd12", "tail", "12.6u", "0.13u", 3)
