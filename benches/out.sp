@@ -10,7 +10,7 @@ ren en_in en 1k
 .ic v(xk.xcore.p1)={ring_cm+0.001} v(xk.xcore.n1)={ring_cm-0.001}
 
 .options method=gear reltol=1e-4
-.save v(out) v(xk.xcore.p1) v(xk.xcore.n1) i(vsup)
+.save v(out) v(clk_div) v(xk.xcore.p1) v(xk.xcore.n1) v(xk.xcore.p2) v(xk.xcore.n2) v(xk.xcore.p3) v(xk.xcore.n3) i(vsup)
 .tran 1p 25n
 
 .control
@@ -18,6 +18,6 @@ run
 meas tran idd avg i(vsup) from=10n to=25n
 let idd_ma = -idd*1e3
 print idd_ma
-wrdata out.txt v(out) v(xk.xcore.p1)-v(xk.xcore.n1)
+wrdata out.txt v(out) v(clk_div) v(xk.xcore.p1)-v(xk.xcore.n1) v(xk.xcore.p1) v(xk.xcore.n1) v(xk.xcore.p2) v(xk.xcore.n2) v(xk.xcore.p3) v(xk.xcore.n3)
 .endc
 .end

@@ -29,6 +29,7 @@ meas tran search_ta when ring=0 rise=1 from=10n
 meas tran search_tb when ring=0 rise=11 from=10n
 let found_miss = abs(30/(search_tb-search_ta)-6e9)
 set found_miss = $&found_miss
+wrdata trim_found.txt v(out) ring
 destroy all
 alterparam code = $next
 reset
@@ -37,6 +38,7 @@ let ring = v(xk.xcore.p1)-v(xk.xcore.n1)
 meas tran search_ta when ring=0 rise=1 from=10n
 meas tran search_tb when ring=0 rise=11 from=10n
 let next_miss = abs(30/(search_tb-search_ta)-6e9)
+wrdata trim_next.txt v(out) ring
 set code = $found
 if next_miss < $found_miss
   set code = $next

@@ -18,13 +18,9 @@ ren en_in en 1k
 .control
 .include search.inc
 echo start_code = $code
-alterparam code = $code
-reset
-run
-wrdata start_steady.txt v(xk.xcore.p1)-v(xk.xcore.n1)
-destroy all
 
 * from enable, with no kick: the ring must start by itself
+alterparam code = $code
 alterparam en_static = 0
 alterparam kick = 0
 reset

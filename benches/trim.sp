@@ -17,17 +17,7 @@ ren en_in en 1k
 .include search.inc
 echo trim_code = $code
 
-* found code, the next code and both ends
-alterparam code = $found
-reset
-run
-wrdata trim_found.txt v(out) v(xk.xcore.p1)-v(xk.xcore.n1)
-destroy all
-alterparam code = $next
-reset
-run
-wrdata trim_next.txt v(out) v(xk.xcore.p1)-v(xk.xcore.n1)
-destroy all
+* both ends; the search wrote the found and next codes
 alterparam code = 0
 reset
 run

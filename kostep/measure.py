@@ -5,6 +5,10 @@ import sys
 import numpy as np
 
 
+RING_NODES = ["p1", "n1", "p2", "n2", "p3", "n3"]
+RIPPLE_START = 20e-9
+
+
 class MeasureError(Exception):
     pass
 
@@ -115,6 +119,24 @@ def largest_deviation_pct(time, ring, reference_hz, start, stop):
     return 100 * np.max(np.abs(per_period[inside] / reference_hz - 1))
 
 
+def frequency_drift_pct(time, ring, start, stop):
+    """Change of the per-period frequency across start to stop, from a straight-line fit, in percent of its mean."""
+    middle, per_period = period_frequencies(time, ring, 0.0)
+    spans = 0.5 / per_period
+    inside = (middle - spans >= start) & (middle + spans <= stop)
+    if inside.sum() < 4:
+        raise MeasureError(f"{inside.sum()} whole periods between {start:g} and {stop:g} s; a drift needs four or more")
+    slope = np.polyfit(middle[inside], per_period[inside], 1)[0]
+    return 100 * abs(slope) * (stop - start) / per_period[inside].mean()
+
+
+def smallest_swing_mvpp(nodes):
+    """Peak-to-peak swing of the node that swings least, in mV."""
+    if not nodes:
+        raise MeasureError("no node to measure")
+    return 1e3 * min(float(np.max(node) - np.min(node)) for node in nodes)
+
+
 def settle_time(time, ring, final_hz, tolerance=0.01):
     """Time after which every period's frequency stays within tolerance of final_hz."""
     middle, per_period = period_frequencies(time, ring, 0.0)
@@ -145,36 +167,45 @@ def _print(figures):
 def main(arguments):
     """Command-line use by the benches' post steps."""
     if len(arguments) < 2:
-        raise MeasureError("usage: measure.py out|ripple|start|trim FILE|FOLDER [FILE]")
+        raise MeasureError("usage: measure.py out|ripple|start|trim FILE|FOLDER")
     kind, path = arguments[0], arguments[1]
     if kind == "out":
-        time, columns = read_wrdata(path, ["out", "ring"])
-        keep = time >= time[-1] - 15e-9
-        _print(output_figures(time[keep], columns["out"][keep], columns["ring"][keep]))
+        time, columns = read_wrdata(path, ["out", "clk_div", "ring"] + RING_NODES)
+        start = time[-1] - 15e-9
+        keep = time >= start
+        figures = output_figures(time[keep], columns["out"][keep], columns["ring"][keep])
+        divided = time >= time[-1] - 20e-9
+        figures["div_ratio"] = 3 * frequency(time[divided], columns["ring"][divided], 0.0) / frequency(
+            time[divided], columns["clk_div"][divided], 0.6)
+        figures["drift_pct"] = frequency_drift_pct(time, columns["ring"], start, time[-1])
+        figures["ring_swing_mvpp"] = smallest_swing_mvpp([columns[name][keep] for name in RING_NODES])
+        _print(figures)
     elif kind == "ripple":
         time, columns = read_wrdata(path, ["ring", "vdd33"])
-        before = (time >= 12e-9) & (time <= 20e-9)
+        before = (time >= RIPPLE_START - 8e-9) & (time <= RIPPLE_START)
         reference = frequency(time[before], columns["ring"][before], 0.0)
-        _print({"dev_pct": largest_deviation_pct(time, columns["ring"], reference, 20e-9, time[-1])})
+        _print({
+            "dev_pct": largest_deviation_pct(time, columns["ring"], reference, RIPPLE_START, time[-1]),
+            "drift_pct": frequency_drift_pct(time, columns["ring"], RIPPLE_START - 8e-9, RIPPLE_START),
+        })
     elif kind == "start":
-        steady_time, steady = read_wrdata(path, ["ring"])
         names = ["out", "ring", "clk_div", "en", "vdd12", "vx", "vbp", "vtail", "gate", "en_hv", "en_hv_b"]
-        time, columns = read_wrdata(arguments[2], names)
-        final = frequency(steady_time, steady["ring"], 0.0)
+        time, columns = read_wrdata(path, names)
         enabled = rising_crossings(time, columns["en"], 0.6)
         if enabled.size != 1:
             raise MeasureError(f"en rose {enabled.size} times; the start-up run needs exactly one edge")
-        tail = time >= time[-1] - 100e-9
+        reference = time >= time[-1] - 40e-9
         last = time >= time[-1] - 15e-9
+        final = frequency(time[reference], columns["ring"][reference], 0.0)
         spectrum = output_figures(time[last], columns["out"][last], columns["ring"][last])
-        divided = frequency(time[tail], columns["clk_div"][tail], 0.6)
-        ring = frequency(time[tail], columns["ring"][tail], 0.0)
+        divided = frequency(time[reference], columns["clk_div"][reference], 0.6)
         low, high = time < enabled[0], time > enabled[0] + 20e-9
         gates = np.maximum.reduce([columns[name] for name in ("gate", "en_hv", "en_hv_b")])
         figures = {
             "settle_ns": 1e9 * (settle_time(time, columns["ring"], final) - enabled[0]),
             "fout_ghz": spectrum["fout_ghz"],
-            "div_ratio": 3 * ring / divided,
+            "div_ratio": 3 * final / divided,
+            "drift_pct": frequency_drift_pct(time, columns["ring"], time[-1] - 40e-9, time[-1]),
             "vdd12_settle_ns": 1e9 * (level_settle_time(time, columns["vdd12"], 0.012) - enabled[0]),
         }
         for name in ("vx", "vbp", "vtail"):
@@ -183,15 +214,18 @@ def main(arguments):
         figures["hv_gate_en_high_v"] = gates[high].max()
         _print(figures)
     elif kind == "trim":
-        figures = {}
+        figures, drifts = {}, []
         for name in ("found", "next", "0", "31"):
             time, columns = read_wrdata(f"{path}/trim_{name}.txt", ["out", "ring"])
-            last = time >= time[-1] - 10e-9
+            start = time[-1] - 10e-9
+            last = time >= start
             figures[name] = output_figures(time[last], columns["out"][last], columns["ring"][last])
+            drifts.append(frequency_drift_pct(time, columns["ring"], start, time[-1]))
         swings = [figures[name]["swing_mvpp"] for name in figures]
         _print({
             "err_pct": min(100 * abs(figures[name]["fout_ghz"] / 6.0 - 1) for name in ("found", "next")),
             "swing_flat_db": 20 * math.log10(max(swings) / min(swings)),
+            "drift_pct": max(drifts),
             "fout_code0_ghz": figures["0"]["fout_ghz"],
             "fout_code31_ghz": figures["31"]["fout_ghz"],
         })

@@ -126,3 +126,45 @@ def test_level_still_moving_at_the_end_fails():
     time = np.linspace(0, 300e-9, 3001)
     with pytest.raises(measure.MeasureError):
         measure.level_settle_time(time, 1.2 + 0.1 * (time > 299e-9), 0.004)
+
+
+def chirp(relative_drift, window=15e-9, points_per_ns=2000):
+    """A ring node whose frequency moves linearly by relative_drift across the window."""
+    time = np.linspace(0, window, int(window * 1e9 * points_per_ns) + 1)
+    hz = RING_HZ * (1 + relative_drift * time / window)
+    ring = np.sin(2 * np.pi * np.cumsum(hz) * (time[1] - time[0]))
+    return time, ring
+
+
+def test_drift_of_a_linear_chirp_in_either_direction():
+    for drift in (0.002, -0.002):
+        time, ring = chirp(drift)
+        assert measure.frequency_drift_pct(time, ring, 0, 15e-9) == pytest.approx(0.2, rel=0.05)
+
+
+def test_drift_of_a_steady_tone_is_near_zero_and_a_larger_one_reads_larger():
+    time, ring = chirp(0.0)
+    assert measure.frequency_drift_pct(time, ring, 0, 15e-9) < 0.005
+    time, ring = chirp(0.001)
+    small = measure.frequency_drift_pct(time, ring, 0, 15e-9)
+    time, ring = chirp(0.004)
+    assert measure.frequency_drift_pct(time, ring, 0, 15e-9) == pytest.approx(4 * small, rel=0.05)
+
+
+def test_drift_needs_four_whole_periods():
+    time, ring = chirp(0.001)
+    with pytest.raises(measure.MeasureError):
+        measure.frequency_drift_pct(time, ring, 0, 1.5e-9)
+
+
+def test_smallest_swing_picks_the_weaker_node_in_either_order():
+    time = np.linspace(0, 5e-9, 5001)
+    strong = 0.15 * np.sin(2 * np.pi * RING_HZ * time)
+    weak = 0.09 * np.sin(2 * np.pi * RING_HZ * time)
+    assert measure.smallest_swing_mvpp([strong, weak]) == pytest.approx(180, rel=1e-3)
+    assert measure.smallest_swing_mvpp([weak, strong]) == pytest.approx(180, rel=1e-3)
+
+
+def test_smallest_swing_of_no_node_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.smallest_swing_mvpp([])

@@ -1,36 +1,65 @@
-"""Print the README's results table from the values that `signoff run` leaves in its spec folder."""
+"""Print the README's results table from the values that `signoff run` leaves in its spec folder.
+
+Usage: results_table.py CONFIG VALUES [CONFIG VALUES ...], each CONFIG a signoff configuration whose rows, own and
+included, are listed in its order, and VALUES the spec/values.csv of its run.
+"""
 import csv
 import sys
 import tomllib
 from collections import defaultdict
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
+NETLISTS = {"schematic": "schematic", "extracted": "extracted ring"}
 
 
-def worst(row, values):
-    return min(values) if "min" in row else max(values)
+def rows_of(config_path):
+    with open(config_path, "rb") as handle:
+        config = tomllib.load(handle)
+    rows = []
+    if "include" in config:
+        rows += rows_of(config["include"])
+    return rows + config.get("spec", [])
 
 
-def main(values_path, limits_path):
-    with open(limits_path, "rb") as handle:
-        rows = {row["name"]: row for row in tomllib.load(handle)["spec"]}
+def bound(row):
+    if "min" in row and "max" in row:
+        return f"{row['min']} to {row['max']}"
+    return f"at least {row['min']}" if "min" in row else f"at most {row['max']}"
+
+
+def table(config_path, values_path):
     found = defaultdict(lambda: defaultdict(list))
+    netlists = defaultdict(set)
     with open(values_path) as handle:
         for entry in csv.DictReader(handle):
             corner = entry["where"].split()[0]
             found[entry["row"]][corner].append(float(entry["value"]))
-    print("| Row | Limit | tt | ss_cold | ff_hot | Unit |")
-    print("|---|---|---|---|---|---|")
-    for name, row in rows.items():
-        limit = " to ".join(str(row[key]) for key in ("min", "max") if key in row)
-        bound = ("at least " if "max" not in row else "at most " if "min" not in row else "") + limit
+            netlists[entry["row"]].add(NETLISTS.get(entry["netlist"], entry["netlist"]))
+    lines = []
+    for row in rows_of(config_path):
+        name = row["name"]
         cells = []
         for corner in CORNERS:
             values = found[name].get(corner)
-            cells.append(f"{worst(row, values):.4g}" if values else "no value" if corner in row.get("corners", CORNERS) else "")
+            if values:
+                cells.append(f"{(min if 'min' in row else max)(values):.4g}")
+            else:
+                judged = ["tt"] if "samples" in row else row.get("corners", CORNERS)
+                cells.append("no value" if corner in judged else "")
         stretch = " (stretch)" if row.get("stretch") else ""
-        print(f"| {name}{stretch} | {bound} | {' | '.join(cells)} | {row.get('unit', '')} |")
+        source = ", ".join(sorted(netlists[name])) or "not run"
+        lines.append(f"| {name}{stretch} | {bound(row)} | {' | '.join(cells)} | {row.get('unit', '')} | {source} |")
+    return lines
+
+
+def main(arguments):
+    if not arguments or len(arguments) % 2:
+        sys.exit("usage: results_table.py CONFIG VALUES [CONFIG VALUES ...]")
+    print("| Row | Limit | tt | ss_cold | ff_hot | Unit | Netlist |")
+    print("|---|---|---|---|---|---|---|")
+    for config_path, values_path in zip(arguments[::2], arguments[1::2]):
+        print("\n".join(table(config_path, values_path)))
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:3])
+    main(sys.argv[1:])
