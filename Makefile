@@ -6,7 +6,11 @@ PYTHON ?= python3
 LEAVES := kostep_ldo kostep_bias kostep_dac kostep_stage kostep_replica kostep_combiner kostep_buffer kostep_div8
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist test signoff main clean
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+RING_LEAVES := kostep_stage kostep_replica kostep_combiner
+
+.PHONY: all netlist test signoff main clean layout kit-rules
 
 all: netlist
 
@@ -18,6 +22,28 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist/raw $< >build/netlist/raw/$*.log 2>&1
 	test -s build/netlist/raw/$*.spice
 	$(PYTHON) tools/subckt.py build/netlist/raw/$*.spice >$@
+
+# the drawn cell replaces the estimated wire loads, which LVS would see as extra devices
+build/netlist/lvs/%.spice: build/netlist/%.spice tools/subckt.py
+	@mkdir -p build/netlist/lvs
+	$(PYTHON) tools/subckt.py --no-wire-loads build/netlist/raw/$*.spice >$@
+
+build/netlist/kostep_ring.spice: $(RING_LEAVES:%=build/netlist/lvs/%.spice) spice/kostep_ring.spice
+	cat $^ >$@
+
+netlist: build/netlist/kostep_ring.spice
+
+layout: build/layout/kostep_ring.gds
+
+build/layout/kostep_ring.gds: layout/kostep_ring.tcl layout/mark_resistors.py
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/kostep_ring.tcl >magic.log 2>&1 </dev/null
+	grep "^ring wire" build/layout/magic.log
+	test -s build/layout/kostep_ring.gds
+	$(PYTHON_EXE) layout/mark_resistors.py build/layout/kostep_ring.gds
+
+kit-rules: build/layout/kostep_ring.gds
+	$(PYTHON_EXE) tools/kit_rules.py build/layout/kostep_ring.gds
 
 test: netlist
 	$(PYTHON) -m pytest -q tests

@@ -145,12 +145,17 @@ def _print(figures):
 def main(arguments):
     """Command-line use by the benches' post steps."""
     if len(arguments) < 2:
-        raise MeasureError("usage: measure.py out|ripple|start|trim FILE|FOLDER [FILE]")
+        raise MeasureError("usage: measure.py out|ring|ripple|start|trim FILE|FOLDER [FILE]")
     kind, path = arguments[0], arguments[1]
     if kind == "out":
         time, columns = read_wrdata(path, ["out", "ring"])
         keep = time >= time[-1] - 15e-9
         _print(output_figures(time[keep], columns["out"][keep], columns["ring"][keep]))
+    elif kind == "ring":
+        time, columns = read_wrdata(path, ["sum", "ring"])
+        keep = time >= time[-1] - 15e-9
+        figures = output_figures(time[keep], columns["sum"][keep], columns["ring"][keep])
+        _print({name: figures[name] for name in ("frej_db", "fout_ghz")})
     elif kind == "ripple":
         time, columns = read_wrdata(path, ["ring", "vdd33"])
         before = (time >= 12e-9) & (time <= 20e-9)

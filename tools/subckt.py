@@ -3,9 +3,11 @@ import re
 import sys
 
 
-def restore(text):
+def restore(text, wire_loads=True):
     lines = []
     for line in text.splitlines():
+        if not wire_loads and re.match(r"[Cc]\S*\s", line):
+            continue
         if line.startswith("**.subckt") or line.startswith("**.ends"):
             lines.append(line[2:])
         elif line.startswith("*+") and lines and lines[-1].startswith(".subckt"):
@@ -20,5 +22,8 @@ def restore(text):
 
 
 if __name__ == "__main__":
-    with open(sys.argv[1]) as handle:
-        sys.stdout.write(restore(handle.read()))
+    arguments = sys.argv[1:]
+    wire_loads = "--no-wire-loads" not in arguments
+    paths = [argument for argument in arguments if not argument.startswith("--")]
+    with open(paths[0]) as handle:
+        sys.stdout.write(restore(handle.read(), wire_loads))

@@ -1,0 +1,27 @@
+KOSTEP ring core spectrum at the summing node
+.include ../build/netlist/kostep_bias.spice
+.include ../build/netlist/kostep_dac.spice
+.include ../build/netlist/kostep_buffer.spice
+.include sources.inc
+
+vsup vsup_in 0 {vdd}
+rsup vsup_in vdd12 0.5
+
+xbias vdd12 0 irefpin ifinepin ildo idac ifn irep itap ibuf kostep_bias
+rildo vdd12 ildo 10k
+xdac vdd12 0 idac ifn c0 c1 c2 c3 c4 vtail kostep_dac
+xring vdd12 0 vrefpin vtail irep itap p1 n1 p2 n2 p3 n3 sum vbp vx kostep_ring
+xbuffer vdd12 0 sum ibuf out kostep_buffer
+cout out 0 30f
+
+* kick the ring off its balanced operating point
+.ic v(p1)={ring_cm+0.001} v(n1)={ring_cm-0.001}
+
+.save v(sum) v(p1) v(n1)
+.tran 1p 25n
+
+.control
+run
+wrdata ring.txt v(sum) v(p1)-v(n1)
+.endc
+.end
