@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 RING_LEAVES := kostep_stage kostep_replica kostep_combiner
 
-.PHONY: all netlist test signoff main clean layout kit-rules
+.PHONY: all netlist test signoff main clean layout kit-rules picture
 
 all: netlist
 
@@ -38,14 +38,18 @@ layout: build/layout/kostep_ring.gds
 build/layout/kostep_ring.gds: layout/kostep_ring.tcl layout/mark_resistors.py
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/kostep_ring.tcl >magic.log 2>&1 </dev/null
-	grep "^ring wire" build/layout/magic.log
+	grep " wire:" build/layout/magic.log
 	test -s build/layout/kostep_ring.gds
 	$(PYTHON_EXE) layout/mark_resistors.py build/layout/kostep_ring.gds
 
 kit-rules: build/layout/kostep_ring.gds
 	$(PYTHON_EXE) tools/kit_rules.py build/layout/kostep_ring.gds
 
-test: netlist
+# the committed picture in doc/
+picture: build/layout/kostep_ring.gds
+	$(PYTHON_EXE) tools/layout_png.py build/layout/kostep_ring.gds doc/kostep_ring.png
+
+test: netlist kit-rules
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/kostep.toml
 

@@ -58,10 +58,7 @@ set combiner_devices {
     {c8 cmim 12 12 1 {itap vss}}
 }
 
-set ports {vdd12 vss vref vtail irep itap p1 n1 p2 n2 p3 n3 sum vbp vx}
-
 # grid and pitches in um
-set pad 0.3
 set device_gap 2.5
 set trunk_pitch 1.0
 set slot_pitch 0.8
@@ -97,7 +94,16 @@ proc device_shape {cell} {
     close $handle
     set labels {}
     set unit 0.01
+    set section ""
+    set extent {}
     foreach line [split $text "\n"] {
+        if {[regexp {^<< (\S+) >>} $line -> section]} {continue}
+        if {[lindex $line 0] eq "rect" && $section ne "checkpaint"} {
+            lassign [lrange $line 1 4] x1 y1 x2 y2
+            if {$extent eq ""} {set extent [list $x1 $y1 $x2 $y2]}
+            lassign $extent left bottom right top
+            set extent [list [expr {min($left, $x1)}] [expr {min($bottom, $y1)}] [expr {max($right, $x2)}] [expr {max($top, $y2)}]]
+        }
         if {[lindex $line 0] eq "rlabel"} {
             lassign [lrange $line 2 3] x y
             lappend labels [lindex $line 7] [list $x $y]
@@ -109,6 +115,7 @@ proc device_shape {cell} {
             set unit [expr {0.01 * [lindex $line 1] / [lindex $line 2]}]
         }
     }
+    if {![info exists frame]} {set frame $extent}
     set frame [lmap value $frame {expr {$value * $unit}}]
     set labels [lmap {name position} $labels {list $name [lmap value $position {expr {$value * $unit}}]}]
     return [list $frame [concat {*}$labels]]
@@ -136,7 +143,6 @@ proc stripes {labels fingers parity} {
 
 # one device at lower left x, y; returns its width and pins as net x y
 proc place_device {cell_name device x y} {
-    global pad
     lassign $device name kind width length fingers nets
     box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
     switch $kind {
@@ -230,12 +236,12 @@ proc place_device {cell_name device x y} {
 
 # a leaf cell: devices in a row, one metal3 trunk a net above them, metal4 drops between;
 # returns the trunk heights and two port slots a net in the free zone at the left
-proc draw_leaf {cell_name devices {nets {}}} {
-    global pad device_gap trunk_pitch slot_pitch
+proc draw_leaf {cell_name devices {nets {}} {hubs {}}} {
+    global device_gap trunk_pitch slot_pitch track_pitch
     load $cell_name
     foreach device $devices {
         foreach net [lindex $device 5] {
-            if {$net ni $nets} {lappend nets $net}
+            if {$net ni $nets && $net ni $hubs} {lappend nets $net}
         }
     }
     set zone [expr {[llength $nets] * 2 * $slot_pitch + 1.0}]
@@ -249,16 +255,32 @@ proc draw_leaf {cell_name devices {nets {}}} {
         lappend pins {*}$device_pins
     }
     set right $x
+    set base [expr {$row_top + 2.0}]
+
+    # hub nets: every other pin gets its own wire of one length to the last pin
+    foreach hub $hubs {
+        set ends {}
+        foreach {net px py} $pins {
+            if {$net eq $hub} {lappend ends $px $py}
+        }
+        lassign [lrange $ends end-1 end] hub_x hub_y
+        set wires {}
+        foreach {px py} [lrange $ends 0 end-2] {
+            lappend wires "$hub at [format %.2f $px] um" $px $py $hub_x $hub_y
+        }
+        set base [expr {[equal_wires $wires $base 0] + $track_pitch + 1.0}]
+    }
 
     set trunks {}
     set index 0
     foreach net $nets {
-        set y [expr {$row_top + 2.0 + $index * $trunk_pitch}]
+        set y [expr {$base + $index * $trunk_pitch}]
         rect metal3 0 [expr {$y - 0.2}] $right [expr {$y + 0.2}]
         dict set trunks $net [list $y [expr {0.6 + 2 * $index * $slot_pitch}] [expr {0.6 + (2 * $index + 1) * $slot_pitch}]]
         incr index
     }
     foreach {net px py} $pins {
+        if {$net in $hubs} {continue}
         set y [lindex [dict get $trunks $net] 0]
         rect metal4 [expr {$px - 0.15}] [expr {$py - 0.15}] [expr {$px + 0.15}] [expr {$y + 0.15}]
         square via3 $px $y
@@ -283,13 +305,38 @@ proc track {points height {name ""}} {
         label $name c metal5
         port make
     }
-    return [expr {abs($high - $low)}]
+}
+
+# wires of one length and layer set: each track is raised until riser, run and riser add up to
+# the length of the longest run at the lowest level; returns the highest level used
+proc equal_wires {wires lowest label} {
+    global track_pitch
+    set longest 0
+    foreach {name x1 y1 x2 y2} $wires {
+        set longest [expr {max($longest, abs($x2 - $x1) - $y1 - $y2)}]
+    }
+    set length [expr {$longest + 2 * $lowest}]
+    set used {}
+    foreach {name x1 y1 x2 y2} $wires {
+        set level [snap [expr {($length + $y1 + $y2 - abs($x2 - $x1)) / 2}]]
+        set low [expr {min($x1, $x2) - 1}]
+        set high [expr {max($x1, $x2) + 1}]
+        foreach {other other_low other_high} $used {
+            if {abs($other - $level) < $track_pitch && $low < $other_high && $high > $other_low} {
+                error "track of $name at $level um collides"
+            }
+        }
+        lappend used $level $low $high
+        track [list $x1 $y1 $x2 $y2] $level [expr {$label ? $name : ""}]
+        puts [format "%s wire: %.3f um" $name [expr {2 * $level - $y1 - $y2 + abs($x2 - $x1)}]]
+    }
+    return [tcl::mathfunc::max {*}[lmap {level low high} $used {set level}]]
 }
 
 # leaf cells
 set leaf(kostep_stage) [draw_leaf kostep_stage $stage_devices {inp inn outp outn}]
 set leaf(kostep_replica) [draw_leaf kostep_replica $replica_devices]
-set leaf(kostep_combiner) [draw_leaf kostep_combiner $combiner_devices]
+set leaf(kostep_combiner) [draw_leaf kostep_combiner $combiner_devices {} tapdrain]
 
 # row: combiner, replica, three stages, dummy stage
 load kostep_ring
@@ -345,34 +392,14 @@ foreach {net ends} $phases {
     set height [expr {$height + $track_pitch}]
 }
 
-# ring wires: each track height is set so that riser plus run plus riser is the same length,
-# the closing wires (stage3 back to stage1) being the longest run
-set ring {p2 {stage1 outp stage2 inp} n2 {stage1 outn stage2 inn} p3 {stage2 outp stage3 inp} n3 {stage2 outn stage3 inn} \
-    n1 {stage3 outp stage1 inn} p1 {stage3 outn stage1 inp}}
-set longest 0
-foreach {net ends} $ring {
+# ring wires, the closing pair (stage3 back to stage1) having the longest run
+set wires {}
+foreach {net ends} {p2 {stage1 outp stage2 inp} n2 {stage1 outn stage2 inn} p3 {stage2 outp stage3 inp} \
+        n3 {stage2 outn stage3 inn} n1 {stage3 outp stage1 inn} p1 {stage3 outn stage1 inp}} {
     lassign $ends from from_port to to_port
-    lassign [port_point $from $from_port] x1 y1
-    lassign [port_point $to $to_port] x2 y2
-    set run [expr {abs($x2 - $x1)}]
-    set longest [expr {max($longest, $run - $y1 - $y2)}]
+    lappend wires $net {*}[port_point $from $from_port] {*}[port_point $to $to_port]
 }
-set ring_length [expr {$longest + 2 * ($height + 1.0)}]
-set used {}
-foreach {net ends} $ring {
-    lassign $ends from from_port to to_port
-    lassign [port_point $from $from_port] x1 y1
-    lassign [port_point $to $to_port] x2 y2
-    set level [snap [expr {($ring_length + $y1 + $y2 - abs($x2 - $x1)) / 2}]]
-    foreach {other low high} $used {
-        if {abs($other - $level) < $track_pitch && [expr {min($x1, $x2)}] < $high && [expr {max($x1, $x2)}] > $low} {
-            error "ring track of $net at $level um collides"
-        }
-    }
-    lappend used $level [expr {min($x1, $x2) - 1}] [expr {max($x1, $x2) + 1}]
-    track [list $x1 $y1 $x2 $y2] $level $net
-    puts [format "ring wire %s: %.3f um" $net [expr {2 * $level - $y1 - $y2 + abs($x2 - $x1)}]]
-}
+equal_wires $wires [expr {$height + 1.0}] 1
 
 save kostep_ring
 gds write kostep_ring.gds
