@@ -7,8 +7,12 @@ set stage_devices {
     {m1 nmos 126 0.13 30 {outn inp tail}}
     {m2 nmos 126 0.13 30 {outp inn tail}}
 }
+
+# tail units, three beside the pair and seven in the row over the trunks to halve the stage width
+set stage_upper {}
 foreach unit {0 1 2 3 4 5 6 7 8 9} {
-    lappend stage_devices [list m5_$unit nmos 12 3 3 {tail vtail vss}]
+    set row [expr {$unit < 3 ? "stage_devices" : "stage_upper"}]
+    lappend $row [list m5_$unit nmos 12 3 3 {tail vtail vss}]
 }
 
 set replica_devices {
@@ -69,7 +73,7 @@ proc snap {value} {
 }
 
 proc rect {layer x1 y1 x2 y2} {
-    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    box values [snap [expr {min($x1, $x2)}]]um [snap [expr {min($y1, $y2)}]]um [snap [expr {max($x1, $x2)}]]um [snap [expr {max($y1, $y2)}]]um
     paint $layer
 }
 
@@ -234,12 +238,14 @@ proc place_device {cell_name device x y} {
     return [list [expr {$right - $left}] [expr {$top - $bottom}] $pins]
 }
 
-# a leaf cell: devices in a row, one metal3 trunk a net above them, metal4 drops between;
-# returns the trunk heights and two port slots a net in the free zone at the left
-proc draw_leaf {cell_name devices {nets {}} {hubs {}}} {
-    global device_gap trunk_pitch slot_pitch track_pitch
+# a leaf cell: a row of devices under the trunks and an optional row over them, one metal3
+# trunk a net, metal4 drops from the pins; returns the trunk heights with two port slots a net
+# in the free zone at the left, the width and the height
+proc draw_leaf {cell_name devices upper {nets {}} {hubs {}}} {
+    global device_gap trunk_pitch slot_pitch track_pitch occupied
     load $cell_name
-    foreach device $devices {
+    set occupied {}
+    foreach device [concat $devices $upper] {
         foreach net [lindex $device 5] {
             if {$net ni $nets && $net ni $hubs} {lappend nets $net}
         }
@@ -275,9 +281,29 @@ proc draw_leaf {cell_name devices {nets {}} {hubs {}}} {
     set index 0
     foreach net $nets {
         set y [expr {$base + $index * $trunk_pitch}]
-        rect metal3 0 [expr {$y - 0.2}] $right [expr {$y + 0.2}]
         dict set trunks $net [list $y [expr {0.6 + 2 * $index * $slot_pitch}] [expr {0.6 + (2 * $index + 1) * $slot_pitch}]]
         incr index
+    }
+    set top [expr {$base + $index * $trunk_pitch}]
+
+    set x $zone
+    foreach device $upper {
+        lassign [place_device $cell_name $device $x [expr {$top + 1.0}]] width height device_pins
+        set x [expr {$x + $width + $device_gap}]
+        set right [expr {max($right, $x)}]
+        set row_top [expr {max($row_top, $top + 1.0 + $height)}]
+        lappend pins {*}$device_pins
+    }
+    set top [expr {max($top, $row_top)}]
+
+    # each trunk ends at its last pin
+    set reach {}
+    foreach {net px py} $pins {
+        if {![dict exists $reach $net] || $px > [dict get $reach $net]} {dict set reach $net $px}
+    }
+    dict for {net entry} $trunks {
+        set y [lindex $entry 0]
+        rect metal3 0 [expr {$y - 0.2}] [expr {[dict get $reach $net] + 0.2}] [expr {$y + 0.2}]
     }
     foreach {net px py} $pins {
         if {$net in $hubs} {continue}
@@ -285,64 +311,82 @@ proc draw_leaf {cell_name devices {nets {}} {hubs {}}} {
         rect metal4 [expr {$px - 0.15}] [expr {$py - 0.15}] [expr {$px + 0.15}] [expr {$y + 0.15}]
         square via3 $px $y
     }
-    return [list $trunks $right]
+    return [list $trunks $right $top]
 }
 
-# top-level wire: metal4 risers from trunk points to one metal5 track
+# wire of metal4 risers from the given points to one metal5 track; every track of the cell
+# is kept in occupied so that a track laid over another one is refused
 proc track {points height {name ""}} {
-    set xs {}
+    global occupied
+    set xs [lmap {x y} $points {set x}]
+    set low [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+    set high [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+    foreach {other other_low other_high} $occupied {
+        if {abs($other - $height) < 0.8 && $low < $other_high && $high > $other_low} {
+            error "track at $height um runs over another one"
+        }
+    }
+    lappend occupied $height $low $high
     foreach {x y} $points {
         rect metal4 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$height + 0.15}]
         square via3 $x $y
         square via4 $x $height
-        lappend xs $x
     }
-    set low [tcl::mathfunc::min {*}$xs]
-    set high [tcl::mathfunc::max {*}$xs]
-    rect metal5 [expr {$low - 0.2}] [expr {$height - 0.2}] [expr {$high + 0.2}] [expr {$height + 0.2}]
+    rect metal5 $low [expr {$height - 0.2}] $high [expr {$height + 0.2}]
     if {$name ne ""} {
-        box values [snap [expr {($low + $high) / 2}]]um [snap $height]um [snap [expr {($low + $high) / 2}]]um [snap $height]um
+        set middle [expr {($low + $high) / 2}]
+        box values [snap $middle]um [snap $height]um [snap $middle]um [snap $height]um
         label $name c metal5
         port make
+    }
+}
+
+# lowest free track level from start, on the track pitch, for a run across the points
+proc free_level {points start} {
+    global occupied track_pitch
+    set xs [lmap {x y} $points {set x}]
+    set low [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+    set high [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+    set level $start
+    while 1 {
+        set clear 1
+        foreach {other other_low other_high} $occupied {
+            if {abs($other - $level) < 0.8 && $low < $other_high && $high > $other_low} {set clear 0}
+        }
+        if {$clear} {return $level}
+        set level [expr {$level + $track_pitch}]
     }
 }
 
 # wires of one length and layer set: each track is raised until riser, run and riser add up to
 # the length of the longest run at the lowest level; returns the highest level used
 proc equal_wires {wires lowest label} {
-    global track_pitch
     set longest 0
     foreach {name x1 y1 x2 y2} $wires {
         set longest [expr {max($longest, abs($x2 - $x1) - $y1 - $y2)}]
     }
     set length [expr {$longest + 2 * $lowest}]
-    set used {}
+    set highest $lowest
     foreach {name x1 y1 x2 y2} $wires {
         set level [snap [expr {($length + $y1 + $y2 - abs($x2 - $x1)) / 2}]]
-        set low [expr {min($x1, $x2) - 1}]
-        set high [expr {max($x1, $x2) + 1}]
-        foreach {other other_low other_high} $used {
-            if {abs($other - $level) < $track_pitch && $low < $other_high && $high > $other_low} {
-                error "track of $name at $level um collides"
-            }
-        }
-        lappend used $level $low $high
         track [list $x1 $y1 $x2 $y2] $level [expr {$label ? $name : ""}]
         puts [format "%s wire: %.3f um" $name [expr {2 * $level - $y1 - $y2 + abs($x2 - $x1)}]]
+        set highest [expr {max($highest, $level)}]
     }
-    return [tcl::mathfunc::max {*}[lmap {level low high} $used {set level}]]
+    return $highest
 }
 
 # leaf cells
-set leaf(kostep_stage) [draw_leaf kostep_stage $stage_devices {inp inn outp outn}]
-set leaf(kostep_replica) [draw_leaf kostep_replica $replica_devices]
-set leaf(kostep_combiner) [draw_leaf kostep_combiner $combiner_devices {} tapdrain]
+set leaf(kostep_stage) [draw_leaf kostep_stage $stage_devices $stage_upper {inp inn outp outn}]
+set leaf(kostep_replica) [draw_leaf kostep_replica $replica_devices {}]
+set leaf(kostep_combiner) [draw_leaf kostep_combiner $combiner_devices {} {} tapdrain]
 
-# row: combiner, replica, three stages, dummy stage
+# row: replica, three stages, dummy stage, combiner
 load kostep_ring
+set occupied {}
 set x 0
 set places {}
-foreach {instance cell_name} {combiner kostep_combiner replica kostep_replica stage1 kostep_stage stage2 kostep_stage stage3 kostep_stage dummy kostep_stage} {
+foreach {instance cell_name} {replica kostep_replica stage1 kostep_stage stage2 kostep_stage stage3 kostep_stage dummy kostep_stage combiner kostep_combiner} {
     box values [snap $x]um 0um [snap $x]um 0um
     getcell $cell_name child 0 0
     dict set places $instance [list $x $cell_name]
@@ -356,15 +400,28 @@ proc port_point {instance net {slot 1}} {
     return [list [expr {$x + ($slot == 1 ? $first : $second)}] $y]
 }
 
-set channel 0
-foreach cell_name [array names leaf] {
-    dict for {net entry} [lindex $leaf($cell_name) 0] {
-        set channel [expr {max($channel, [lindex $entry 0])}]
-    }
+# ring wires just over the stages, the closing pair (stage3 back to stage1) having the longest run
+set wires {}
+foreach {net ends} {p2 {stage1 outp stage2 inp} n2 {stage1 outn stage2 inn} p3 {stage2 outp stage3 inp} \
+        n3 {stage2 outn stage3 inn} n1 {stage3 outp stage1 inn} p1 {stage3 outn stage1 inp}} {
+    lassign $ends from from_port to to_port
+    lappend wires $net {*}[port_point $from $from_port] {*}[port_point $to $to_port]
 }
-set height [expr {$channel + 3.0}]
+equal_wires $wires [expr {[lindex $leaf(kostep_stage) 2] + 1.5}] 1
 
-# shared nets
+# combiner branches of the ring phases, in the free levels between the ring wires
+set stage_top [expr {[lindex $leaf(kostep_stage) 2] + 1.5}]
+foreach {net ends} {p1 {stage1 inp t1} p3 {stage3 inp t2} n2 {stage2 inn t3} n1 {stage1 inn d1} n3 {stage3 inn d2} p2 {stage2 inp d3}} {
+    lassign $ends stage stage_port combiner_port
+    set points [concat [port_point $stage $stage_port 2] [port_point combiner $combiner_port]]
+    track $points [free_level $points $stage_top]
+}
+
+# shared nets over every cell
+set height 0
+foreach cell_name [array names leaf] {
+    set height [expr {max($height, [lindex $leaf($cell_name) 2] + 2.0)}]
+}
 set stages {stage1 stage2 stage3}
 set shared [list \
     vdd12 [list {replica vdd12} {combiner vdd12} {*}[lmap s $stages {list $s vdd12}]] \
@@ -375,31 +432,11 @@ set shared [list \
 set vss_points [list {replica vss} {combiner vss} {*}[lmap s $stages {list $s vss}]]
 foreach net {vdd12 vss vtail vbp inp inn outp outn tail} {lappend vss_points [list dummy $net]}
 lappend shared vss $vss_points
-
 foreach {net members} $shared {
     set points {}
     foreach member $members {lappend points {*}[port_point {*}$member]}
-    track $points $height $net
-    set height [expr {$height + $track_pitch}]
+    track $points [free_level $points $height] $net
 }
-
-# combiner branches of the ring phases
-set phases {p1 {stage1 inp t1} p3 {stage3 inp t2} n2 {stage2 inn t3} \
-    n1 {stage1 inn d1} n3 {stage3 inn d2} p2 {stage2 inp d3}}
-foreach {net ends} $phases {
-    lassign $ends stage stage_port combiner_port
-    track [concat [port_point $stage $stage_port 2] [port_point combiner $combiner_port]] $height
-    set height [expr {$height + $track_pitch}]
-}
-
-# ring wires, the closing pair (stage3 back to stage1) having the longest run
-set wires {}
-foreach {net ends} {p2 {stage1 outp stage2 inp} n2 {stage1 outn stage2 inn} p3 {stage2 outp stage3 inp} \
-        n3 {stage2 outn stage3 inn} n1 {stage3 outp stage1 inn} p1 {stage3 outn stage1 inp}} {
-    lassign $ends from from_port to to_port
-    lappend wires $net {*}[port_point $from $from_port] {*}[port_point $to $to_port]
-}
-equal_wires $wires [expr {$height + 1.0}] 1
 
 save kostep_ring
 gds write kostep_ring.gds
