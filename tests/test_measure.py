@@ -102,6 +102,14 @@ def test_flat_or_edgeless_signal_fails():
         measure.output_figures(time, np.sin(time * 1e9), np.linspace(-1, 1, 100))
 
 
+def test_ring_mode_prints_only_the_rejection_and_frequency(capsys):
+    measure.main(["ring", str(CASES / "tones.txt")])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert set(printed) == {"frej_db", "fout_ghz"}
+    assert float(printed["frej_db"]) == pytest.approx(20 * math.log10(0.1 / 0.02), abs=0.1)
+    assert float(printed["fout_ghz"]) == pytest.approx(6.0, rel=1e-3)
+
+
 def test_command_line_fails_on_unknown_kind(capsys):
     with pytest.raises(measure.MeasureError):
         measure.main(["spectrum", str(CASES / "tones.txt")])
