@@ -5,7 +5,7 @@ The plan of KOSTEP was reviewed before any circuit was drawn. Each finding below
 worked through by hand against the plan, its severity, the change made to the design, and the run that covers
 it. A run named as ``signoff sim signoff/kostep.toml BENCH`` is one bench of ``signoff run
 signoff/kostep.toml``, which CI runs whole at the three corners. Findings 14 to 16 came from a second reading of
-the plan. Parts named as not built yet stand in ``signoff/pending``.
+the plan, and 17 to 21 from the review of the changed ring stage. Parts named as not built yet stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -119,3 +119,44 @@ the plan. Parts named as not built yet stand in ``signoff/pending``.
      - The start-up wait will begin only after clk_div edges are seen, with a time-out to error, and the logic
        bench will start the clock before, during and after the first window.
      - logic bench, not built yet (pending)
+   * - 17
+     - With the taps, coupling capacitors and bottom plates taken as two thirds of each ring node's
+       capacitance, a cross ratio of 0.43 to 0.5 would run the ring at 1.0 to 1.1 GHz at code 16, and 2 GHz
+       would need 6 to 8 mA in the ring and 13 to 15 mA in all.
+     - risk to supply_current and trim_error
+     - The premise did not hold: the next stage's input pair and the cross pair hold most of each node's
+       capacitance, and the taps hang behind source followers. The input pair runs at a higher current density
+       and the cross pair makes up the gain, so the ring makes 2 GHz within its current budget.
+     - trim bench (codes 0 and 31 printed) and supply_current at tt code 31 with its own budget row
+       supply_current_budget
+   * - 18
+     - gm/Id moves with code as well as corner, so no fixed ratio of cross tail to input tail gives a stage gain
+       of 4 at ff_hot and code 31 and keeps gm_x R under 1 at ss_cold and code 0.
+     - risk to swing and rejection at ff_hot, or a latched stage at ss_cold
+     - The input tail is larger than the cross tail at every code, so the ring cannot hold a DC state.
+       Hysteresis at ss_cold low codes is accepted where the ring swing holds, the ring starts from enable and
+       the frequency rises with every code.
+     - out bench (own row ring_swing_budget at codes 0 and 31), start bench at every corner, trim bench (codes 0
+       and 31), stage bench at every corner (own row stage_gain_budget)
+   * - 19
+     - A tap's threshold error scales its whole current, and its second harmonic is about twice its third. With
+       a threshold sigma of 3 mV the worst of 30 samples leaves 17 to 19 dB of second-harmonic rejection.
+     - second_harmonic_rejection_mismatch fails
+     - Taps sized for a threshold sigma of 1.8 mV or less, behind six matched source followers, with the
+       combiner and buffer making up the followers' loss.
+     - out bench, 30-sample rows at code 16
+   * - 20
+     - With the cross pair the load drop also sets gm_x R, so the frequency moves about twice as much for an
+       error in the drop, and vx must settle to about 2 mV at enable and pass less of the vdd12 ripple.
+     - risk to startup and supply_ripple
+     - The first circuit's margins cover it. Should either row lose half its margin, the drop is made from a
+       current through an rppd hung from vdd12 with no vx capacitor.
+     - start bench (vx settle time printed) and ripple bench at every corner
+   * - 21
+     - The short benches start from the balanced operating point, and once the ring swings the taps' current
+       steps up, vdd12 dips and vx holds part of the dip for tens of nanoseconds. The trim runs, the ripple
+       reference and the start bench's short reference carry part of that transient.
+     - risk to main_typical, supply_ripple and startup
+     - Each short bench prints the drift of the per-period frequency across its window and settles for as long
+       as keeps it under 0.05%. The start bench takes its reference from the end of its own run.
+     - own rows out_drift, trim_drift, ripple_drift and start_drift at every corner

@@ -167,7 +167,7 @@ def _print(figures):
 def main(arguments):
     """Command-line use by the benches' post steps."""
     if len(arguments) < 2:
-        raise MeasureError("usage: measure.py out|ripple|start|trim FILE|FOLDER")
+        raise MeasureError("usage: measure.py out|ring|ripple|start|trim FILE|FOLDER")
     kind, path = arguments[0], arguments[1]
     if kind == "out":
         time, columns = read_wrdata(path, ["out", "clk_div", "ring"] + RING_NODES)
@@ -180,6 +180,13 @@ def main(arguments):
         figures["drift_pct"] = frequency_drift_pct(time, columns["ring"], start, time[-1])
         figures["ring_swing_mvpp"] = smallest_swing_mvpp([columns[name][keep] for name in RING_NODES])
         _print(figures)
+    elif kind == "ring":
+        time, columns = read_wrdata(path, ["sum", "ring"])
+        start = time[-1] - 15e-9
+        keep = time >= start
+        figures = output_figures(time[keep], columns["sum"][keep], columns["ring"][keep])
+        figures["drift_pct"] = frequency_drift_pct(time, columns["ring"], start, time[-1])
+        _print({name: figures[name] for name in ("frej_db", "fout_ghz", "drift_pct")})
     elif kind == "ripple":
         time, columns = read_wrdata(path, ["ring", "vdd33"])
         before = (time >= RIPPLE_START - 8e-9) & (time <= RIPPLE_START)
