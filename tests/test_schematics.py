@@ -18,3 +18,9 @@ def test_core_schematics_match_their_generator(tmp_path):
     subprocess.run([sys.executable, "core.py", str(tmp_path)], cwd=ROOT / "xschem" / "gen", check=True, capture_output=True)
     for cell in ("stage", "replica", "dac", "bias"):
         assert (tmp_path / f"kostep_{cell}.sch").read_text() == (ROOT / "xschem" / f"kostep_{cell}.sch").read_text()
+
+
+def test_combiner_and_buffer_schematics_match_their_generator(tmp_path):
+    subprocess.run([sys.executable, "combiner.py", str(tmp_path)], cwd=ROOT / "xschem" / "gen", check=True)
+    for cell in ("combiner", "buffer"):
+        assert (tmp_path / f"kostep_{cell}.sch").read_text() == (ROOT / "xschem" / f"kostep_{cell}.sch").read_text()

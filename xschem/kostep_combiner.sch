@@ -4,199 +4,316 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} 0 -600 0 0 {name=p1 lab=vdd12}
-C {devices/iopin.sym} 0 -570 0 0 {name=p2 lab=vss}
-C {devices/ipin.sym} 0 -540 0 0 {name=p3 lab=t1}
-C {devices/ipin.sym} 0 -510 0 0 {name=p4 lab=t2}
-C {devices/ipin.sym} 0 -480 0 0 {name=p5 lab=t3}
-C {devices/ipin.sym} 0 -450 0 0 {name=p6 lab=d1}
-C {devices/ipin.sym} 0 -420 0 0 {name=p7 lab=d2}
-C {devices/ipin.sym} 0 -390 0 0 {name=p8 lab=d3}
-C {devices/ipin.sym} 0 -360 0 0 {name=p9 lab=itap}
-C {devices/opin.sym} 0 -330 0 0 {name=p10 lab=sum}
-T {taps} 0 -700 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 300 -600 0 0 {name=C1 model=cap_cmim w=21u l=21u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 300 -630 0 1 {name=l1 lab=g1}
-C {devices/lab_pin.sym} 300 -570 0 1 {name=l2 lab=t1}
-T {21u x 21u, 660 fF: the gate gets 92% of the ring swing} 280 -550 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 900 -600 0 0 {name=R1 w=0.5u l=2u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 900 -630 0 1 {name=l3 lab=g1}
-C {devices/lab_pin.sym} 900 -570 0 1 {name=l4 lab=itap}
-T {6.6k: 4.4 ns with the coupling cap, so the tap bias settles within the first 15 ns, and still far above the cap's 120 ohm at 2 GHz} 880 -550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -600 0 0 {name=M1 l=0.13u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1480 -600 0 0 {name=l5 lab=g1}
-C {devices/lab_pin.sym} 1520 -630 0 1 {name=l6 lab=tapdrain}
-C {devices/lab_pin.sym} 1520 -600 0 1 {name=l7 lab=vss}
-C {devices/lab_pin.sym} 1520 -570 0 1 {name=l8 lab=vss}
-T {w=50u l=0.13u: sigma(vt) near 2.8 mV in the kit's mismatch model, 51 fF on the ring node} 1480 -550 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2200 -600 0 0 {name=C21 value=2f}
-C {devices/lab_pin.sym} 2200 -630 0 1 {name=l9 lab=g1}
-C {devices/lab_pin.sym} 2200 -570 0 1 {name=l10 lab=vss}
-T {wire} 2220 -610 0 0 0.2 0.2 {}
-C {devices/capa.sym} 150 -600 0 0 {name=C31 value=2f}
-C {devices/lab_pin.sym} 150 -630 0 1 {name=l11 lab=t1}
-C {devices/lab_pin.sym} 150 -570 0 1 {name=l12 lab=vss}
-T {wire} 170 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 -350 0 0 {name=C2 model=cap_cmim w=21u l=21u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 300 -380 0 1 {name=l13 lab=g2}
-C {devices/lab_pin.sym} 300 -320 0 1 {name=l14 lab=t2}
-C {sg13g2_pr/rhigh.sym} 900 -350 0 0 {name=R2 w=0.5u l=2u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 900 -380 0 1 {name=l15 lab=g2}
-C {devices/lab_pin.sym} 900 -320 0 1 {name=l16 lab=itap}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -350 0 0 {name=M2 l=0.13u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1480 -350 0 0 {name=l17 lab=g2}
-C {devices/lab_pin.sym} 1520 -380 0 1 {name=l18 lab=tapdrain}
-C {devices/lab_pin.sym} 1520 -350 0 1 {name=l19 lab=vss}
-C {devices/lab_pin.sym} 1520 -320 0 1 {name=l20 lab=vss}
-C {devices/capa.sym} 2200 -350 0 0 {name=C22 value=2f}
-C {devices/lab_pin.sym} 2200 -380 0 1 {name=l21 lab=g2}
-C {devices/lab_pin.sym} 2200 -320 0 1 {name=l22 lab=vss}
-T {wire} 2220 -360 0 0 0.2 0.2 {}
-C {devices/capa.sym} 150 -350 0 0 {name=C32 value=2f}
-C {devices/lab_pin.sym} 150 -380 0 1 {name=l23 lab=t2}
-C {devices/lab_pin.sym} 150 -320 0 1 {name=l24 lab=vss}
-T {wire} 170 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 -100 0 0 {name=C3 model=cap_cmim w=21u l=21u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 300 -130 0 1 {name=l25 lab=g3}
-C {devices/lab_pin.sym} 300 -70 0 1 {name=l26 lab=t3}
-C {sg13g2_pr/rhigh.sym} 900 -100 0 0 {name=R3 w=0.5u l=2u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 900 -130 0 1 {name=l27 lab=g3}
-C {devices/lab_pin.sym} 900 -70 0 1 {name=l28 lab=itap}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -100 0 0 {name=M3 l=0.13u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1480 -100 0 0 {name=l29 lab=g3}
-C {devices/lab_pin.sym} 1520 -130 0 1 {name=l30 lab=tapdrain}
-C {devices/lab_pin.sym} 1520 -100 0 1 {name=l31 lab=vss}
-C {devices/lab_pin.sym} 1520 -70 0 1 {name=l32 lab=vss}
-C {devices/capa.sym} 2200 -100 0 0 {name=C23 value=2f}
-C {devices/lab_pin.sym} 2200 -130 0 1 {name=l33 lab=g3}
-C {devices/lab_pin.sym} 2200 -70 0 1 {name=l34 lab=vss}
-T {wire} 2220 -110 0 0 0.2 0.2 {}
-C {devices/capa.sym} 150 -100 0 0 {name=C33 value=2f}
-C {devices/lab_pin.sym} 150 -130 0 1 {name=l35 lab=t3}
-C {devices/lab_pin.sym} 150 -70 0 1 {name=l36 lab=vss}
-T {wire} 170 -110 0 0 0.2 0.2 {}
-T {dummy taps} 2400 -700 0 0 0.3 0.3 {}
-T {same parts as the taps, so every ring node sees the same load} 2400 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2700 -600 0 0 {name=C4 model=cap_cmim w=21u l=21u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2700 -630 0 1 {name=l37 lab=g4}
-C {devices/lab_pin.sym} 2700 -570 0 1 {name=l38 lab=d1}
-C {sg13g2_pr/rhigh.sym} 3300 -600 0 0 {name=R4 w=0.5u l=2u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 3300 -630 0 1 {name=l39 lab=g4}
-C {devices/lab_pin.sym} 3300 -570 0 1 {name=l40 lab=itap}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3900 -600 0 0 {name=M4 l=0.13u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 3880 -600 0 0 {name=l41 lab=g4}
-C {devices/lab_pin.sym} 3920 -630 0 1 {name=l42 lab=dummydrain}
-C {devices/lab_pin.sym} 3920 -600 0 1 {name=l43 lab=vss}
-C {devices/lab_pin.sym} 3920 -570 0 1 {name=l44 lab=vss}
-C {devices/capa.sym} 4600 -600 0 0 {name=C24 value=2f}
-C {devices/lab_pin.sym} 4600 -630 0 1 {name=l45 lab=g4}
-C {devices/lab_pin.sym} 4600 -570 0 1 {name=l46 lab=vss}
-T {wire} 4620 -610 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2550 -600 0 0 {name=C34 value=2f}
-C {devices/lab_pin.sym} 2550 -630 0 1 {name=l47 lab=d1}
-C {devices/lab_pin.sym} 2550 -570 0 1 {name=l48 lab=vss}
-T {wire} 2570 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2700 -350 0 0 {name=C5 model=cap_cmim w=21u l=21u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2700 -380 0 1 {name=l49 lab=g5}
-C {devices/lab_pin.sym} 2700 -320 0 1 {name=l50 lab=d2}
-C {sg13g2_pr/rhigh.sym} 3300 -350 0 0 {name=R5 w=0.5u l=2u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 3300 -380 0 1 {name=l51 lab=g5}
-C {devices/lab_pin.sym} 3300 -320 0 1 {name=l52 lab=itap}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3900 -350 0 0 {name=M5 l=0.13u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 3880 -350 0 0 {name=l53 lab=g5}
-C {devices/lab_pin.sym} 3920 -380 0 1 {name=l54 lab=dummydrain}
-C {devices/lab_pin.sym} 3920 -350 0 1 {name=l55 lab=vss}
-C {devices/lab_pin.sym} 3920 -320 0 1 {name=l56 lab=vss}
-C {devices/capa.sym} 4600 -350 0 0 {name=C25 value=2f}
-C {devices/lab_pin.sym} 4600 -380 0 1 {name=l57 lab=g5}
-C {devices/lab_pin.sym} 4600 -320 0 1 {name=l58 lab=vss}
-T {wire} 4620 -360 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2550 -350 0 0 {name=C35 value=2f}
-C {devices/lab_pin.sym} 2550 -380 0 1 {name=l59 lab=d2}
-C {devices/lab_pin.sym} 2550 -320 0 1 {name=l60 lab=vss}
-T {wire} 2570 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2700 -100 0 0 {name=C6 model=cap_cmim w=21u l=21u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2700 -130 0 1 {name=l61 lab=g6}
-C {devices/lab_pin.sym} 2700 -70 0 1 {name=l62 lab=d3}
-C {sg13g2_pr/rhigh.sym} 3300 -100 0 0 {name=R6 w=0.5u l=2u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 3300 -130 0 1 {name=l63 lab=g6}
-C {devices/lab_pin.sym} 3300 -70 0 1 {name=l64 lab=itap}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3900 -100 0 0 {name=M6 l=0.13u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 3880 -100 0 0 {name=l65 lab=g6}
-C {devices/lab_pin.sym} 3920 -130 0 1 {name=l66 lab=dummydrain}
-C {devices/lab_pin.sym} 3920 -100 0 1 {name=l67 lab=vss}
-C {devices/lab_pin.sym} 3920 -70 0 1 {name=l68 lab=vss}
-C {devices/capa.sym} 4600 -100 0 0 {name=C26 value=2f}
-C {devices/lab_pin.sym} 4600 -130 0 1 {name=l69 lab=g6}
-C {devices/lab_pin.sym} 4600 -70 0 1 {name=l70 lab=vss}
-T {wire} 4620 -110 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2550 -100 0 0 {name=C36 value=2f}
-C {devices/lab_pin.sym} 2550 -130 0 1 {name=l71 lab=d3}
-C {devices/lab_pin.sym} 2550 -70 0 1 {name=l72 lab=vss}
-T {wire} 2570 -110 0 0 0.2 0.2 {}
-T {summing cascode and load} 0 200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 300 0 0 {name=M7 l=0.13u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 300 300 0 0 {name=l73 lab=vcas}
-C {devices/lab_pin.sym} 340 270 0 1 {name=l74 lab=sum}
-C {devices/lab_pin.sym} 340 300 0 1 {name=l75 lab=vss}
-C {devices/lab_pin.sym} 340 330 0 1 {name=l76 lab=tapdrain}
-T {w=30u: a wider cascode lowers the tap drains' impedance but loads the summing node more} 300 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1000 300 0 0 {name=R7 w=2u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1000 270 0 1 {name=l77 lab=vdd12}
-C {devices/lab_pin.sym} 1000 330 0 1 {name=l78 lab=sum}
-T {680 ohm: 0.3 V drop at the taps' 0.45 mA} 980 350 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1800 300 0 0 {name=C41 value=8f}
-C {devices/lab_pin.sym} 1800 270 0 1 {name=l79 lab=sum}
-C {devices/lab_pin.sym} 1800 330 0 1 {name=l80 lab=vss}
-T {wire} 1820 290 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2200 300 0 0 {name=C42 value=5f}
-C {devices/lab_pin.sym} 2200 270 0 1 {name=l81 lab=tapdrain}
-C {devices/lab_pin.sym} 2200 330 0 1 {name=l82 lab=vss}
-T {wire} 2220 290 0 0 0.2 0.2 {}
-T {dummy cascode and load} 2400 200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2720 300 0 0 {name=M8 l=0.13u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2700 300 0 0 {name=l83 lab=vcas}
-C {devices/lab_pin.sym} 2740 270 0 1 {name=l84 lab=dummy}
-C {devices/lab_pin.sym} 2740 300 0 1 {name=l85 lab=vss}
-C {devices/lab_pin.sym} 2740 330 0 1 {name=l86 lab=dummydrain}
-C {sg13g2_pr/rppd.sym} 3400 300 0 0 {name=R8 w=2u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 3400 270 0 1 {name=l87 lab=vdd12}
-C {devices/lab_pin.sym} 3400 330 0 1 {name=l88 lab=dummy}
-C {devices/capa.sym} 4200 300 0 0 {name=C43 value=8f}
-C {devices/lab_pin.sym} 4200 270 0 1 {name=l89 lab=dummy}
-C {devices/lab_pin.sym} 4200 330 0 1 {name=l90 lab=vss}
-T {wire} 4220 290 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4600 300 0 0 {name=C44 value=5f}
-C {devices/lab_pin.sym} 4600 270 0 1 {name=l91 lab=dummydrain}
-C {devices/lab_pin.sym} 4600 330 0 1 {name=l92 lab=vss}
-T {wire} 4620 290 0 0 0.2 0.2 {}
-T {cascode gate} 0 600 0 0 0.3 0.3 {}
-C {sg13g2_pr/rhigh.sym} 300 700 0 0 {name=R9 w=0.5u l=1.4u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 300 670 0 1 {name=l93 lab=vdd12}
-C {devices/lab_pin.sym} 300 730 0 1 {name=l94 lab=vcas}
-C {sg13g2_pr/rhigh.sym} 900 700 0 0 {name=R10 w=0.5u l=7.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 900 670 0 1 {name=l95 lab=vcas}
-C {devices/lab_pin.sym} 900 730 0 1 {name=l96 lab=vss}
-T {divider to 1.0 V at 41 uA} 280 750 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 700 0 0 {name=C7 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1500 670 0 1 {name=l97 lab=vcas}
-C {devices/lab_pin.sym} 1500 730 0 1 {name=l98 lab=vss}
-C {devices/capa.sym} 2200 700 0 0 {name=C45 value=5f}
-C {devices/lab_pin.sym} 2200 670 0 1 {name=l99 lab=vcas}
-C {devices/lab_pin.sym} 2200 730 0 1 {name=l100 lab=vss}
-T {wire} 2220 690 0 0 0.2 0.2 {}
-T {tap bias} 0 900 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 1000 0 0 {name=M9 l=0.13u w=35u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 300 1000 0 0 {name=l101 lab=itap}
-C {devices/lab_pin.sym} 340 970 0 1 {name=l102 lab=itap}
-C {devices/lab_pin.sym} 340 1000 0 1 {name=l103 lab=vss}
-C {devices/lab_pin.sym} 340 1030 0 1 {name=l104 lab=vss}
-T {seven of the taps' 5 um fingers: taps idle at 29 uA (0.37 V at tt), the least mismatch leak of the biases tried} 300 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 1000 0 0 {name=C8 model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1500 970 0 1 {name=l105 lab=itap}
-C {devices/lab_pin.sym} 1500 1030 0 1 {name=l106 lab=vss}
-T {keeps the ring-frequency residue off the shared gate bias} 1480 1050 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2200 1000 0 0 {name=C46 value=5f}
-C {devices/lab_pin.sym} 2200 970 0 1 {name=l107 lab=itap}
-C {devices/lab_pin.sym} 2200 1030 0 1 {name=l108 lab=vss}
-T {wire} 2220 990 0 0 0.2 0.2 {}
+T {typed out by xschem/gen/combiner.py, so edit the script and run it again} -400 -1100 0 0 0.2 0.2 {}
+C {devices/iopin.sym} -400 -1000 0 0 {name=p1 lab=vdd12}
+C {devices/iopin.sym} -400 -970 0 0 {name=p2 lab=vss}
+C {devices/ipin.sym} -400 -940 0 0 {name=p3 lab=t1}
+C {devices/ipin.sym} -400 -910 0 0 {name=p4 lab=t2}
+C {devices/ipin.sym} -400 -880 0 0 {name=p5 lab=t3}
+C {devices/ipin.sym} -400 -850 0 0 {name=p6 lab=d1}
+C {devices/ipin.sym} -400 -820 0 0 {name=p7 lab=d2}
+C {devices/ipin.sym} -400 -790 0 0 {name=p8 lab=d3}
+C {devices/ipin.sym} -400 -760 0 0 {name=p9 lab=itap}
+C {devices/opin.sym} -400 -730 0 0 {name=p10 lab=sum}
+T {bias} 0 -1100 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -1000 0 0 {name=M1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -1030 0 1 {name=l1 lab=itap}
+C {devices/lab_pin.sym} -20 -1000 0 0 {name=l2 lab=itap}
+C {devices/lab_pin.sym} 20 -970 0 1 {name=l3 lab=vss}
+C {devices/lab_pin.sym} 20 -1000 0 1 {name=l4 lab=vss}
+T {unit of the follower sinks} 60 -1020 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -1000 0 0 {name=M2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 -1030 0 1 {name=l5 lab=pdiode}
+C {devices/lab_pin.sym} 380 -1000 0 0 {name=l6 lab=itap}
+C {devices/lab_pin.sym} 420 -970 0 1 {name=l7 lab=vss}
+C {devices/lab_pin.sym} 420 -1000 0 1 {name=l8 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -1000 0 0 {name=M3 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 -1030 0 1 {name=l9 lab=vdd12}
+C {devices/lab_pin.sym} 780 -1000 0 0 {name=l10 lab=pdiode}
+C {devices/lab_pin.sym} 820 -970 0 1 {name=l11 lab=pdiode}
+C {devices/lab_pin.sym} 820 -1000 0 1 {name=l12 lab=vdd12}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -1000 0 0 {name=M4 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -1030 0 1 {name=l13 lab=vdd12}
+C {devices/lab_pin.sym} 1180 -1000 0 0 {name=l14 lab=pdiode}
+C {devices/lab_pin.sym} 1220 -970 0 1 {name=l15 lab=vbt}
+C {devices/lab_pin.sym} 1220 -1000 0 1 {name=l16 lab=vdd12}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -1000 0 0 {name=M5[15:0] l=0.2u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -1030 0 1 {name=l17 lab=vbt}
+C {devices/lab_pin.sym} 1580 -1000 0 0 {name=l18 lab=vbt}
+C {devices/lab_pin.sym} 1620 -970 0 1 {name=l19 lab=vss}
+C {devices/lab_pin.sym} 1620 -1000 0 1 {name=l20 lab=vss}
+T {16 copies of the tap at 20 uA: the taps idle at 1.25 uA, the best worst-sample rejection of the biases tried} 1660 -1020 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2400 -1000 0 0 {name=C1 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2400 -1030 0 1 {name=l21 lab=vbt}
+C {devices/lab_pin.sym} 2400 -970 0 1 {name=l22 lab=vss}
+T {1 pF keeps ring-frequency residue off the tap bias} 2430 -1010 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 2800 -1000 0 0 {name=R1 w=0.5u l=1.54u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2800 -1030 0 1 {name=l23 lab=vdd12}
+C {devices/lab_pin.sym} 2800 -970 0 1 {name=l24 lab=vcas}
+C {sg13g2_pr/rhigh.sym} 2800 -880 0 0 {name=R2 w=0.5u l=7.7u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2800 -910 0 1 {name=l25 lab=vcas}
+C {devices/lab_pin.sym} 2800 -850 0 1 {name=l26 lab=vss}
+T {cascode gate near 1.0 V} 2830 -890 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 3200 -1000 0 0 {name=C2 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3200 -1030 0 1 {name=l27 lab=vcas}
+C {devices/lab_pin.sym} 3200 -970 0 1 {name=l28 lab=vss}
+C {devices/capa.sym} 3600 -1000 0 0 {name=C40 value=5f}
+C {devices/lab_pin.sym} 3600 -1030 0 1 {name=l29 lab=itap}
+C {devices/lab_pin.sym} 3600 -970 0 1 {name=l30 lab=vss}
+T {wire} 3620 -1010 0 0 0.15 0.15 {}
+C {devices/capa.sym} 3700 -1000 0 0 {name=C41 value=5f}
+C {devices/lab_pin.sym} 3700 -1030 0 1 {name=l31 lab=vbt}
+C {devices/lab_pin.sym} 3700 -970 0 1 {name=l32 lab=vss}
+T {wire} 3720 -1010 0 0 0.15 0.15 {}
+C {devices/capa.sym} 3800 -1000 0 0 {name=C42 value=5f}
+C {devices/lab_pin.sym} 3800 -1030 0 1 {name=l33 lab=vcas}
+C {devices/lab_pin.sym} 3800 -970 0 1 {name=l34 lab=vss}
+T {wire} 3820 -1010 0 0 0.15 0.15 {}
+T {followers, one on each ring node} 0 -700 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -600 0 0 {name=M10 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -630 0 1 {name=l35 lab=vdd12}
+C {devices/lab_pin.sym} -20 -600 0 0 {name=l36 lab=t1}
+C {devices/lab_pin.sym} 20 -570 0 1 {name=l37 lab=f1}
+C {devices/lab_pin.sym} 20 -600 0 1 {name=l38 lab=vss}
+T {w=12u: 11 fF on the ring node with its wire, gain 0.71 at 300 uA} 60 -620 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -440 0 0 {name=M20 l=0.5u w=15u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -470 0 1 {name=l39 lab=f1}
+C {devices/lab_pin.sym} -20 -440 0 0 {name=l40 lab=itap}
+C {devices/lab_pin.sym} 20 -410 0 1 {name=l41 lab=vss}
+C {devices/lab_pin.sym} 20 -440 0 1 {name=l42 lab=vss}
+T {300 uA, fifteen units of M1} 60 -460 0 0 0.15 0.15 {}
+C {devices/capa.sym} 300 -600 0 0 {name=C50 value=2f}
+C {devices/lab_pin.sym} 300 -630 0 1 {name=l43 lab=t1}
+C {devices/lab_pin.sym} 300 -570 0 1 {name=l44 lab=vss}
+T {wire} 320 -610 0 0 0.15 0.15 {}
+C {devices/capa.sym} 300 -440 0 0 {name=C60 value=3f}
+C {devices/lab_pin.sym} 300 -470 0 1 {name=l45 lab=f1}
+C {devices/lab_pin.sym} 300 -410 0 1 {name=l46 lab=vss}
+T {wire} 320 -450 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -600 0 0 {name=M11 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 -630 0 1 {name=l47 lab=vdd12}
+C {devices/lab_pin.sym} 580 -600 0 0 {name=l48 lab=t2}
+C {devices/lab_pin.sym} 620 -570 0 1 {name=l49 lab=f2}
+C {devices/lab_pin.sym} 620 -600 0 1 {name=l50 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -440 0 0 {name=M21 l=0.5u w=15u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 -470 0 1 {name=l51 lab=f2}
+C {devices/lab_pin.sym} 580 -440 0 0 {name=l52 lab=itap}
+C {devices/lab_pin.sym} 620 -410 0 1 {name=l53 lab=vss}
+C {devices/lab_pin.sym} 620 -440 0 1 {name=l54 lab=vss}
+C {devices/capa.sym} 900 -600 0 0 {name=C51 value=2f}
+C {devices/lab_pin.sym} 900 -630 0 1 {name=l55 lab=t2}
+C {devices/lab_pin.sym} 900 -570 0 1 {name=l56 lab=vss}
+T {wire} 920 -610 0 0 0.15 0.15 {}
+C {devices/capa.sym} 900 -440 0 0 {name=C61 value=3f}
+C {devices/lab_pin.sym} 900 -470 0 1 {name=l57 lab=f2}
+C {devices/lab_pin.sym} 900 -410 0 1 {name=l58 lab=vss}
+T {wire} 920 -450 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -600 0 0 {name=M12 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -630 0 1 {name=l59 lab=vdd12}
+C {devices/lab_pin.sym} 1180 -600 0 0 {name=l60 lab=t3}
+C {devices/lab_pin.sym} 1220 -570 0 1 {name=l61 lab=f3}
+C {devices/lab_pin.sym} 1220 -600 0 1 {name=l62 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -440 0 0 {name=M22 l=0.5u w=15u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -470 0 1 {name=l63 lab=f3}
+C {devices/lab_pin.sym} 1180 -440 0 0 {name=l64 lab=itap}
+C {devices/lab_pin.sym} 1220 -410 0 1 {name=l65 lab=vss}
+C {devices/lab_pin.sym} 1220 -440 0 1 {name=l66 lab=vss}
+C {devices/capa.sym} 1500 -600 0 0 {name=C52 value=2f}
+C {devices/lab_pin.sym} 1500 -630 0 1 {name=l67 lab=t3}
+C {devices/lab_pin.sym} 1500 -570 0 1 {name=l68 lab=vss}
+T {wire} 1520 -610 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1500 -440 0 0 {name=C62 value=3f}
+C {devices/lab_pin.sym} 1500 -470 0 1 {name=l69 lab=f3}
+C {devices/lab_pin.sym} 1500 -410 0 1 {name=l70 lab=vss}
+T {wire} 1520 -450 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -600 0 0 {name=M13 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -630 0 1 {name=l71 lab=vdd12}
+C {devices/lab_pin.sym} 1780 -600 0 0 {name=l72 lab=d1}
+C {devices/lab_pin.sym} 1820 -570 0 1 {name=l73 lab=f4}
+C {devices/lab_pin.sym} 1820 -600 0 1 {name=l74 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -440 0 0 {name=M23 l=0.5u w=15u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -470 0 1 {name=l75 lab=f4}
+C {devices/lab_pin.sym} 1780 -440 0 0 {name=l76 lab=itap}
+C {devices/lab_pin.sym} 1820 -410 0 1 {name=l77 lab=vss}
+C {devices/lab_pin.sym} 1820 -440 0 1 {name=l78 lab=vss}
+C {devices/capa.sym} 2100 -600 0 0 {name=C53 value=2f}
+C {devices/lab_pin.sym} 2100 -630 0 1 {name=l79 lab=d1}
+C {devices/lab_pin.sym} 2100 -570 0 1 {name=l80 lab=vss}
+T {wire} 2120 -610 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2100 -440 0 0 {name=C63 value=3f}
+C {devices/lab_pin.sym} 2100 -470 0 1 {name=l81 lab=f4}
+C {devices/lab_pin.sym} 2100 -410 0 1 {name=l82 lab=vss}
+T {wire} 2120 -450 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -600 0 0 {name=M14 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -630 0 1 {name=l83 lab=vdd12}
+C {devices/lab_pin.sym} 2380 -600 0 0 {name=l84 lab=d2}
+C {devices/lab_pin.sym} 2420 -570 0 1 {name=l85 lab=f5}
+C {devices/lab_pin.sym} 2420 -600 0 1 {name=l86 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -440 0 0 {name=M24 l=0.5u w=15u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -470 0 1 {name=l87 lab=f5}
+C {devices/lab_pin.sym} 2380 -440 0 0 {name=l88 lab=itap}
+C {devices/lab_pin.sym} 2420 -410 0 1 {name=l89 lab=vss}
+C {devices/lab_pin.sym} 2420 -440 0 1 {name=l90 lab=vss}
+C {devices/capa.sym} 2700 -600 0 0 {name=C54 value=2f}
+C {devices/lab_pin.sym} 2700 -630 0 1 {name=l91 lab=d2}
+C {devices/lab_pin.sym} 2700 -570 0 1 {name=l92 lab=vss}
+T {wire} 2720 -610 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2700 -440 0 0 {name=C64 value=3f}
+C {devices/lab_pin.sym} 2700 -470 0 1 {name=l93 lab=f5}
+C {devices/lab_pin.sym} 2700 -410 0 1 {name=l94 lab=vss}
+T {wire} 2720 -450 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -600 0 0 {name=M15 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3020 -630 0 1 {name=l95 lab=vdd12}
+C {devices/lab_pin.sym} 2980 -600 0 0 {name=l96 lab=d3}
+C {devices/lab_pin.sym} 3020 -570 0 1 {name=l97 lab=f6}
+C {devices/lab_pin.sym} 3020 -600 0 1 {name=l98 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -440 0 0 {name=M25 l=0.5u w=15u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3020 -470 0 1 {name=l99 lab=f6}
+C {devices/lab_pin.sym} 2980 -440 0 0 {name=l100 lab=itap}
+C {devices/lab_pin.sym} 3020 -410 0 1 {name=l101 lab=vss}
+C {devices/lab_pin.sym} 3020 -440 0 1 {name=l102 lab=vss}
+C {devices/capa.sym} 3300 -600 0 0 {name=C55 value=2f}
+C {devices/lab_pin.sym} 3300 -630 0 1 {name=l103 lab=d3}
+C {devices/lab_pin.sym} 3300 -570 0 1 {name=l104 lab=vss}
+T {wire} 3320 -610 0 0 0.15 0.15 {}
+C {devices/capa.sym} 3300 -440 0 0 {name=C65 value=3f}
+C {devices/lab_pin.sym} 3300 -470 0 1 {name=l105 lab=f6}
+C {devices/lab_pin.sym} 3300 -410 0 1 {name=l106 lab=vss}
+T {wire} 3320 -450 0 0 0.15 0.15 {}
+T {taps on t1 t2 t3, dummy taps on d1 d2 d3} 0 -200 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 0 -100 0 0 {name=C10 model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 -130 0 1 {name=l107 lab=g1}
+C {devices/lab_pin.sym} 0 -70 0 1 {name=l108 lab=f1}
+T {2.4 pF: the gate gets 95% of the follower swing} 30 -110 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 200 -100 0 0 {name=R10 w=0.5u l=0.9u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 200 -130 0 1 {name=l109 lab=g1}
+C {devices/lab_pin.sym} 200 -70 0 1 {name=l110 lab=vbt}
+T {about 3 kohm: 8 ns with the coupling cap, and a hundred times its impedance at 2 GHz} 230 -110 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M30 l=0.2u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 70 0 1 {name=l111 lab=tapdrain}
+C {devices/lab_pin.sym} -20 100 0 0 {name=l112 lab=g1}
+C {devices/lab_pin.sym} 20 130 0 1 {name=l113 lab=vss}
+C {devices/lab_pin.sym} 20 100 0 1 {name=l114 lab=vss}
+T {24 um2 of gate, a threshold sigma near 1.5 mV by area scaling, l=0.2u against length mismatch} 60 80 0 0 0.15 0.15 {}
+C {devices/capa.sym} 300 100 0 0 {name=C70 value=2f}
+C {devices/lab_pin.sym} 300 70 0 1 {name=l115 lab=g1}
+C {devices/lab_pin.sym} 300 130 0 1 {name=l116 lab=vss}
+T {wire} 320 90 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 600 -100 0 0 {name=C11 model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 -130 0 1 {name=l117 lab=g2}
+C {devices/lab_pin.sym} 600 -70 0 1 {name=l118 lab=f2}
+C {sg13g2_pr/rhigh.sym} 800 -100 0 0 {name=R11 w=0.5u l=0.9u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 800 -130 0 1 {name=l119 lab=g2}
+C {devices/lab_pin.sym} 800 -70 0 1 {name=l120 lab=vbt}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=M31 l=0.2u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 70 0 1 {name=l121 lab=tapdrain}
+C {devices/lab_pin.sym} 580 100 0 0 {name=l122 lab=g2}
+C {devices/lab_pin.sym} 620 130 0 1 {name=l123 lab=vss}
+C {devices/lab_pin.sym} 620 100 0 1 {name=l124 lab=vss}
+C {devices/capa.sym} 900 100 0 0 {name=C71 value=2f}
+C {devices/lab_pin.sym} 900 70 0 1 {name=l125 lab=g2}
+C {devices/lab_pin.sym} 900 130 0 1 {name=l126 lab=vss}
+T {wire} 920 90 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 -100 0 0 {name=C12 model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 -130 0 1 {name=l127 lab=g3}
+C {devices/lab_pin.sym} 1200 -70 0 1 {name=l128 lab=f3}
+C {sg13g2_pr/rhigh.sym} 1400 -100 0 0 {name=R12 w=0.5u l=0.9u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1400 -130 0 1 {name=l129 lab=g3}
+C {devices/lab_pin.sym} 1400 -70 0 1 {name=l130 lab=vbt}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=M32 l=0.2u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 70 0 1 {name=l131 lab=tapdrain}
+C {devices/lab_pin.sym} 1180 100 0 0 {name=l132 lab=g3}
+C {devices/lab_pin.sym} 1220 130 0 1 {name=l133 lab=vss}
+C {devices/lab_pin.sym} 1220 100 0 1 {name=l134 lab=vss}
+C {devices/capa.sym} 1500 100 0 0 {name=C72 value=2f}
+C {devices/lab_pin.sym} 1500 70 0 1 {name=l135 lab=g3}
+C {devices/lab_pin.sym} 1500 130 0 1 {name=l136 lab=vss}
+T {wire} 1520 90 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 -100 0 0 {name=C13 model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1800 -130 0 1 {name=l137 lab=g4}
+C {devices/lab_pin.sym} 1800 -70 0 1 {name=l138 lab=f4}
+C {sg13g2_pr/rhigh.sym} 2000 -100 0 0 {name=R13 w=0.5u l=0.9u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2000 -130 0 1 {name=l139 lab=g4}
+C {devices/lab_pin.sym} 2000 -70 0 1 {name=l140 lab=vbt}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 100 0 0 {name=M33 l=0.2u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 70 0 1 {name=l141 lab=dummydrain}
+C {devices/lab_pin.sym} 1780 100 0 0 {name=l142 lab=g4}
+C {devices/lab_pin.sym} 1820 130 0 1 {name=l143 lab=vss}
+C {devices/lab_pin.sym} 1820 100 0 1 {name=l144 lab=vss}
+C {devices/capa.sym} 2100 100 0 0 {name=C73 value=2f}
+C {devices/lab_pin.sym} 2100 70 0 1 {name=l145 lab=g4}
+C {devices/lab_pin.sym} 2100 130 0 1 {name=l146 lab=vss}
+T {wire} 2120 90 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2400 -100 0 0 {name=C14 model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2400 -130 0 1 {name=l147 lab=g5}
+C {devices/lab_pin.sym} 2400 -70 0 1 {name=l148 lab=f5}
+C {sg13g2_pr/rhigh.sym} 2600 -100 0 0 {name=R14 w=0.5u l=0.9u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2600 -130 0 1 {name=l149 lab=g5}
+C {devices/lab_pin.sym} 2600 -70 0 1 {name=l150 lab=vbt}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 100 0 0 {name=M34 l=0.2u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 70 0 1 {name=l151 lab=dummydrain}
+C {devices/lab_pin.sym} 2380 100 0 0 {name=l152 lab=g5}
+C {devices/lab_pin.sym} 2420 130 0 1 {name=l153 lab=vss}
+C {devices/lab_pin.sym} 2420 100 0 1 {name=l154 lab=vss}
+C {devices/capa.sym} 2700 100 0 0 {name=C74 value=2f}
+C {devices/lab_pin.sym} 2700 70 0 1 {name=l155 lab=g5}
+C {devices/lab_pin.sym} 2700 130 0 1 {name=l156 lab=vss}
+T {wire} 2720 90 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 3000 -100 0 0 {name=C15 model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3000 -130 0 1 {name=l157 lab=g6}
+C {devices/lab_pin.sym} 3000 -70 0 1 {name=l158 lab=f6}
+C {sg13g2_pr/rhigh.sym} 3200 -100 0 0 {name=R15 w=0.5u l=0.9u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 3200 -130 0 1 {name=l159 lab=g6}
+C {devices/lab_pin.sym} 3200 -70 0 1 {name=l160 lab=vbt}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 100 0 0 {name=M35 l=0.2u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3020 70 0 1 {name=l161 lab=dummydrain}
+C {devices/lab_pin.sym} 2980 100 0 0 {name=l162 lab=g6}
+C {devices/lab_pin.sym} 3020 130 0 1 {name=l163 lab=vss}
+C {devices/lab_pin.sym} 3020 100 0 1 {name=l164 lab=vss}
+C {devices/capa.sym} 3300 100 0 0 {name=C75 value=2f}
+C {devices/lab_pin.sym} 3300 70 0 1 {name=l165 lab=g6}
+C {devices/lab_pin.sym} 3300 130 0 1 {name=l166 lab=vss}
+T {wire} 3320 90 0 0 0.15 0.15 {}
+T {summing cascode and load} 0 400 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=M40 l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 470 0 1 {name=l167 lab=sum}
+C {devices/lab_pin.sym} -20 500 0 0 {name=l168 lab=vcas}
+C {devices/lab_pin.sym} 20 530 0 1 {name=l169 lab=tapdrain}
+C {devices/lab_pin.sym} 20 500 0 1 {name=l170 lab=vss}
+T {w=20u: low input impedance against the three tap drains, little load on sum} 60 480 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 400 500 0 0 {name=R20 w=2u l=4.62u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 400 470 0 1 {name=l171 lab=tapdrain}
+C {devices/lab_pin.sym} 400 530 0 1 {name=l172 lab=vss}
+T {about 0.5 mA more in the cascode raises its gm} 430 490 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 800 500 0 0 {name=R21 w=2u l=6.15u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 800 470 0 1 {name=l173 lab=vdd12}
+C {devices/lab_pin.sym} 800 530 0 1 {name=l174 lab=sum}
+T {about 800 ohm, as much as the cascode headroom allows} 830 490 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1200 500 0 0 {name=C80 value=8f}
+C {devices/lab_pin.sym} 1200 470 0 1 {name=l175 lab=sum}
+C {devices/lab_pin.sym} 1200 530 0 1 {name=l176 lab=vss}
+T {wire} 1220 490 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1300 500 0 0 {name=C81 value=5f}
+C {devices/lab_pin.sym} 1300 470 0 1 {name=l177 lab=tapdrain}
+C {devices/lab_pin.sym} 1300 530 0 1 {name=l178 lab=vss}
+T {wire} 1320 490 0 0 0.15 0.15 {}
+T {dummy cascode and load} 1800 400 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 500 0 0 {name=M41 l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 470 0 1 {name=l179 lab=dummy}
+C {devices/lab_pin.sym} 1780 500 0 0 {name=l180 lab=vcas}
+C {devices/lab_pin.sym} 1820 530 0 1 {name=l181 lab=dummydrain}
+C {devices/lab_pin.sym} 1820 500 0 1 {name=l182 lab=vss}
+C {sg13g2_pr/rppd.sym} 2200 500 0 0 {name=R22 w=2u l=4.62u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2200 470 0 1 {name=l183 lab=dummydrain}
+C {devices/lab_pin.sym} 2200 530 0 1 {name=l184 lab=vss}
+C {sg13g2_pr/rppd.sym} 2600 500 0 0 {name=R23 w=2u l=6.15u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2600 470 0 1 {name=l185 lab=vdd12}
+C {devices/lab_pin.sym} 2600 530 0 1 {name=l186 lab=dummy}
+C {devices/capa.sym} 3000 500 0 0 {name=C82 value=8f}
+C {devices/lab_pin.sym} 3000 470 0 1 {name=l187 lab=dummy}
+C {devices/lab_pin.sym} 3000 530 0 1 {name=l188 lab=vss}
+T {wire} 3020 490 0 0 0.15 0.15 {}
+C {devices/capa.sym} 3100 500 0 0 {name=C83 value=5f}
+C {devices/lab_pin.sym} 3100 470 0 1 {name=l189 lab=dummydrain}
+C {devices/lab_pin.sym} 3100 530 0 1 {name=l190 lab=vss}
+T {wire} 3120 490 0 0 0.15 0.15 {}

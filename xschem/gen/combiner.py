@@ -1,0 +1,129 @@
+"""Types out the combiner and buffer schematics as xschem text."""
+import os
+import sys
+
+from schlib import Schematic
+
+OUT = sys.argv[1] if len(sys.argv) > 1 else os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+
+TAP_W, TAP_L, TAP_NG = "120u", "0.2u", 24
+REPLICA_COPIES = 16
+BUFFER_STAGES = [
+    # width, fingers, load length, gate resistor length, note
+    ("11.5u", 3, "3.23u", "0.81u", "widths and loads from a search for gain at 6 GHz within the current budget"),
+    ("14.4u", 4, "3.08u", "6.3u", None),
+    ("14.4u", 4, "2.69u", "0.84u", None),
+    ("14u", 4, "2.82u", "8.4u", None),
+    ("15u", 4, "2.31u", "0.81u", None),
+]
+
+
+def ports(sheet, names):
+    sheet.text("typed out by xschem/gen/combiner.py, so edit the script and run it again", -400, -1100)
+    for index, (kind, name) in enumerate(names):
+        sheet.port(kind, name, -400, -1000 + 30 * index)
+
+
+def combiner():
+    s = Schematic()
+    ports(s, [("iopin", "vdd12"), ("iopin", "vss"), ("ipin", "t1"), ("ipin", "t2"), ("ipin", "t3"),
+              ("ipin", "d1"), ("ipin", "d2"), ("ipin", "d3"), ("ipin", "itap"), ("opin", "sum")])
+
+    s.text("bias", 0, -1100, 0.3)
+    s.mos("lv_nmos", "M1", 0, -1000, {"D": "itap", "G": "itap", "S": "vss", "B": "vss"}, "1u", "0.5u", 1,
+          "unit of the follower sinks")
+    s.mos("lv_nmos", "M2", 400, -1000, {"D": "pdiode", "G": "itap", "S": "vss", "B": "vss"}, "1u", "0.5u", 1)
+    s.mos("lv_pmos", "M3", 800, -1000, {"S": "vdd12", "G": "pdiode", "D": "pdiode", "B": "vdd12"}, "2u", "0.5u", 1)
+    s.mos("lv_pmos", "M4", 1200, -1000, {"S": "vdd12", "G": "pdiode", "D": "vbt", "B": "vdd12"}, "2u", "0.5u", 1)
+    s.mos("lv_nmos", "M5[%d:0]" % (REPLICA_COPIES - 1), 1600, -1000,
+          {"D": "vbt", "G": "vbt", "S": "vss", "B": "vss"}, TAP_W, TAP_L, TAP_NG,
+          "16 copies of the tap at 20 uA: the taps idle at 1.25 uA, the best worst-sample rejection of the biases tried")
+    s.mim("C1", 2400, -1000, "vbt", "vss", "26u", "26u", "1 pF keeps ring-frequency residue off the tap bias")
+    s.resistor("rhigh", "R1", 2800, -1000, "vdd12", "vcas", "0.5u", "1.54u")
+    s.resistor("rhigh", "R2", 2800, -880, "vcas", "vss", "0.5u", "7.7u", "cascode gate near 1.0 V")
+    s.mim("C2", 3200, -1000, "vcas", "vss", "26u", "26u")
+    s.wire("C40", 3600, -1000, "itap", "5f")
+    s.wire("C41", 3700, -1000, "vbt", "5f")
+    s.wire("C42", 3800, -1000, "vcas", "5f")
+
+    s.text("followers, one on each ring node", 0, -700, 0.3)
+    nodes = [("t1", "f1"), ("t2", "f2"), ("t3", "f3"), ("d1", "f4"), ("d2", "f5"), ("d3", "f6")]
+    for index, (ring, follower) in enumerate(nodes):
+        x = 600 * index
+        s.mos("lv_nmos", "M%d" % (10 + index), x, -600, {"D": "vdd12", "G": ring, "S": follower, "B": "vss"},
+              "12u", "0.13u", 6, "w=12u: 11 fF on the ring node with its wire, gain 0.71 at 300 uA" if index == 0 else None)
+        s.mos("lv_nmos", "M%d" % (20 + index), x, -440, {"D": follower, "G": "itap", "S": "vss", "B": "vss"},
+              "15u", "0.5u", 15, "300 uA, fifteen units of M1" if index == 0 else None)
+        s.wire("C%d" % (50 + index), x + 300, -600, ring, "2f")
+        s.wire("C%d" % (60 + index), x + 300, -440, follower, "3f")
+
+    s.text("taps on t1 t2 t3, dummy taps on d1 d2 d3", 0, -200, 0.3)
+    for index, (_, follower) in enumerate(nodes):
+        x = 600 * index
+        gate = "g%d" % (index + 1)
+        drain = "tapdrain" if index < 3 else "dummydrain"
+        first = index == 0
+        s.mim("C%d" % (10 + index), x, -100, gate, follower, "40u", "40u",
+              "2.4 pF: the gate gets 95% of the follower swing" if first else None)
+        s.resistor("rhigh", "R%d" % (10 + index), x + 200, -100, gate, "vbt", "0.5u", "0.9u",
+                   "about 3 kohm: 8 ns with the coupling cap, and a hundred times its impedance at 2 GHz" if first else None)
+        s.mos("lv_nmos", "M%d" % (30 + index), x, 100, {"D": drain, "G": gate, "S": "vss", "B": "vss"},
+              TAP_W, TAP_L, TAP_NG, "24 um2 of gate, a threshold sigma near 1.5 mV by area scaling, l=0.2u against length mismatch"
+              if first else None)
+        s.wire("C%d" % (70 + index), x + 300, 100, gate, "2f")
+
+    s.text("summing cascode and load", 0, 400, 0.3)
+    s.mos("lv_nmos", "M40", 0, 500, {"D": "sum", "G": "vcas", "S": "tapdrain", "B": "vss"}, "20u", "0.13u", 4,
+          "w=20u: low input impedance against the three tap drains, little load on sum")
+    s.resistor("rppd", "R20", 400, 500, "tapdrain", "vss", "2u", "4.62u",
+               "about 0.5 mA more in the cascode raises its gm")
+    s.resistor("rppd", "R21", 800, 500, "vdd12", "sum", "2u", "6.15u", "about 800 ohm, as much as the cascode headroom allows")
+    s.wire("C80", 1200, 500, "sum", "8f")
+    s.wire("C81", 1300, 500, "tapdrain", "5f")
+
+    s.text("dummy cascode and load", 1800, 400, 0.3)
+    s.mos("lv_nmos", "M41", 1800, 500, {"D": "dummy", "G": "vcas", "S": "dummydrain", "B": "vss"}, "20u", "0.13u", 4)
+    s.resistor("rppd", "R22", 2200, 500, "dummydrain", "vss", "2u", "4.62u")
+    s.resistor("rppd", "R23", 2600, 500, "vdd12", "dummy", "2u", "6.15u")
+    s.wire("C82", 3000, 500, "dummy", "8f")
+    s.wire("C83", 3100, 500, "dummydrain", "5f")
+    s.write(os.path.join(OUT, "kostep_combiner.sch"))
+
+
+def buffer():
+    s = Schematic()
+    ports(s, [("iopin", "vdd12d"), ("iopin", "vss"), ("ipin", "in"), ("ipin", "ibuf"), ("opin", "out")])
+
+    s.text("bias", 0, -1100, 0.3)
+    s.mos("lv_nmos", "M1", 0, -1000, {"D": "ibuf", "G": "ibuf", "S": "vss", "B": "vss"}, "0.39u", "0.13u", 1,
+          "51 uA/um in every stage, fast enough for gain at 6 GHz")
+    s.mim("C1", 400, -1000, "ibuf", "vss", "26u", "26u")
+    s.wire("C30", 800, -1000, "ibuf", "3f")
+
+    s.text("five common-source stages coupled through high-pass networks", 0, -700, 0.3)
+    s.text("each gate resistor returns to its own filtered bias, so that the stages cannot loop through ibuf",
+           0, -660)
+    previous = "in"
+    for index, (width, fingers, load_length, gate_length, note) in enumerate(BUFFER_STAGES):
+        stage = index + 1
+        x = 800 * index
+        gate, bias = "gate%d" % stage, "bias%d" % stage
+        drain = "out" if stage == len(BUFFER_STAGES) else "drain%d" % stage
+        s.mim("C%d" % (10 + stage), x, -560, gate, previous, "30u", "30u",
+              "1.35 pF: the gate keeps 98% of the swing" if stage == 1 else None)
+        s.resistor("rhigh", "R%d" % (10 + stage), x + 200, -560, gate, bias, "0.5u", gate_length,
+                   "3 and 20 kohm alternate as the gain search chose them" if stage == 1 else None)
+        s.resistor("rhigh", "R%d" % (20 + stage), x + 200, -400, bias, "ibuf", "0.5u", "8u",
+                   "26 kohm with 0.6 pF: 16 ns" if stage == 1 else None)
+        s.mim("C%d" % (20 + stage), x + 400, -400, bias, "vss", "20u", "20u")
+        s.mos("lv_nmos", "M%d" % (10 + stage), x, -240, {"D": drain, "G": gate, "S": "vss", "B": "vss"},
+              width, "0.13u", fingers, note)
+        s.resistor("rppd", "R%d" % (30 + stage), x + 400, -240, "vdd12d", drain, "2u", load_length)
+        s.wire("C%d" % (40 + stage), x + 200, -100, gate, "2f")
+        s.wire("C%d" % (50 + stage), x + 400, -100, drain, "4f")
+        previous = drain
+    s.write(os.path.join(OUT, "kostep_buffer.sch"))
+
+
+combiner()
+buffer()
