@@ -75,7 +75,7 @@ C {devices/lab_pin.sym} 20 -630 0 1 {name=l35 lab=vdd12}
 C {devices/lab_pin.sym} -20 -600 0 0 {name=l36 lab=t1}
 C {devices/lab_pin.sym} 20 -570 0 1 {name=l37 lab=f1}
 C {devices/lab_pin.sym} 20 -600 0 1 {name=l38 lab=vss}
-T {w=12u: 11 fF on the ring node with its wire, gain 0.71 at 300 uA} 60 -620 0 0 0.15 0.15 {}
+T {w=12u: 11 fF on the ring node with its wire, gain 0.67 at 300 uA} 60 -620 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -440 0 0 {name=M20 l=0.5u w=15u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -470 0 1 {name=l39 lab=f1}
 C {devices/lab_pin.sym} -20 -440 0 0 {name=l40 lab=itap}

@@ -51,7 +51,7 @@ def combiner():
     for index, (ring, follower) in enumerate(nodes):
         x = 600 * index
         s.mos("lv_nmos", "M%d" % (10 + index), x, -600, {"D": "vdd12", "G": ring, "S": follower, "B": "vss"},
-              "12u", "0.13u", 6, "w=12u: 11 fF on the ring node with its wire, gain 0.71 at 300 uA" if index == 0 else None)
+              "12u", "0.13u", 6, "w=12u: 11 fF on the ring node with its wire, gain 0.67 at 300 uA" if index == 0 else None)
         s.mos("lv_nmos", "M%d" % (20 + index), x, -440, {"D": follower, "G": "itap", "S": "vss", "B": "vss"},
               "15u", "0.5u", 15, "300 uA, fifteen units of M1" if index == 0 else None)
         s.wire("C%d" % (50 + index), x + 300, -600, ring, "2f")
