@@ -26,7 +26,7 @@ C {devices/lab_pin.sym} 20 -410 0 1 {name=l5 lab=idac}
 C {devices/lab_pin.sym} -20 -440 0 0 {name=l6 lab=idac}
 C {devices/lab_pin.sym} 20 -470 0 1 {name=l7 lab=sref}
 C {devices/lab_pin.sym} 20 -440 0 1 {name=l8 lab=vdd12}
-T {11 units: 1.82 uA a unit from the 20 uA of idac, code 16 near 2.0 GHz with the combiner load} 40 -400 0 0 0.2 0.2 {}
+T {11 units: 1.82 uA a unit from the 20 uA of idac, code 16 near 2.0 GHz} 40 -400 0 0 0.2 0.2 {}
 T {fine diode} 400 -760 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -640 0 0 {name=M3 l=0.13u w=24u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -610 0 1 {name=l9 lab=sfine}
@@ -40,17 +40,17 @@ C {devices/lab_pin.sym} 420 -470 0 1 {name=l15 lab=sfine}
 C {devices/lab_pin.sym} 420 -440 0 1 {name=l16 lab=vdd12}
 T {12 units against 3: 0 to 3 units for 0 to 20 uA} 440 -400 0 0 0.2 0.2 {}
 T {base current} 800 -760 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -640 0 0 {name=M5 l=0.13u w=74u ng=37 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -640 0 0 {name=M5 l=0.13u w=78u ng=39 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -610 0 1 {name=l17 lab=sbase}
 C {devices/lab_pin.sym} 780 -640 0 0 {name=l18 lab=vss}
 C {devices/lab_pin.sym} 820 -670 0 1 {name=l19 lab=vdd12}
 C {devices/lab_pin.sym} 820 -640 0 1 {name=l20 lab=vdd12}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -440 0 0 {name=M6 l=2u w=74u ng=37 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -440 0 0 {name=M6 l=2u w=78u ng=39 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -410 0 1 {name=l21 lab=vtail}
 C {devices/lab_pin.sym} 780 -440 0 0 {name=l22 lab=idac}
 C {devices/lab_pin.sym} 820 -470 0 1 {name=l23 lab=sbase}
 C {devices/lab_pin.sym} 820 -440 0 1 {name=l24 lab=vdd12}
-T {37 units: 1.47 to 1 frequency range at alpha 0.65} 840 -400 0 0 0.2 0.2 {}
+T {39 units: 1.45 to 1 frequency range at alpha 0.70 (ff_hot)} 840 -400 0 0 0.2 0.2 {}
 T {fine current} 1200 -760 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -640 0 0 {name=M7[2:0] l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -610 0 1 {name=l25 lab=sfo[2:0]}
@@ -174,7 +174,7 @@ C {devices/lab_pin.sym} 20 -130 0 1 {name=l113 lab=vtail}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l114 lab=vtail}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l115 lab=vss}
 C {devices/lab_pin.sym} 20 -100 0 1 {name=l116 lab=vss}
-T {two tail units: each stage tail is five times the dac current} 40 -60 0 0 0.2 0.2 {}
+T {two tail units: an input tail carries five times the dac current, a cross tail 4.5 times} 40 -60 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 100 0 0 {name=C101 value=10f}
 C {devices/lab_pin.sym} 0 70 0 1 {name=l117 lab=vtail}
 C {devices/lab_pin.sym} 0 130 0 1 {name=l118 lab=vss}

@@ -85,19 +85,27 @@ def stage():
     sh = Sheet("kostep_stage", [("io", "vdd12"), ("io", "vss"), ("in", "inp"), ("in", "inn"),
                                 ("out", "outp"), ("out", "outn"), ("in", "vtail"), ("in", "vbp")])
     sh.group(0, -560, "triode loads")
-    pm(0, -440, sh, "M3", "outn", "vbp", "vdd12", "9u", "0.13u", 10,
-       "w=9u: low vbp for gain at ff_hot, 0.9u fingers as in the replica")
-    pm(400, -440, sh, "M4", "outp", "vbp", "vdd12", "9u", "0.13u", 10)
+    pm(0, -440, sh, "M3", "outn", "vbp", "vdd12", "25.65u", "0.13u", 19,
+       "w=25.65u: narrowest that holds vbp at 0.3 V at ss_cold code 31")
+    pm(400, -440, sh, "M4", "outp", "vbp", "vdd12", "25.65u", "0.13u", 19)
     sh.group(0, -260, "input pair")
-    nm(0, -160, sh, "M1", "outn", "inp", "tail", "126u", "0.13u", 30,
-       "w=126u: gm/Id near 20 at 0.25 mA a side, 2.0 GHz at code 16")
-    nm(400, -160, sh, "M2", "outp", "inn", "tail", "126u", "0.13u", 30)
-    sh.group(0, 40, "tail units")
+    nm(0, -160, sh, "M1", "outn", "inp", "tail", "24u", "0.13u", 6,
+       "w=24u: high current density wins back the speed that the cross pair costs")
+    nm(400, -160, sh, "M2", "outp", "inn", "tail", "24u", "0.13u", 6)
+    sh.group(800, -260, "cross pair")
+    nm(800, -160, sh, "M6", "outn", "outp", "cross", "34.2u", "0.13u", 9,
+       "w=34.2u: more width slows the ring, less loses swing at ff_hot")
+    nm(1200, -160, sh, "M7", "outp", "outn", "cross", "34.2u", "0.13u", 9)
+    sh.group(0, 40, "input tail")
     nm(0, 140, sh, "M5[9:0]", "tail", "vtail", "vss", "12u", "3u", 3,
        "l=3u: tail current moves under 0.2% per 10 mV on vdd12")
-    sh.wire(800, -440, "outp", "4f")
-    sh.wire(900, -440, "outn", "4f")
-    sh.wire(800, 140, "tail", "3f")
+    sh.group(800, 40, "cross tail")
+    nm(800, 140, sh, "M8[8:0]", "cross", "vtail", "vss", "12u", "3u", 3,
+       "nine units against ten: the input pair always overrides, so the ring holds no DC state")
+    sh.wire(1600, -440, "outp", "5f")
+    sh.wire(1700, -440, "outn", "5f")
+    sh.wire(1600, 140, "tail", "3f")
+    sh.wire(1700, 140, "cross", "3f")
     return sh.write()
 
 
@@ -106,9 +114,12 @@ def replica():
     sh = Sheet("kostep_replica", [("io", "vdd12"), ("io", "vss"), ("in", "vref"), ("in", "vtail"),
                                   ("in", "irep"), ("out", "vbp"), ("in", "fb"), ("out", "vx")])
     sh.group(0, -560, "half stage")
-    pm(0, -440, sh, "M2", "out", "fb", "vdd12", "0.9u", "0.13u", 1, "one tenth of a stage, same finger widths")
-    nm(0, -240, sh, "M1", "out", "vdd12", "tail", "12.6u", "0.13u", 3)
+    pm(0, -440, sh, "M2", "out", "fb", "vdd12", "2.7u", "0.13u", 2,
+       "two fingers against nineteen, as two tail units against a stage's nineteen")
+    nm(0, -240, sh, "M1", "out", "vdd12", "tail", "2.4u", "0.13u", 1, "one tenth of the input pair")
+    nm(400, -240, sh, "M4", "out", "vdd12", "cross", "3.8u", "0.13u", 1, "one ninth of the cross pair")
     nm(0, -40, sh, "M3", "tail", "vtail", "vss", "12u", "3u", 3)
+    nm(400, -40, sh, "M11", "cross", "vtail", "vss", "12u", "3u", 3)
     sh.group(800, -560, "reference 400 mV below vdd12")
     sh.dev("rppd", "R1", 800, -440, {"p": "vref", "m": "vx"}, None, w="1e-6", l="100e-6")
     sh.dev("rppd", "R2", 800, -320, {"p": "vx", "m": "vmid"}, None, w="1e-6", l="100e-6")
@@ -133,6 +144,7 @@ def replica():
     sh.wire(400, 200, "vbp", "10f")
     sh.wire(500, 200, "vx", "5f")
     sh.wire(600, 200, "vmid", "3f")
+    sh.wire(700, 200, "cross", "2f")
     return sh.write()
 
 
@@ -142,12 +154,12 @@ def dac():
                               ("in", "code0"), ("in", "code1"), ("in", "code2"), ("in", "code3"),
                               ("in", "code4"), ("out", "vtail")])
     unit_w, unit_l, sw_w = 2, 2, 2
-    nref, nfine, nbase = 11, 12, 37
+    nref, nfine, nbase = 11, 12, 39
     sh.group(0, -760, "reference diode")
     sh.text(0, -730, "each source has a switch at the same current density to cancel the switch drop")
     pm(0, -640, sh, "M1", "sref", "vss", "vdd12", f"{nref * sw_w}u", "0.13u", nref)
     pm(0, -440, sh, "M2", "idac", "idac", "sref", f"{nref * unit_w}u", f"{unit_l}u", nref,
-       "11 units: 1.82 uA a unit from the 20 uA of idac, code 16 near 2.0 GHz with the combiner load")
+       "11 units: 1.82 uA a unit from the 20 uA of idac, code 16 near 2.0 GHz")
     sh.group(400, -760, "fine diode")
     pm(400, -640, sh, "M3", "sfine", "vss", "vdd12", f"{nfine * sw_w}u", "0.13u", nfine)
     pm(400, -440, sh, "M4", "ifn", "ifn", "sfine", f"{nfine * unit_w}u", f"{unit_l}u", nfine,
@@ -155,7 +167,7 @@ def dac():
     sh.group(800, -760, "base current")
     pm(800, -640, sh, "M5", "sbase", "vss", "vdd12", f"{nbase * sw_w}u", "0.13u", nbase)
     pm(800, -440, sh, "M6", "vtail", "idac", "sbase", f"{nbase * unit_w}u", f"{unit_l}u", nbase,
-       "37 units: 1.47 to 1 frequency range at alpha 0.65")
+       "39 units: 1.45 to 1 frequency range at alpha 0.70 (ff_hot)")
     sh.group(1200, -760, "fine current")
     pm(1200, -640, sh, "M7[2:0]", "sfo[2:0]", "vss", "vdd12", f"{sw_w}u", "0.13u", 1)
     pm(1200, -440, sh, "M8[2:0]", "vtail", "ifn", "sfo[2:0]", f"{unit_w}u", f"{unit_l}u", 1)
@@ -172,7 +184,7 @@ def dac():
     sh.text(1600, -20, "code inverters: a low codeb turns the bit's source switches on")
     sh.group(0, -200, "tail bias diode")
     nm(0, -100, sh, "M9[1:0]", "vtail", "vtail", "vss", "12u", "3u", 3,
-       "two tail units: each stage tail is five times the dac current")
+       "two tail units: an input tail carries five times the dac current, a cross tail 4.5 times")
     sh.wire(0, 100, "vtail", "10f")
     sh.wire(100, 100, "idac", "10f")
     sh.wire(200, 100, "ifn", "5f")
