@@ -177,3 +177,102 @@ Trimmed code one step low
 The first start bench ran at the code where the binary search stopped, the highest code at or under 6.0 GHz,
 and gave 5.942 GHz at typical, 0.03% inside the limit. The calibration keeps whichever of that code and the next
 one is nearer 6.0 GHz, so the search now does the same before the start-up run.
+
+Cross-coupled ring stage sized from trials
+------------------------------------------
+
+Each stage now has a cross-coupled NMOS pair beside its input pair, on a tail of its own made of the same 12u/3u
+units on vtail. The ring was sized from trials of three stages with the real regulator, bias, DAC, replica and
+divider, a 10 fF stand-in for each source follower and a 1 mV kick, 12 ns at 1 ps (tt code 16; cross tail over
+input tail; input pair, cross pair and load widths in um):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ratio
+     - Widths
+     - Ring, GHz
+     - Node swing, mVpp
+     - ff_hot swing, mVpp
+   * - 0.5
+     - 60, 40, 18
+     - 1.87
+     - 194
+     - 161
+   * - 0.67
+     - 48, 48, 24
+     - 1.99
+     - 213
+     - 176
+   * - 0.83
+     - 36, 60, 24
+     - 1.73
+     - 244
+     - 213
+   * - 0.8
+     - 24, 36, 27
+     - 1.98
+     - 195
+     - 112 to 120
+   * - 0.9
+     - 24, 36, 24
+     - 1.94
+     - 218
+     - 159
+   * - 0.9
+     - 24, 34.2, 25.65
+     - 1.99
+     - 215
+     - 150
+
+The last row was kept: ten input units and nine cross units, so the input pair always overrides the cross pair
+and the ring holds no DC state at enable. Narrowing the input pair from 24 to 20 um left the frequency unchanged,
+because the speed now comes from the cross pair's width. The replica's half stage has an input device of one tenth
+and a cross device of one ninth of the stage's pairs, each on one tail unit, under two of the stage's nineteen
+load fingers.
+
+Ring swing and stage gain short at ff_hot
+-----------------------------------------
+
+The ring swings 149 to 153 mVpp a node at ff_hot against the 200 mVpp budget, and the stage gain there is 2.3
+against a budget of 4 (the specification's 2.5 holds at ss_cold, 6.4). The load width is set by the replica OTA,
+which must keep vbp at 0.3 V or more at ss_cold and code 31. At ff_hot the same load sits at vbp of 0.48 to 0.58 V
+with little overdrive, and every micrometre of load width costs swing there (22.5 um gave 219 mVpp at tt against
+201 for 27 um, at the same frequency). More cross width buys swing at ff_hot but slows the ring. The plan's remedy,
+cross tails biased for a constant gm_x R from a triode PMOS gated by vbp, is not built, and the budget rows
+ring_swing_budget and stage_gain_budget print the shortfall.
+
+DAC range and step
+------------------
+
+Alpha runs from 0.70 at ff_hot to 0.75 at ss_cold with the cross-coupled stage. A 1.45 to 1 range at ff_hot needs
+a base of about 40 units or fewer, and a step of 1.6% at ss_cold about 46 or more. The base is 39 units, so the
+range holds at every corner (1.458 at ff_hot) and the largest step is 1.83%, from code 0 to 1 at ss_cold, inside
+the specification's 2% but over the plan's 1.6% budget.
+
+Taps near threshold leaked fundamental
+--------------------------------------
+
+With taps idling at 40 uA (gate near 0.30 V) behind the followers, the worst of 30 mismatch samples gave -3.6 dB of
+fundamental rejection at out in a trial with a six-phase drive of 200 mVpp. At that bias a tap's fundamental is 15
+to 20 times its third harmonic, so about 5% of current mismatch leaves more fundamental than the three taps' third
+harmonic. The worst of ten samples at the summing node rose from 5.4 to 24.6 dB as the idle fell from 40 to
+1.25 uA, and the taps were first set at 1.25 uA.
+
+Buffer oscillated through its shared bias
+-----------------------------------------
+
+Five common-source stages whose 2 kohm gate resistors all returned to one bias node gave 20 mVpp and 16 dB of
+fundamental rejection, because the stages coupled through that node. Each gate now returns through its own 26 kohm
+and 0.6 pF filter.
+
+Combiner tuned on a drive the ring does not give
+------------------------------------------------
+
+The first follower combiner met its swing and both mismatch rows in a trial driven by six tanh-shaped phases
+whose third harmonic was 15% of the fundamental. The cross-coupled ring at 2 GHz gives nearly a sine: its third
+harmonic is 0.7% of the fundamental on each node. On the whole circuit at tt code 16 the output then swung 8 to
+23 mVpp with fundamental rejection of -8 to -2 dB, for tap idle currents of 1.25 to 20 uA. At low idle the taps are
+far below threshold, and most of the output came through their gate-drain capacitance from the ring's own
+harmonics. A diagnostic run also showed 1.24 mV of 2 GHz on vdd12d, from the divider, which reaches the output
+through the buffer's loads and is larger than the 0.83 mV of 6 GHz at the summing node.
