@@ -32,17 +32,18 @@ C {devices/lab_pin.sym} 820 -1030 0 1 {name=l9 lab=vdd12}
 C {devices/lab_pin.sym} 780 -1000 0 0 {name=l10 lab=pdiode}
 C {devices/lab_pin.sym} 820 -970 0 1 {name=l11 lab=pdiode}
 C {devices/lab_pin.sym} 820 -1000 0 1 {name=l12 lab=vdd12}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -1000 0 0 {name=M4 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -1000 0 0 {name=M4 l=0.5u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -1030 0 1 {name=l13 lab=vdd12}
 C {devices/lab_pin.sym} 1180 -1000 0 0 {name=l14 lab=pdiode}
 C {devices/lab_pin.sym} 1220 -970 0 1 {name=l15 lab=vbt}
 C {devices/lab_pin.sym} 1220 -1000 0 1 {name=l16 lab=vdd12}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -1000 0 0 {name=M5[15:0] l=0.2u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {eight units of M3: the taps idle at 160 uA, where the third harmonic at the summing node levels off} 1260 -1020 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -1000 0 0 {name=M5 l=0.2u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -1030 0 1 {name=l17 lab=vbt}
 C {devices/lab_pin.sym} 1580 -1000 0 0 {name=l18 lab=vbt}
 C {devices/lab_pin.sym} 1620 -970 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 1620 -1000 0 1 {name=l20 lab=vss}
-T {16 copies of the tap at 20 uA: the taps idle at 1.25 uA, the best worst-sample rejection of the biases tried} 1660 -1020 0 0 0.15 0.15 {}
+T {one exact copy of the tap} 1660 -1020 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 2400 -1000 0 0 {name=C1 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 -1030 0 1 {name=l21 lab=vbt}
 C {devices/lab_pin.sym} 2400 -970 0 1 {name=l22 lab=vss}
@@ -181,31 +182,31 @@ C {devices/lab_pin.sym} 3300 -470 0 1 {name=l105 lab=f6}
 C {devices/lab_pin.sym} 3300 -410 0 1 {name=l106 lab=vss}
 T {wire} 3320 -450 0 0 0.15 0.15 {}
 T {taps on t1 t2 t3, dummy taps on d1 d2 d3} 0 -200 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -100 0 0 {name=C10 model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -100 0 0 {name=C10 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -130 0 1 {name=l107 lab=g1}
 C {devices/lab_pin.sym} 0 -70 0 1 {name=l108 lab=f1}
-T {2.4 pF: the gate gets 95% of the follower swing} 30 -110 0 0 0.15 0.15 {}
+T {0.6 pF: the gate gets 88% of the follower swing} 30 -110 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 200 -100 0 0 {name=R10 w=0.5u l=0.9u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 200 -130 0 1 {name=l109 lab=g1}
 C {devices/lab_pin.sym} 200 -70 0 1 {name=l110 lab=vbt}
-T {about 3 kohm: 8 ns with the coupling cap, and a hundred times its impedance at 2 GHz} 230 -110 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M30 l=0.2u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {about 3 kohm: 2 ns, so that the offset the ring's start leaves on each gate is gone within 10 ns} 230 -110 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M30 l=0.2u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 70 0 1 {name=l111 lab=tapdrain}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l112 lab=g1}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l113 lab=vss}
 C {devices/lab_pin.sym} 20 100 0 1 {name=l114 lab=vss}
-T {24 um2 of gate, a threshold sigma near 1.5 mV by area scaling, l=0.2u against length mismatch} 60 80 0 0 0.15 0.15 {}
+T {w=40u: wider taps give more third harmonic but lose it in the drain capacitance} 60 80 0 0 0.15 0.15 {}
 C {devices/capa.sym} 300 100 0 0 {name=C70 value=2f}
 C {devices/lab_pin.sym} 300 70 0 1 {name=l115 lab=g1}
 C {devices/lab_pin.sym} 300 130 0 1 {name=l116 lab=vss}
 T {wire} 320 90 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 600 -100 0 0 {name=C11 model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 -100 0 0 {name=C11 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -130 0 1 {name=l117 lab=g2}
 C {devices/lab_pin.sym} 600 -70 0 1 {name=l118 lab=f2}
 C {sg13g2_pr/rhigh.sym} 800 -100 0 0 {name=R11 w=0.5u l=0.9u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 800 -130 0 1 {name=l119 lab=g2}
 C {devices/lab_pin.sym} 800 -70 0 1 {name=l120 lab=vbt}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=M31 l=0.2u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=M31 l=0.2u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 70 0 1 {name=l121 lab=tapdrain}
 C {devices/lab_pin.sym} 580 100 0 0 {name=l122 lab=g2}
 C {devices/lab_pin.sym} 620 130 0 1 {name=l123 lab=vss}
@@ -214,13 +215,13 @@ C {devices/capa.sym} 900 100 0 0 {name=C71 value=2f}
 C {devices/lab_pin.sym} 900 70 0 1 {name=l125 lab=g2}
 C {devices/lab_pin.sym} 900 130 0 1 {name=l126 lab=vss}
 T {wire} 920 90 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 -100 0 0 {name=C12 model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 -100 0 0 {name=C12 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 -130 0 1 {name=l127 lab=g3}
 C {devices/lab_pin.sym} 1200 -70 0 1 {name=l128 lab=f3}
 C {sg13g2_pr/rhigh.sym} 1400 -100 0 0 {name=R12 w=0.5u l=0.9u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1400 -130 0 1 {name=l129 lab=g3}
 C {devices/lab_pin.sym} 1400 -70 0 1 {name=l130 lab=vbt}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=M32 l=0.2u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=M32 l=0.2u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 70 0 1 {name=l131 lab=tapdrain}
 C {devices/lab_pin.sym} 1180 100 0 0 {name=l132 lab=g3}
 C {devices/lab_pin.sym} 1220 130 0 1 {name=l133 lab=vss}
@@ -229,13 +230,13 @@ C {devices/capa.sym} 1500 100 0 0 {name=C72 value=2f}
 C {devices/lab_pin.sym} 1500 70 0 1 {name=l135 lab=g3}
 C {devices/lab_pin.sym} 1500 130 0 1 {name=l136 lab=vss}
 T {wire} 1520 90 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 -100 0 0 {name=C13 model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1800 -100 0 0 {name=C13 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 -130 0 1 {name=l137 lab=g4}
 C {devices/lab_pin.sym} 1800 -70 0 1 {name=l138 lab=f4}
 C {sg13g2_pr/rhigh.sym} 2000 -100 0 0 {name=R13 w=0.5u l=0.9u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2000 -130 0 1 {name=l139 lab=g4}
 C {devices/lab_pin.sym} 2000 -70 0 1 {name=l140 lab=vbt}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 100 0 0 {name=M33 l=0.2u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 100 0 0 {name=M33 l=0.2u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 70 0 1 {name=l141 lab=dummydrain}
 C {devices/lab_pin.sym} 1780 100 0 0 {name=l142 lab=g4}
 C {devices/lab_pin.sym} 1820 130 0 1 {name=l143 lab=vss}
@@ -244,13 +245,13 @@ C {devices/capa.sym} 2100 100 0 0 {name=C73 value=2f}
 C {devices/lab_pin.sym} 2100 70 0 1 {name=l145 lab=g4}
 C {devices/lab_pin.sym} 2100 130 0 1 {name=l146 lab=vss}
 T {wire} 2120 90 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2400 -100 0 0 {name=C14 model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2400 -100 0 0 {name=C14 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 -130 0 1 {name=l147 lab=g5}
 C {devices/lab_pin.sym} 2400 -70 0 1 {name=l148 lab=f5}
 C {sg13g2_pr/rhigh.sym} 2600 -100 0 0 {name=R14 w=0.5u l=0.9u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2600 -130 0 1 {name=l149 lab=g5}
 C {devices/lab_pin.sym} 2600 -70 0 1 {name=l150 lab=vbt}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 100 0 0 {name=M34 l=0.2u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 100 0 0 {name=M34 l=0.2u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2420 70 0 1 {name=l151 lab=dummydrain}
 C {devices/lab_pin.sym} 2380 100 0 0 {name=l152 lab=g5}
 C {devices/lab_pin.sym} 2420 130 0 1 {name=l153 lab=vss}
@@ -259,13 +260,13 @@ C {devices/capa.sym} 2700 100 0 0 {name=C74 value=2f}
 C {devices/lab_pin.sym} 2700 70 0 1 {name=l155 lab=g5}
 C {devices/lab_pin.sym} 2700 130 0 1 {name=l156 lab=vss}
 T {wire} 2720 90 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 3000 -100 0 0 {name=C15 model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3000 -100 0 0 {name=C15 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3000 -130 0 1 {name=l157 lab=g6}
 C {devices/lab_pin.sym} 3000 -70 0 1 {name=l158 lab=f6}
 C {sg13g2_pr/rhigh.sym} 3200 -100 0 0 {name=R15 w=0.5u l=0.9u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 3200 -130 0 1 {name=l159 lab=g6}
 C {devices/lab_pin.sym} 3200 -70 0 1 {name=l160 lab=vbt}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 100 0 0 {name=M35 l=0.2u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 100 0 0 {name=M35 l=0.2u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3020 70 0 1 {name=l161 lab=dummydrain}
 C {devices/lab_pin.sym} 2980 100 0 0 {name=l162 lab=g6}
 C {devices/lab_pin.sym} 3020 130 0 1 {name=l163 lab=vss}
@@ -281,39 +282,32 @@ C {devices/lab_pin.sym} -20 500 0 0 {name=l168 lab=vcas}
 C {devices/lab_pin.sym} 20 530 0 1 {name=l169 lab=tapdrain}
 C {devices/lab_pin.sym} 20 500 0 1 {name=l170 lab=vss}
 T {w=20u: low input impedance against the three tap drains, little load on sum} 60 480 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 400 500 0 0 {name=R20 w=2u l=4.62u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 400 470 0 1 {name=l171 lab=tapdrain}
-C {devices/lab_pin.sym} 400 530 0 1 {name=l172 lab=vss}
-T {about 0.5 mA more in the cascode raises its gm} 430 490 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 800 500 0 0 {name=R21 w=2u l=6.15u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 800 470 0 1 {name=l173 lab=vdd12}
-C {devices/lab_pin.sym} 800 530 0 1 {name=l174 lab=sum}
-T {about 800 ohm, as much as the cascode headroom allows} 830 490 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 800 470 0 1 {name=l171 lab=vdd12}
+C {devices/lab_pin.sym} 800 530 0 1 {name=l172 lab=sum}
+T {about 800 ohm, near the pole of the summing node at 6 GHz} 830 490 0 0 0.15 0.15 {}
 C {devices/capa.sym} 1200 500 0 0 {name=C80 value=8f}
-C {devices/lab_pin.sym} 1200 470 0 1 {name=l175 lab=sum}
-C {devices/lab_pin.sym} 1200 530 0 1 {name=l176 lab=vss}
+C {devices/lab_pin.sym} 1200 470 0 1 {name=l173 lab=sum}
+C {devices/lab_pin.sym} 1200 530 0 1 {name=l174 lab=vss}
 T {wire} 1220 490 0 0 0.15 0.15 {}
 C {devices/capa.sym} 1300 500 0 0 {name=C81 value=5f}
-C {devices/lab_pin.sym} 1300 470 0 1 {name=l177 lab=tapdrain}
-C {devices/lab_pin.sym} 1300 530 0 1 {name=l178 lab=vss}
+C {devices/lab_pin.sym} 1300 470 0 1 {name=l175 lab=tapdrain}
+C {devices/lab_pin.sym} 1300 530 0 1 {name=l176 lab=vss}
 T {wire} 1320 490 0 0 0.15 0.15 {}
 T {dummy cascode and load} 1800 400 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 500 0 0 {name=M41 l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1820 470 0 1 {name=l179 lab=dummy}
-C {devices/lab_pin.sym} 1780 500 0 0 {name=l180 lab=vcas}
-C {devices/lab_pin.sym} 1820 530 0 1 {name=l181 lab=dummydrain}
-C {devices/lab_pin.sym} 1820 500 0 1 {name=l182 lab=vss}
-C {sg13g2_pr/rppd.sym} 2200 500 0 0 {name=R22 w=2u l=4.62u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 2200 470 0 1 {name=l183 lab=dummydrain}
-C {devices/lab_pin.sym} 2200 530 0 1 {name=l184 lab=vss}
+C {devices/lab_pin.sym} 1820 470 0 1 {name=l177 lab=dummy}
+C {devices/lab_pin.sym} 1780 500 0 0 {name=l178 lab=vcas}
+C {devices/lab_pin.sym} 1820 530 0 1 {name=l179 lab=dummydrain}
+C {devices/lab_pin.sym} 1820 500 0 1 {name=l180 lab=vss}
 C {sg13g2_pr/rppd.sym} 2600 500 0 0 {name=R23 w=2u l=6.15u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 2600 470 0 1 {name=l185 lab=vdd12}
-C {devices/lab_pin.sym} 2600 530 0 1 {name=l186 lab=dummy}
+C {devices/lab_pin.sym} 2600 470 0 1 {name=l181 lab=vdd12}
+C {devices/lab_pin.sym} 2600 530 0 1 {name=l182 lab=dummy}
 C {devices/capa.sym} 3000 500 0 0 {name=C82 value=8f}
-C {devices/lab_pin.sym} 3000 470 0 1 {name=l187 lab=dummy}
-C {devices/lab_pin.sym} 3000 530 0 1 {name=l188 lab=vss}
+C {devices/lab_pin.sym} 3000 470 0 1 {name=l183 lab=dummy}
+C {devices/lab_pin.sym} 3000 530 0 1 {name=l184 lab=vss}
 T {wire} 3020 490 0 0 0.15 0.15 {}
 C {devices/capa.sym} 3100 500 0 0 {name=C83 value=5f}
-C {devices/lab_pin.sym} 3100 470 0 1 {name=l189 lab=dummydrain}
-C {devices/lab_pin.sym} 3100 530 0 1 {name=l190 lab=vss}
+C {devices/lab_pin.sym} 3100 470 0 1 {name=l185 lab=dummydrain}
+C {devices/lab_pin.sym} 3100 530 0 1 {name=l186 lab=vss}
 T {wire} 3120 490 0 0 0.15 0.15 {}

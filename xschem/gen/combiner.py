@@ -6,15 +6,14 @@ from schlib import Schematic
 
 OUT = sys.argv[1] if len(sys.argv) > 1 else os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 
-TAP_W, TAP_L, TAP_NG = "120u", "0.2u", 24
-REPLICA_COPIES = 16
+TAP_W, TAP_L, TAP_NG = "40u", "0.2u", 8
 BUFFER_STAGES = [
-    # width, fingers, load length, gate resistor length, note
-    ("11.5u", 3, "3.23u", "0.81u", "widths and loads from a search for gain at 6 GHz within the current budget"),
-    ("14.4u", 4, "3.08u", "6.3u", None),
-    ("14.4u", 4, "2.69u", "0.84u", None),
-    ("14u", 4, "2.82u", "8.4u", None),
-    ("15u", 4, "2.31u", "0.81u", None),
+    # width, fingers, load length, supply, note
+    ("8u", 2, "4.65u", "vfilter", "narrow, to keep capacitance off the summing node"),
+    ("14.4u", 4, "3.08u", "vfilter", "widths and loads from a search for gain at 6 GHz within the current budget"),
+    ("14.4u", 4, "2.69u", "vfilter", None),
+    ("14u", 4, "2.82u", "vdd12d", None),
+    ("15u", 4, "2.31u", "vdd12d", None),
 ]
 
 
@@ -34,10 +33,10 @@ def combiner():
           "unit of the follower sinks")
     s.mos("lv_nmos", "M2", 400, -1000, {"D": "pdiode", "G": "itap", "S": "vss", "B": "vss"}, "1u", "0.5u", 1)
     s.mos("lv_pmos", "M3", 800, -1000, {"S": "vdd12", "G": "pdiode", "D": "pdiode", "B": "vdd12"}, "2u", "0.5u", 1)
-    s.mos("lv_pmos", "M4", 1200, -1000, {"S": "vdd12", "G": "pdiode", "D": "vbt", "B": "vdd12"}, "2u", "0.5u", 1)
-    s.mos("lv_nmos", "M5[%d:0]" % (REPLICA_COPIES - 1), 1600, -1000,
-          {"D": "vbt", "G": "vbt", "S": "vss", "B": "vss"}, TAP_W, TAP_L, TAP_NG,
-          "16 copies of the tap at 20 uA: the taps idle at 1.25 uA, the best worst-sample rejection of the biases tried")
+    s.mos("lv_pmos", "M4", 1200, -1000, {"S": "vdd12", "G": "pdiode", "D": "vbt", "B": "vdd12"}, "16u", "0.5u", 8,
+          "eight units of M3: the taps idle at 160 uA, where the third harmonic at the summing node levels off")
+    s.mos("lv_nmos", "M5", 1600, -1000, {"D": "vbt", "G": "vbt", "S": "vss", "B": "vss"}, TAP_W, TAP_L, TAP_NG,
+          "one exact copy of the tap")
     s.mim("C1", 2400, -1000, "vbt", "vss", "26u", "26u", "1 pF keeps ring-frequency residue off the tap bias")
     s.resistor("rhigh", "R1", 2800, -1000, "vdd12", "vcas", "0.5u", "1.54u")
     s.resistor("rhigh", "R2", 2800, -880, "vcas", "vss", "0.5u", "7.7u", "cascode gate near 1.0 V")
@@ -63,27 +62,25 @@ def combiner():
         gate = "g%d" % (index + 1)
         drain = "tapdrain" if index < 3 else "dummydrain"
         first = index == 0
-        s.mim("C%d" % (10 + index), x, -100, gate, follower, "40u", "40u",
-              "2.4 pF: the gate gets 95% of the follower swing" if first else None)
+        s.mim("C%d" % (10 + index), x, -100, gate, follower, "20u", "20u",
+              "0.6 pF: the gate gets 88% of the follower swing" if first else None)
         s.resistor("rhigh", "R%d" % (10 + index), x + 200, -100, gate, "vbt", "0.5u", "0.9u",
-                   "about 3 kohm: 8 ns with the coupling cap, and a hundred times its impedance at 2 GHz" if first else None)
+                   "about 3 kohm: 2 ns, so that the offset the ring's start leaves on each gate is gone within 10 ns"
+                   if first else None)
         s.mos("lv_nmos", "M%d" % (30 + index), x, 100, {"D": drain, "G": gate, "S": "vss", "B": "vss"},
-              TAP_W, TAP_L, TAP_NG, "24 um2 of gate, a threshold sigma near 1.5 mV by area scaling, l=0.2u against length mismatch"
+              TAP_W, TAP_L, TAP_NG, "w=40u: wider taps give more third harmonic but lose it in the drain capacitance"
               if first else None)
         s.wire("C%d" % (70 + index), x + 300, 100, gate, "2f")
 
     s.text("summing cascode and load", 0, 400, 0.3)
     s.mos("lv_nmos", "M40", 0, 500, {"D": "sum", "G": "vcas", "S": "tapdrain", "B": "vss"}, "20u", "0.13u", 4,
           "w=20u: low input impedance against the three tap drains, little load on sum")
-    s.resistor("rppd", "R20", 400, 500, "tapdrain", "vss", "2u", "4.62u",
-               "about 0.5 mA more in the cascode raises its gm")
-    s.resistor("rppd", "R21", 800, 500, "vdd12", "sum", "2u", "6.15u", "about 800 ohm, as much as the cascode headroom allows")
+    s.resistor("rppd", "R21", 800, 500, "vdd12", "sum", "2u", "6.15u", "about 800 ohm, near the pole of the summing node at 6 GHz")
     s.wire("C80", 1200, 500, "sum", "8f")
     s.wire("C81", 1300, 500, "tapdrain", "5f")
 
     s.text("dummy cascode and load", 1800, 400, 0.3)
     s.mos("lv_nmos", "M41", 1800, 500, {"D": "dummy", "G": "vcas", "S": "dummydrain", "B": "vss"}, "20u", "0.13u", 4)
-    s.resistor("rppd", "R22", 2200, 500, "dummydrain", "vss", "2u", "4.62u")
     s.resistor("rppd", "R23", 2600, 500, "vdd12", "dummy", "2u", "6.15u")
     s.wire("C82", 3000, 500, "dummy", "8f")
     s.wire("C83", 3100, 500, "dummydrain", "5f")
@@ -100,25 +97,33 @@ def buffer():
     s.mim("C1", 400, -1000, "ibuf", "vss", "26u", "26u")
     s.wire("C30", 800, -1000, "ibuf", "3f")
 
+    s.text("supply filter for the first three stages", 0, -850, 0.3)
+    s.text("divider current on vdd12d would reach out through the gain of the later stages", 0, -810)
+    s.resistor("rppd", "R1", 800, -850, "vdd12d", "vfilter", "10u", "1u", "26 ohm, a 40 mV drop")
+    for index in range(4):
+        s.mim("C%d" % (2 + index), 1200 + 400 * index, -850, "vfilter", "vss", "40u", "40u",
+              "9.6 pF in all, a corner near 640 MHz" if index == 0 else None)
+    s.wire("C31", 2800, -850, "vfilter", "5f")
+
     s.text("five common-source stages coupled through high-pass networks", 0, -700, 0.3)
     s.text("each gate resistor returns to its own filtered bias, so that the stages cannot loop through ibuf",
            0, -660)
     previous = "in"
-    for index, (width, fingers, load_length, gate_length, note) in enumerate(BUFFER_STAGES):
+    for index, (width, fingers, load_length, supply, note) in enumerate(BUFFER_STAGES):
         stage = index + 1
         x = 800 * index
         gate, bias = "gate%d" % stage, "bias%d" % stage
         drain = "out" if stage == len(BUFFER_STAGES) else "drain%d" % stage
-        s.mim("C%d" % (10 + stage), x, -560, gate, previous, "30u", "30u",
-              "1.35 pF: the gate keeps 98% of the swing" if stage == 1 else None)
-        s.resistor("rhigh", "R%d" % (10 + stage), x + 200, -560, gate, bias, "0.5u", gate_length,
-                   "3 and 20 kohm alternate as the gain search chose them" if stage == 1 else None)
+        s.mim("C%d" % (10 + stage), x, -560, gate, previous, "15u", "15u",
+              "0.34 pF and 5 kohm: 1.9 ns, so that a step at the summing node is gone before the ring settles"
+              if stage == 1 else None)
+        s.resistor("rhigh", "R%d" % (10 + stage), x + 200, -560, gate, bias, "0.5u", "1.9u")
         s.resistor("rhigh", "R%d" % (20 + stage), x + 200, -400, bias, "ibuf", "0.5u", "8u",
                    "26 kohm with 0.6 pF: 16 ns" if stage == 1 else None)
         s.mim("C%d" % (20 + stage), x + 400, -400, bias, "vss", "20u", "20u")
         s.mos("lv_nmos", "M%d" % (10 + stage), x, -240, {"D": drain, "G": gate, "S": "vss", "B": "vss"},
               width, "0.13u", fingers, note)
-        s.resistor("rppd", "R%d" % (30 + stage), x + 400, -240, "vdd12d", drain, "2u", load_length)
+        s.resistor("rppd", "R%d" % (30 + stage), x + 400, -240, supply, drain, "2u", load_length)
         s.wire("C%d" % (40 + stage), x + 200, -100, gate, "2f")
         s.wire("C%d" % (50 + stage), x + 400, -100, drain, "4f")
         previous = drain
