@@ -1,24 +1,40 @@
 # device sizes, one row per device: name, kind, width, length, fingers, drain gate source
 # (nmos, pmos), plus ends (rppd, rhigh) or top and bottom plate (cmim); pmos bulks are vdd12
 # and nmos bulks the substrate
-set stage_devices {
-    {m3 pmos 9 0.13 10 {outn vbp vdd12}}
-    {m4 pmos 9 0.13 10 {outp vbp vdd12}}
-    {m1 nmos 126 0.13 30 {outn inp tail}}
-    {m2 nmos 126 0.13 30 {outp inn tail}}
+
+# ring stage rows, each split at the middle gap where the ring ports rise
+set stage_lower {
+    {m1 nmos 24 0.13 6 {outn inp tail}}
+    {m6 nmos 34.2 0.13 9 {outn outp cross}}
+} 
+set stage_lower_right {
+    {m2 nmos 24 0.13 6 {outp inn tail}}
+    {m7 nmos 34.2 0.13 9 {outp outn cross}}
+}
+set stage_upper {
+    {m3 pmos 25.65 0.13 19 {outn vbp vdd12}}
+    {fn nmos 12 0.13 6 {vdd12 outn fn}}
+}
+set stage_upper_right {
+    {fp nmos 12 0.13 6 {vdd12 outp fp}}
+    {m4 pmos 25.65 0.13 19 {outp vbp vdd12}}
 }
 
-# tail units, three beside the pair and seven in the row over the trunks to halve the stage width
-set stage_upper {}
+# tail units in two columns, one drain net a column
+set stage_tails {}
 foreach unit {0 1 2 3 4 5 6 7 8 9} {
-    set row [expr {$unit < 3 ? "stage_devices" : "stage_upper"}]
-    lappend $row [list m5_$unit nmos 12 3 3 {tail vtail vss}]
+    lappend stage_tails [list m5_$unit nmos 12 3 3 {tail vtail vss}] 0
+}
+foreach unit {0 1 2 3 4 5 6 7 8} {
+    lappend stage_tails [list m8_$unit nmos 12 3 3 {cross vtail vss}] 1
 }
 
 set replica_devices {
-    {m2 pmos 0.9 0.13 1 {out fb vdd12}}
-    {m1 nmos 12.6 0.13 3 {out vdd12 tail}}
+    {m2 pmos 2.7 0.13 2 {out fb vdd12}}
+    {m1 nmos 2.4 0.13 1 {out vdd12 tail}}
+    {m4 nmos 3.8 0.13 1 {out vdd12 cross}}
     {m3 nmos 12 3 3 {tail vtail vss}}
+    {m11 nmos 12 3 3 {cross vtail vss}}
     {m7 pmos 3 1 1 {d1 d1 vdd12}}
     {m8 pmos 3 1 1 {vbp d1 vdd12}}
     {m5 nmos 1 0.13 1 {d1 out ota}}
@@ -32,34 +48,54 @@ set replica_devices {
     {c2 cmim 36.5 36.5 1 {vbp vdd12}}
 }
 
+# combiner cluster: taps beside their coupling caps, then the cascode and its load, for the
+# three taps and for the three dummies; the followers sit in the stages
 set combiner_devices {
-    {c1 cmim 21 21 1 {g1 t1}}
-    {c2 cmim 21 21 1 {g2 t2}}
-    {c3 cmim 21 21 1 {g3 t3}}
-    {m1 nmos 50 0.13 10 {tapdrain g1 vss}}
-    {m2 nmos 50 0.13 10 {tapdrain g2 vss}}
-    {m3 nmos 50 0.13 10 {tapdrain g3 vss}}
-    {r1 rhigh 0.5 2 1 {g1 itap}}
-    {r2 rhigh 0.5 2 1 {g2 itap}}
-    {r3 rhigh 0.5 2 1 {g3 itap}}
-    {m7 nmos 30 0.13 6 {sum vcas tapdrain}}
-    {r7 rppd 2 5 1 {vdd12 sum}}
-    {c4 cmim 21 21 1 {g4 d1}}
-    {c5 cmim 21 21 1 {g5 d2}}
-    {c6 cmim 21 21 1 {g6 d3}}
-    {m4 nmos 50 0.13 10 {dummydrain g4 vss}}
-    {m5 nmos 50 0.13 10 {dummydrain g5 vss}}
-    {m6 nmos 50 0.13 10 {dummydrain g6 vss}}
-    {r4 rhigh 0.5 2 1 {g4 itap}}
-    {r5 rhigh 0.5 2 1 {g5 itap}}
-    {r6 rhigh 0.5 2 1 {g6 itap}}
-    {m8 nmos 30 0.13 6 {dummy vcas dummydrain}}
-    {r8 rppd 2 5 1 {vdd12 dummy}}
-    {r9 rhigh 0.5 1.4 1 {vdd12 vcas}}
-    {r10 rhigh 0.5 7.5 1 {vcas vss}}
-    {c7 cmim 20 20 1 {vcas vss}}
-    {m9 nmos 35 0.13 7 {itap itap vss}}
-    {c8 cmim 12 12 1 {itap vss}}
+    {c10 cmim 40 40 1 {g1 f1}}
+    {m30 nmos 120 0.2 24 {tapdrain g1 vss}}
+    {r10 rhigh 0.5 0.9 1 {g1 vbt}}
+    {c11 cmim 40 40 1 {g2 f2}}
+    {m31 nmos 120 0.2 24 {tapdrain g2 vss}}
+    {r11 rhigh 0.5 0.9 1 {g2 vbt}}
+    {c12 cmim 40 40 1 {g3 f3}}
+    {m32 nmos 120 0.2 24 {tapdrain g3 vss}}
+    {r12 rhigh 0.5 0.9 1 {g3 vbt}}
+    {r20 rppd 2 4.62 1 {tapdrain vss}}
+    {m40 nmos 20 0.13 4 {sum vcas tapdrain}}
+    {r21 rppd 2 6.15 1 {vdd12 sum}}
+    {c13 cmim 40 40 1 {g4 f4}}
+    {m33 nmos 120 0.2 24 {dummydrain g4 vss}}
+    {r13 rhigh 0.5 0.9 1 {g4 vbt}}
+    {c14 cmim 40 40 1 {g5 f5}}
+    {m34 nmos 120 0.2 24 {dummydrain g5 vss}}
+    {r14 rhigh 0.5 0.9 1 {g5 vbt}}
+    {c15 cmim 40 40 1 {g6 f6}}
+    {m35 nmos 120 0.2 24 {dummydrain g6 vss}}
+    {r15 rhigh 0.5 0.9 1 {g6 vbt}}
+    {r22 rppd 2 4.62 1 {dummydrain vss}}
+    {m41 nmos 20 0.13 4 {dummy vcas dummydrain}}
+    {r23 rppd 2 6.15 1 {vdd12 dummy}}
+}
+
+# follower sinks, the tap replica and the bias over the trunks
+set combiner_upper {
+    {m20 nmos 15 0.5 15 {f1 itap vss}}
+    {m21 nmos 15 0.5 15 {f2 itap vss}}
+    {m22 nmos 15 0.5 15 {f3 itap vss}}
+    {m23 nmos 15 0.5 15 {f4 itap vss}}
+    {m24 nmos 15 0.5 15 {f5 itap vss}}
+    {m25 nmos 15 0.5 15 {f6 itap vss}}
+    {m1 nmos 1 0.5 1 {itap itap vss}}
+    {m2 nmos 1 0.5 1 {pdiode itap vss}}
+    {m3 pmos 2 0.5 1 {pdiode pdiode vdd12}}
+    {m4 pmos 2 0.5 1 {vbt pdiode vdd12}}
+    {r1 rhigh 0.5 1.54 1 {vdd12 vcas}}
+    {r2 rhigh 0.5 7.7 1 {vcas vss}}
+    {c1 cmim 26 26 1 {vbt vss}}
+    {c2 cmim 26 26 1 {vcas vss}}
+}
+foreach copy {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
+    lappend combiner_upper [list m5_$copy nmos 120 0.2 24 {vbt vbt vss}]
 }
 
 # grid and pitches in um
@@ -238,19 +274,27 @@ proc place_device {cell_name device x y} {
     return [list [expr {$right - $left}] [expr {$top - $bottom}] $pins]
 }
 
-# a leaf cell: a row of devices under the trunks and an optional row over them, one metal3
-# trunk a net, metal4 drops from the pins; returns the trunk heights with two port slots a net
-# in the free zone at the left, the width and the height
+# a leaf cell: a row of devices under one band of metal3 trunks and an optional row over it
+# with its own band on top, one trunk a net, metal4 drops from the pins; a net of both rows is
+# joined at its second slot in the free zone at the left, and the first slot is its port;
+# returns the port trunk heights with both slots, the width and the height
 proc draw_leaf {cell_name devices upper {nets {}} {hubs {}}} {
-    global device_gap trunk_pitch slot_pitch track_pitch occupied
+    global device_gap trunk_pitch slot_pitch track_pitch occupied risers
     load $cell_name
     set occupied {}
+    set risers {}
     foreach device [concat $devices $upper] {
         foreach net [lindex $device 5] {
             if {$net ni $nets && $net ni $hubs} {lappend nets $net}
         }
     }
     set zone [expr {[llength $nets] * 2 * $slot_pitch + 1.0}]
+    set slots {}
+    set index 0
+    foreach net $nets {
+        dict set slots $net [list [expr {0.6 + 2 * $index * $slot_pitch}] [expr {0.6 + (2 * $index + 1) * $slot_pitch}]]
+        incr index
+    }
     set x $zone
     set row_top 0
     set pins {}
@@ -276,42 +320,65 @@ proc draw_leaf {cell_name devices upper {nets {}} {hubs {}}} {
         }
         set base [expr {[equal_wires $wires $base 0] + $track_pitch + 1.0}]
     }
+    set bands [list [draw_band $pins $hubs $base]]
+    set top [expr {$base + [llength [dict keys [lindex $bands 0]]] * $trunk_pitch}]
 
+    # upper row, its pins rising to the band on top
+    if {[llength $upper]} {
+        set x $zone
+        set upper_y [expr {$top + 1.0}]
+        set pins {}
+        foreach device $upper {
+            lassign [place_device $cell_name $device $x $upper_y] width height device_pins
+            set x [expr {$x + $width + $device_gap}]
+            set right [expr {max($right, $x)}]
+            set top [expr {max($top, $upper_y + $height)}]
+            lappend pins {*}$device_pins
+        }
+        set base [expr {$top + 2.0}]
+        lappend bands [draw_band $pins {} $base]
+        set top [expr {$base + [llength [dict keys [lindex $bands 1]]] * $trunk_pitch}]
+    }
+
+    # ports on the lower band where a net has one there, links between the bands
     set trunks {}
-    set index 0
     foreach net $nets {
-        set y [expr {$base + $index * $trunk_pitch}]
-        dict set trunks $net [list $y [expr {0.6 + 2 * $index * $slot_pitch}] [expr {0.6 + (2 * $index + 1) * $slot_pitch}]]
-        incr index
+        set heights {}
+        foreach band $bands {
+            if {[dict exists $band $net]} {lappend heights [dict get $band $net]}
+        }
+        lassign [dict get $slots $net] first second
+        dict set trunks $net [list [lindex $heights 0] $first $second]
+        if {[llength $heights] == 2} {
+            riser $net $second {*}$heights
+            foreach y $heights {square via3 $second $y}
+        }
     }
-    set top [expr {$base + $index * $trunk_pitch}]
+    return [list $trunks $right $top]
+}
 
-    set x $zone
-    foreach device $upper {
-        lassign [place_device $cell_name $device $x [expr {$top + 1.0}]] width height device_pins
-        set x [expr {$x + $width + $device_gap}]
-        set right [expr {max($right, $x)}]
-        set row_top [expr {max($row_top, $top + 1.0 + $height)}]
-        lappend pins {*}$device_pins
-    }
-    set top [expr {max($top, $row_top)}]
-
-    # each trunk ends at its last pin
+# one band of trunks from the zone to the last pin, with the drops from the pins
+proc draw_band {pins skip base} {
+    global trunk_pitch
+    set trunks {}
     set reach {}
     foreach {net px py} $pins {
+        if {$net in $skip} {continue}
+        if {![dict exists $trunks $net]} {
+            dict set trunks $net [expr {$base + [dict size $trunks] * $trunk_pitch}]
+        }
         if {![dict exists $reach $net] || $px > [dict get $reach $net]} {dict set reach $net $px}
     }
-    dict for {net entry} $trunks {
-        set y [lindex $entry 0]
+    dict for {net y} $trunks {
         rect metal3 0 [expr {$y - 0.2}] [expr {[dict get $reach $net] + 0.2}] [expr {$y + 0.2}]
     }
     foreach {net px py} $pins {
-        if {$net in $hubs} {continue}
-        set y [lindex [dict get $trunks $net] 0]
-        rect metal4 [expr {$px - 0.15}] [expr {$py - 0.15}] [expr {$px + 0.15}] [expr {$y + 0.15}]
+        if {$net in $skip} {continue}
+        set y [dict get $trunks $net]
+        riser $net $px $py $y
         square via3 $px $y
     }
-    return [list $trunks $right $top]
+    return $trunks
 }
 
 # wire of metal4 risers from the given points to one metal5 track; every track of the cell
@@ -361,7 +428,7 @@ proc free_level {points start} {
 # wires of one length and layer set: each track is raised until riser, run and riser add up to
 # the length of the longest run at the lowest level; returns the highest level used
 proc equal_wires {wires lowest label} {
-    set longest 0
+    set longest -1e9
     foreach {name x1 y1 x2 y2} $wires {
         set longest [expr {max($longest, abs($x2 - $x1) - $y1 - $y2)}]
     }
@@ -376,52 +443,218 @@ proc equal_wires {wires lowest label} {
     return $highest
 }
 
+# metal4 verticals of one cell, refused where two nets come closer than the metal4 space
+proc riser {net x y1 y2} {
+    global risers
+    set low [expr {min($y1, $y2) - 0.15}]
+    set high [expr {max($y1, $y2) + 0.15}]
+    foreach {other_net other_x other_low other_high} $risers {
+        if {$other_net ne $net && abs($other_x - $x) < 0.6 && $low < $other_high && $high > $other_low} {
+            error "$net riser at $x um runs into $other_net"
+        }
+    }
+    lappend risers $net $x $low $high
+    rect metal4 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+}
+
+# device widths, from a scratch cell that is never placed
+proc measure {devices} {
+    global measured
+    load kostep_scratch
+    set x 0
+    foreach device $devices {
+        lassign [place_device kostep_scratch $device $x 0] width
+        dict set measured [lindex $device 0] $width
+        set x [expr {$x + $width + 10}]
+    }
+}
+
+proc row_width {devices} {
+    global measured device_gap
+    set width 0
+    foreach device $devices {
+        set width [expr {$width + [dict get $measured [lindex $device 0]] + $device_gap}]
+    }
+    return $width
+}
+
+# a ring stage, from the bottom: tail units in columns, the tail trunks, the nmos row, the signal
+# trunks and the pmos row with the followers; bias and supply ports rise at the left edge and the
+# ring and follower ports in the gap in the middle of both rows, so that no signal trunk runs
+# further than its own pins
+proc draw_stage {cell_name lower lower_right upper upper_right tails} {
+    global device_gap trunk_pitch slot_pitch risers measured
+    measure [concat $lower $lower_right $upper $upper_right [list [lindex $tails 0]]]
+    load $cell_name
+    set risers {}
+    set edge_nets {vss vtail tail cross vdd12 vbp}
+    set middle_nets {inn fn inp fp outp outn}
+    set low_band {vss vtail tail cross}
+    set high_band {inp outn inn outp vdd12 vbp fn fp}
+    set slots {}
+    set index 0
+    foreach net $edge_nets {
+        dict set slots $net [expr {0.6 + $index * $slot_pitch}]
+        incr index
+    }
+    set left [expr {0.6 + $index * $slot_pitch + 1.0}]
+    set half [expr {max([row_width $lower], [row_width $upper])}]
+    set gap_left [expr {$left + $half}]
+    set index 0
+    foreach net $middle_nets {
+        dict set slots $net [expr {$gap_left + 0.6 + $index * $slot_pitch}]
+        incr index
+    }
+    set gap_right [expr {$gap_left + 1.2 + ($index - 1) * $slot_pitch + $device_gap}]
+    set pins {}
+    set right 0
+
+    # tail columns
+    set unit [lindex $tails 0]
+    set column_width [expr {[dict get $measured [lindex $unit 0]] + $device_gap}]
+    set rows {0 0}
+    set row_pitch 0
+    foreach {device column} $tails {
+        set x [expr {$left + $column * $column_width}]
+        set y [expr {[lindex $rows $column] * $row_pitch}]
+        lassign [place_device $cell_name $device $x $y] width height device_pins
+        set row_pitch [expr {$height + 1.5}]
+        lset rows $column [expr {[lindex $rows $column] + 1}]
+        foreach {net px py} $device_pins {lappend pins $net $px $py}
+    }
+    set base [expr {max(0, [tcl::mathfunc::max {*}$rows] * $row_pitch) + 0.5}]
+
+    # tail trunks
+    set trunks {}
+    foreach net $low_band {
+        dict set trunks $net $base
+        set base [expr {$base + $trunk_pitch}]
+    }
+
+    # nmos row, each half against the middle gap
+    set lower_y [expr {$base + 1.0}]
+    set row_top $lower_y
+    foreach {devices x} [list $lower [expr {$gap_left - [row_width $lower]}] $lower_right $gap_right] {
+        foreach device $devices {
+            lassign [place_device $cell_name $device $x $lower_y] width height device_pins
+            set x [expr {$x + $width + $device_gap}]
+            set right [expr {max($right, $x - $device_gap)}]
+            set row_top [expr {max($row_top, $lower_y + $height)}]
+            lappend pins {*}$device_pins
+        }
+    }
+
+    # signal trunks
+    set base [expr {$row_top + 1.0}]
+    foreach net $high_band {
+        dict set trunks $net $base
+        set base [expr {$base + $trunk_pitch}]
+    }
+
+    # pmos row and followers
+    set upper_y [expr {$base + 1.0}]
+    set top $upper_y
+    foreach {devices x} [list $upper [expr {$gap_left - [row_width $upper]}] $upper_right $gap_right] {
+        foreach device $devices {
+            lassign [place_device $cell_name $device $x $upper_y] width height device_pins
+            set x [expr {$x + $width + $device_gap}]
+            set right [expr {max($right, $x - $device_gap)}]
+            set top [expr {max($top, $upper_y + $height)}]
+            lappend pins {*}$device_pins
+        }
+    }
+
+    # trunks from their first to their last pin or slot
+    set reach {}
+    foreach {net px py} [concat $pins [concat {*}[lmap {net sx} $slots {list $net $sx 0}]]] {
+        if {![dict exists $reach $net]} {dict set reach $net [list $px $px]}
+        lassign [dict get $reach $net] low high
+        dict set reach $net [list [expr {min($low, $px)}] [expr {max($high, $px)}]]
+    }
+    dict for {net y} $trunks {
+        lassign [dict get $reach $net] low high
+        rect metal3 [expr {$low - 0.2}] [expr {$y - 0.2}] [expr {$high + 0.2}] [expr {$y + 0.2}]
+        puts [format "%s trunk: %.3f um" $net [expr {$high - $low + 0.4}]]
+    }
+
+    # drops, one line for the pins of a net above each other as in the tail columns
+    set columns {}
+    foreach {net px py} $pins {
+        set y [dict get $trunks $net]
+        set key "$net [snap $px]"
+        if {[dict exists $columns $key]} {
+            lassign [dict get $columns $key] low high
+            dict set columns $key [list [expr {min($low, $py)}] [expr {max($high, $py)}]]
+        } else {
+            dict set columns $key [list [expr {min($y, $py)}] [expr {max($y, $py)}]]
+        }
+    }
+    dict for {key span} $columns {
+        lassign $key net px
+        riser $net $px {*}$span
+        square via3 $px [dict get $trunks $net]
+    }
+    set ports {}
+    dict for {net sx} $slots {
+        dict set ports $net [list $sx [dict get $trunks $net]]
+    }
+    return [list $ports [expr {$right + 1.0}] $top]
+}
+
 # leaf cells
-set leaf(kostep_stage) [draw_leaf kostep_stage $stage_devices $stage_upper {inp inn outp outn}]
+set stage [draw_stage kostep_stage $stage_lower $stage_lower_right $stage_upper $stage_upper_right $stage_tails]
+set leaf(kostep_stage) [list {} {*}[lrange $stage 1 2]]
 set leaf(kostep_replica) [draw_leaf kostep_replica $replica_devices {}]
-set leaf(kostep_combiner) [draw_leaf kostep_combiner $combiner_devices {} {} tapdrain]
+set leaf(kostep_combiner) [draw_leaf kostep_combiner $combiner_devices $combiner_upper {} {tapdrain dummydrain}]
 
 # row: replica, three stages, dummy stage, combiner
 load kostep_ring
 set occupied {}
 set x 0
 set places {}
-foreach {instance cell_name} {replica kostep_replica stage1 kostep_stage stage2 kostep_stage stage3 kostep_stage dummy kostep_stage combiner kostep_combiner} {
+foreach {instance cell_name gap} {replica kostep_replica 2.0 stage1 kostep_stage 0.5 stage2 kostep_stage 0.5 \
+        stage3 kostep_stage 0.5 dummy kostep_stage 5.0 combiner kostep_combiner 0} {
     box values [snap $x]um 0um [snap $x]um 0um
     getcell $cell_name child 0 0
     dict set places $instance [list $x $cell_name]
-    set x [expr {$x + [lindex $leaf($cell_name) 1] + 5.0}]
+    set x [expr {$x + [lindex $leaf($cell_name) 1] + $gap}]
 }
+set stage_pitch [expr {[lindex [dict get $places stage2] 0] - [lindex [dict get $places stage1] 0]}]
+puts [format "stage pitch: %.3f um" $stage_pitch]
 
 proc port_point {instance net {slot 1}} {
-    global leaf places
+    global leaf places stage
     lassign [dict get $places $instance] x cell_name
+    if {$cell_name eq "kostep_stage"} {
+        lassign [dict get [lindex $stage 0] $net] port_x y
+        return [list [expr {$x + $port_x}] $y]
+    }
     lassign [dict get [lindex $leaf($cell_name) 0] $net] y first second
     return [list [expr {$x + ($slot == 1 ? $first : $second)}] $y]
 }
 
-# ring wires just over the stages, the closing pair (stage3 back to stage1) having the longest run
+# ring wires of one length and layer over the stages, the closing pair (stage3 back to stage1)
+# having the longest run
 set wires {}
 foreach {net ends} {p2 {stage1 outp stage2 inp} n2 {stage1 outn stage2 inn} p3 {stage2 outp stage3 inp} \
         n3 {stage2 outn stage3 inn} n1 {stage3 outp stage1 inn} p1 {stage3 outn stage1 inp}} {
     lassign $ends from from_port to to_port
     lappend wires $net {*}[port_point $from $from_port] {*}[port_point $to $to_port]
 }
-equal_wires $wires [expr {[lindex $leaf(kostep_stage) 2] + 1.5}] 1
+set stage_top [lindex $leaf(kostep_stage) 2]
+equal_wires $wires [expr {$stage_top + 1.5}] 1
 
-# combiner branches of the ring phases, in the free levels between the ring wires
-set stage_top [expr {[lindex $leaf(kostep_stage) 2] + 1.5}]
-foreach {net ends} {p1 {stage1 inp t1} p3 {stage3 inp t2} n2 {stage2 inn t3} n1 {stage1 inn d1} n3 {stage3 inn d2} p2 {stage2 inp d3}} {
-    lassign $ends stage stage_port combiner_port
-    set points [concat [port_point $stage $stage_port 2] [port_point combiner $combiner_port]]
-    track $points [free_level $points $stage_top]
-}
-
-# shared nets over every cell
+# follower outputs to their coupling caps
 set height 0
 foreach cell_name [array names leaf] {
     set height [expr {max($height, [lindex $leaf($cell_name) 2] + 2.0)}]
 }
+foreach {net ends} {f6 {stage1 fp} f3 {stage1 fn} f2 {stage2 fp} f5 {stage2 fn} f4 {stage3 fp} f1 {stage3 fn}} {
+    set points [concat [port_point {*}$ends] [port_point combiner $net]]
+    track $points [free_level $points $height]
+}
+
+# shared nets over every cell
 set stages {stage1 stage2 stage3}
 set shared [list \
     vdd12 [list {replica vdd12} {combiner vdd12} {*}[lmap s $stages {list $s vdd12}]] \
@@ -430,7 +663,7 @@ set shared [list \
     vref {{replica vref}} irep {{replica irep}} vx {{replica vx}} \
     itap {{combiner itap}} sum {{combiner sum}}]
 set vss_points [list {replica vss} {combiner vss} {*}[lmap s $stages {list $s vss}]]
-foreach net {vdd12 vss vtail vbp inp inn outp outn tail} {lappend vss_points [list dummy $net]}
+foreach net {vss vtail tail cross vdd12 vbp inp outn fn fp outp inn} {lappend vss_points [list dummy $net]}
 lappend shared vss $vss_points
 foreach {net members} $shared {
     set points {}
