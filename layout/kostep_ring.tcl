@@ -2,14 +2,15 @@
 # (nmos, pmos), plus ends (rppd, rhigh) or top and bottom plate (cmim); pmos bulks are vdd12
 # and nmos bulks the substrate
 
-# ring stage rows, each split at the middle gap where the ring ports rise
+# ring stage rows, each split at the middle gap where the ring ports rise; the right halves are
+# drawn sideways so that both outputs see the same wiring
 set stage_lower {
     {m1 nmos 24 0.13 6 {outn inp tail}}
     {m6 nmos 34.2 0.13 9 {outn outp cross}}
 } 
 set stage_lower_right {
-    {m2 nmos 24 0.13 6 {outp inn tail}}
     {m7 nmos 34.2 0.13 9 {outp outn cross}}
+    {m2 nmos 24 0.13 6 {outp inn tail}}
 }
 set stage_upper {
     {m3 pmos 25.65 0.13 19 {outn vbp vdd12}}
@@ -48,9 +49,12 @@ set replica_devices {
     {c2 cmim 36.5 36.5 1 {vbp vdd12}}
 }
 
-# combiner cluster: taps beside their coupling caps, then the cascode and its load, for the
-# three taps and for the three dummies; the followers sit in the stages
+# combiner cluster: the cascode with its loads, then the three taps beside their coupling caps,
+# then the same for the three dummies; the followers sit in the stages
 set combiner_devices {
+    {r21 rppd 2 6.15 1 {vdd12 sum}}
+    {m40 nmos 20 0.13 4 {sum vcas tapdrain}}
+    {r20 rppd 2 4.62 1 {tapdrain vss}}
     {c10 cmim 40 40 1 {g1 f1}}
     {m30 nmos 120 0.2 24 {tapdrain g1 vss}}
     {r10 rhigh 0.5 0.9 1 {g1 vbt}}
@@ -60,9 +64,9 @@ set combiner_devices {
     {c12 cmim 40 40 1 {g3 f3}}
     {m32 nmos 120 0.2 24 {tapdrain g3 vss}}
     {r12 rhigh 0.5 0.9 1 {g3 vbt}}
-    {r20 rppd 2 4.62 1 {tapdrain vss}}
-    {m40 nmos 20 0.13 4 {sum vcas tapdrain}}
-    {r21 rppd 2 6.15 1 {vdd12 sum}}
+    {r23 rppd 2 6.15 1 {vdd12 dummy}}
+    {m41 nmos 20 0.13 4 {dummy vcas dummydrain}}
+    {r22 rppd 2 4.62 1 {dummydrain vss}}
     {c13 cmim 40 40 1 {g4 f4}}
     {m33 nmos 120 0.2 24 {dummydrain g4 vss}}
     {r13 rhigh 0.5 0.9 1 {g4 vbt}}
@@ -72,10 +76,11 @@ set combiner_devices {
     {c15 cmim 40 40 1 {g6 f6}}
     {m35 nmos 120 0.2 24 {dummydrain g6 vss}}
     {r15 rhigh 0.5 0.9 1 {g6 vbt}}
-    {r22 rppd 2 4.62 1 {dummydrain vss}}
-    {m41 nmos 20 0.13 4 {dummy vcas dummydrain}}
-    {r23 rppd 2 6.15 1 {vdd12 dummy}}
 }
+
+# trunk order from the row up: the summing node between quiet nets, then each tap's gate and
+# follower pair apart from the next by a bias or supply trunk
+set combiner_nets {sum vcas vdd12 dummy vss g1 f1 vbt g2 f2 itap g3 f3 pdiode g4 f4 g5 f5 g6 f6}
 
 # follower sinks, the tap replica and the bias over the trunks
 set combiner_upper {
@@ -100,6 +105,7 @@ foreach copy {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
 
 # grid and pitches in um
 set device_gap 2.5
+set stage_gap 1.5
 set trunk_pitch 1.0
 set slot_pitch 0.8
 set track_pitch 1.0
@@ -108,7 +114,15 @@ proc snap {value} {
     return [expr {round($value * 200) / 200.0}]
 }
 
+# mirror is the axis of the device being drawn sideways, or empty
+set mirror ""
+
 proc rect {layer x1 y1 x2 y2} {
+    global mirror
+    if {$mirror ne ""} {
+        set x1 [expr {2 * $mirror - $x1}]
+        set x2 [expr {2 * $mirror - $x2}]
+    }
     box values [snap [expr {min($x1, $x2)}]]um [snap [expr {min($y1, $y2)}]]um [snap [expr {max($x1, $x2)}]]um [snap [expr {max($y1, $y2)}]]um
     paint $layer
 }
@@ -181,8 +195,9 @@ proc stripes {labels fingers parity} {
     return $xs
 }
 
-# one device at lower left x, y; returns its width and pins as net x y
-proc place_device {cell_name device x y} {
+# one device at lower left x, y, drawn sideways when flip is set; returns its width and pins as net x y
+proc place_device {cell_name device x y {flip 0}} {
+    global mirror
     lassign $device name kind width length fingers nets
     box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
     switch $kind {
@@ -208,6 +223,12 @@ proc place_device {cell_name device x y} {
     set dx [expr {$placed_x - $left}]
     set dy [expr {$placed_y - $bottom}]
     set pins {}
+    if {$flip} {
+        select cell ${cell_name}_$name
+        sideways
+        select clear
+        set mirror [expr {$placed_x + ($right - $left) / 2.0}]
+    }
 
     switch $kind {
         nmos - pmos {
@@ -271,6 +292,10 @@ proc place_device {cell_name device x y} {
             set top [expr {$top + 3.6}]
         }
     }
+    if {$flip} {
+        set pins [concat {*}[lmap {net px py} $pins {list $net [expr {2 * $mirror - $px}] $py}]]
+        set mirror ""
+    }
     return [list [expr {$right - $left}] [expr {$top - $bottom}] $pins]
 }
 
@@ -306,21 +331,22 @@ proc draw_leaf {cell_name devices upper {nets {}} {hubs {}}} {
     }
     set right $x
     set base [expr {$row_top + 2.0}]
+    set lowest $base
 
-    # hub nets: every other pin gets its own wire of one length to the last pin
+    # hub nets: every other pin gets its own wire of one length to the first pin
     foreach hub $hubs {
         set ends {}
         foreach {net px py} $pins {
             if {$net eq $hub} {lappend ends $px $py}
         }
-        lassign [lrange $ends end-1 end] hub_x hub_y
+        lassign [lrange $ends 0 1] hub_x hub_y
         set wires {}
-        foreach {px py} [lrange $ends 0 end-2] {
+        foreach {px py} [lrange $ends 2 end] {
             lappend wires "$hub at [format %.2f $px] um" $px $py $hub_x $hub_y
         }
-        set base [expr {[equal_wires $wires $base 0] + $track_pitch + 1.0}]
+        set base [expr {max($base, [equal_wires $wires $lowest 0] + $track_pitch + 1.0)}]
     }
-    set bands [list [draw_band $pins $hubs $base]]
+    set bands [list [draw_band $pins $hubs $base $nets]]
     set top [expr {$base + [llength [dict keys [lindex $bands 0]]] * $trunk_pitch}]
 
     # upper row, its pins rising to the band on top
@@ -336,7 +362,7 @@ proc draw_leaf {cell_name devices upper {nets {}} {hubs {}}} {
             lappend pins {*}$device_pins
         }
         set base [expr {$top + 2.0}]
-        lappend bands [draw_band $pins {} $base]
+        lappend bands [draw_band $pins {} $base $nets]
         set top [expr {$base + [llength [dict keys [lindex $bands 1]]] * $trunk_pitch}]
     }
 
@@ -357,17 +383,19 @@ proc draw_leaf {cell_name devices upper {nets {}} {hubs {}}} {
     return [list $trunks $right $top]
 }
 
-# one band of trunks from the zone to the last pin, with the drops from the pins
-proc draw_band {pins skip base} {
+# one band of trunks in the given order from the zone to the last pin, with the drops from the pins
+proc draw_band {pins skip base order} {
     global trunk_pitch
     set trunks {}
     set reach {}
     foreach {net px py} $pins {
         if {$net in $skip} {continue}
-        if {![dict exists $trunks $net]} {
+        if {![dict exists $reach $net] || $px > [dict get $reach $net]} {dict set reach $net $px}
+    }
+    foreach net $order {
+        if {[dict exists $reach $net]} {
             dict set trunks $net [expr {$base + [dict size $trunks] * $trunk_pitch}]
         }
-        if {![dict exists $reach $net] || $px > [dict get $reach $net]} {dict set reach $net $px}
     }
     dict for {net y} $trunks {
         rect metal3 0 [expr {$y - 0.2}] [expr {[dict get $reach $net] + 0.2}] [expr {$y + 0.2}]
@@ -469,11 +497,11 @@ proc measure {devices} {
     }
 }
 
-proc row_width {devices} {
-    global measured device_gap
+proc row_width {devices gap} {
+    global measured
     set width 0
     foreach device $devices {
-        set width [expr {$width + [dict get $measured [lindex $device 0]] + $device_gap}]
+        set width [expr {$width + [dict get $measured [lindex $device 0]] + $gap}]
     }
     return $width
 }
@@ -483,12 +511,15 @@ proc row_width {devices} {
 # ring and follower ports in the gap in the middle of both rows, so that no signal trunk runs
 # further than its own pins
 proc draw_stage {cell_name lower lower_right upper upper_right tails} {
-    global device_gap trunk_pitch slot_pitch risers measured
+    global stage_gap trunk_pitch slot_pitch risers measured
+    set device_gap $stage_gap
     measure [concat $lower $lower_right $upper $upper_right [list [lindex $tails 0]]]
     load $cell_name
     set risers {}
     set edge_nets {vss vtail tail cross vdd12 vbp}
-    set middle_nets {inn fn inp fp outp outn}
+    # middle slots in steps of two pitches; the order sets the ring tracks of a pair 3.2 um apart
+    # over the short runs and 6.8 um apart over the closing run, which is twice as long
+    set middle_slots {inp 0 inn 1 outp 2 fp 4 fn 5 outn 7}
     set low_band {vss vtail tail cross}
     set high_band {inp outn inn outp vdd12 vbp fn fp}
     set slots {}
@@ -498,14 +529,12 @@ proc draw_stage {cell_name lower lower_right upper upper_right tails} {
         incr index
     }
     set left [expr {0.6 + $index * $slot_pitch + 1.0}]
-    set half [expr {max([row_width $lower], [row_width $upper])}]
+    set half [expr {max([row_width $lower $device_gap], [row_width $upper $device_gap])}]
     set gap_left [expr {$left + $half}]
-    set index 0
-    foreach net $middle_nets {
-        dict set slots $net [expr {$gap_left + 0.6 + $index * $slot_pitch}]
-        incr index
+    foreach {net step} $middle_slots {
+        dict set slots $net [expr {$gap_left + 0.6 + 2 * $step * $slot_pitch}]
     }
-    set gap_right [expr {$gap_left + 1.2 + ($index - 1) * $slot_pitch + $device_gap}]
+    set gap_right [expr {$gap_left + 1.2 + 2 * $step * $slot_pitch + $device_gap}]
     set pins {}
     set right 0
 
@@ -534,9 +563,9 @@ proc draw_stage {cell_name lower lower_right upper upper_right tails} {
     # nmos row, each half against the middle gap
     set lower_y [expr {$base + 1.0}]
     set row_top $lower_y
-    foreach {devices x} [list $lower [expr {$gap_left - [row_width $lower]}] $lower_right $gap_right] {
+    foreach {devices x flip} [list $lower [expr {$gap_left - [row_width $lower $device_gap]}] 0 $lower_right $gap_right 1] {
         foreach device $devices {
-            lassign [place_device $cell_name $device $x $lower_y] width height device_pins
+            lassign [place_device $cell_name $device $x $lower_y $flip] width height device_pins
             set x [expr {$x + $width + $device_gap}]
             set right [expr {max($right, $x - $device_gap)}]
             set row_top [expr {max($row_top, $lower_y + $height)}]
@@ -552,11 +581,12 @@ proc draw_stage {cell_name lower lower_right upper upper_right tails} {
     }
 
     # pmos row and followers
+    set signal_top $base
     set upper_y [expr {$base + 1.0}]
     set top $upper_y
-    foreach {devices x} [list $upper [expr {$gap_left - [row_width $upper]}] $upper_right $gap_right] {
+    foreach {devices x flip} [list $upper [expr {$gap_left - [row_width $upper $device_gap]}] 0 $upper_right $gap_right 1] {
         foreach device $devices {
-            lassign [place_device $cell_name $device $x $upper_y] width height device_pins
+            lassign [place_device $cell_name $device $x $upper_y $flip] width height device_pins
             set x [expr {$x + $width + $device_gap}]
             set right [expr {max($right, $x - $device_gap)}]
             set top [expr {max($top, $upper_y + $height)}]
@@ -598,14 +628,14 @@ proc draw_stage {cell_name lower lower_right upper upper_right tails} {
     dict for {net sx} $slots {
         dict set ports $net [list $sx [dict get $trunks $net]]
     }
-    return [list $ports [expr {$right + 1.0}] $top]
+    return [list $ports [expr {$right + 1.0}] $top $signal_top]
 }
 
 # leaf cells
 set stage [draw_stage kostep_stage $stage_lower $stage_lower_right $stage_upper $stage_upper_right $stage_tails]
 set leaf(kostep_stage) [list {} {*}[lrange $stage 1 2]]
 set leaf(kostep_replica) [draw_leaf kostep_replica $replica_devices {}]
-set leaf(kostep_combiner) [draw_leaf kostep_combiner $combiner_devices $combiner_upper {} {tapdrain dummydrain}]
+set leaf(kostep_combiner) [draw_leaf kostep_combiner $combiner_devices $combiner_upper $combiner_nets {tapdrain dummydrain}]
 
 # row: replica, three stages, dummy stage, combiner
 load kostep_ring
@@ -633,25 +663,24 @@ proc port_point {instance net {slot 1}} {
     return [list [expr {$x + ($slot == 1 ? $first : $second)}] $y]
 }
 
-# ring wires of one length and layer over the stages, the closing pair (stage3 back to stage1)
-# having the longest run
+# ring wires of one length and layer, the closing pair (stage3 back to stage1) having the
+# longest run; metal5 is free over the stages, so the tracks start just over the signal trunks
 set wires {}
 foreach {net ends} {p2 {stage1 outp stage2 inp} n2 {stage1 outn stage2 inn} p3 {stage2 outp stage3 inp} \
         n3 {stage2 outn stage3 inn} n1 {stage3 outp stage1 inn} p1 {stage3 outn stage1 inp}} {
     lassign $ends from from_port to to_port
     lappend wires $net {*}[port_point $from $from_port] {*}[port_point $to $to_port]
 }
-set stage_top [lindex $leaf(kostep_stage) 2]
-equal_wires $wires [expr {$stage_top + 1.5}] 1
+set ring_top [equal_wires $wires [expr {[lindex $stage 3] + 1.0}] 1]
 
-# follower outputs to their coupling caps
+# follower outputs to their coupling caps, well over the ring tracks
 set height 0
 foreach cell_name [array names leaf] {
     set height [expr {max($height, [lindex $leaf($cell_name) 2] + 2.0)}]
 }
 foreach {net ends} {f6 {stage1 fp} f3 {stage1 fn} f2 {stage2 fp} f5 {stage2 fn} f4 {stage3 fp} f1 {stage3 fn}} {
     set points [concat [port_point {*}$ends] [port_point combiner $net]]
-    track $points [free_level $points $height]
+    track $points [free_level $points [expr {max($height, $ring_top + 5.0)}]]
 }
 
 # shared nets over every cell

@@ -25,7 +25,7 @@ def main(path, nets):
                     total[net] += value
                     between[net][other] = between[net].get(other, 0.0) + value
     for net in nets:
-        largest = sorted(between[net].items(), key=lambda item: -item[1])[:4]
+        largest = sorted(between[net].items(), key=lambda item: -item[1])[:12]
         shares = ", ".join(f"{other} {value * 1e15:.2f}" for other, value in largest)
         print(f"{net}: {total[net] * 1e15:.2f} fF ({shares})")
 
