@@ -38,7 +38,7 @@ layout: build/layout/kostep_ring.gds
 build/layout/kostep_ring.gds: layout/kostep_ring.tcl layout/mark_resistors.py
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/kostep_ring.tcl >magic.log 2>&1 </dev/null
-	grep " wire:" build/layout/magic.log
+	grep " wire:\| trunk:" build/layout/magic.log
 	test -s build/layout/kostep_ring.gds
 	$(PYTHON_EXE) layout/mark_resistors.py build/layout/kostep_ring.gds
 

@@ -3,11 +3,12 @@
 # and nmos bulks the substrate
 
 # ring stage rows, each split at the middle gap where the ring ports rise; the right halves are
-# drawn sideways so that both outputs see the same wiring
+# drawn sideways so that both outputs see the same wiring; fn and fp are the combiner's followers,
+# drawn here to keep their gate wires short, and the dummy stage's pair is shorted out of LVS
 set stage_lower {
     {m1 nmos 24 0.13 6 {outn inp tail}}
     {m6 nmos 34.2 0.13 9 {outn outp cross}}
-} 
+}
 set stage_lower_right {
     {m7 nmos 34.2 0.13 9 {outp outn cross}}
     {m2 nmos 24 0.13 6 {outp inn tail}}
