@@ -55,27 +55,25 @@ set replica_devices {
 set combiner_devices {
     {r21 rppd 2 6.15 1 {vdd12 sum}}
     {m40 nmos 20 0.13 4 {sum vcas tapdrain}}
-    {r20 rppd 2 4.62 1 {tapdrain vss}}
-    {c10 cmim 40 40 1 {g1 f1}}
-    {m30 nmos 120 0.2 24 {tapdrain g1 vss}}
+    {c10 cmim 20 20 1 {g1 f1}}
+    {m30 nmos 40 0.2 8 {tapdrain g1 vss}}
     {r10 rhigh 0.5 0.9 1 {g1 vbt}}
-    {c11 cmim 40 40 1 {g2 f2}}
-    {m31 nmos 120 0.2 24 {tapdrain g2 vss}}
+    {c11 cmim 20 20 1 {g2 f2}}
+    {m31 nmos 40 0.2 8 {tapdrain g2 vss}}
     {r11 rhigh 0.5 0.9 1 {g2 vbt}}
-    {c12 cmim 40 40 1 {g3 f3}}
-    {m32 nmos 120 0.2 24 {tapdrain g3 vss}}
+    {c12 cmim 20 20 1 {g3 f3}}
+    {m32 nmos 40 0.2 8 {tapdrain g3 vss}}
     {r12 rhigh 0.5 0.9 1 {g3 vbt}}
     {r23 rppd 2 6.15 1 {vdd12 dummy}}
     {m41 nmos 20 0.13 4 {dummy vcas dummydrain}}
-    {r22 rppd 2 4.62 1 {dummydrain vss}}
-    {c13 cmim 40 40 1 {g4 f4}}
-    {m33 nmos 120 0.2 24 {dummydrain g4 vss}}
+    {c13 cmim 20 20 1 {g4 f4}}
+    {m33 nmos 40 0.2 8 {dummydrain g4 vss}}
     {r13 rhigh 0.5 0.9 1 {g4 vbt}}
-    {c14 cmim 40 40 1 {g5 f5}}
-    {m34 nmos 120 0.2 24 {dummydrain g5 vss}}
+    {c14 cmim 20 20 1 {g5 f5}}
+    {m34 nmos 40 0.2 8 {dummydrain g5 vss}}
     {r14 rhigh 0.5 0.9 1 {g5 vbt}}
-    {c15 cmim 40 40 1 {g6 f6}}
-    {m35 nmos 120 0.2 24 {dummydrain g6 vss}}
+    {c15 cmim 20 20 1 {g6 f6}}
+    {m35 nmos 40 0.2 8 {dummydrain g6 vss}}
     {r15 rhigh 0.5 0.9 1 {g6 vbt}}
 }
 
@@ -94,15 +92,13 @@ set combiner_upper {
     {m1 nmos 1 0.5 1 {itap itap vss}}
     {m2 nmos 1 0.5 1 {pdiode itap vss}}
     {m3 pmos 2 0.5 1 {pdiode pdiode vdd12}}
-    {m4 pmos 2 0.5 1 {vbt pdiode vdd12}}
+    {m4 pmos 16 0.5 8 {vbt pdiode vdd12}}
     {r1 rhigh 0.5 1.54 1 {vdd12 vcas}}
     {r2 rhigh 0.5 7.7 1 {vcas vss}}
     {c1 cmim 26 26 1 {vbt vss}}
     {c2 cmim 26 26 1 {vcas vss}}
 }
-foreach copy {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
-    lappend combiner_upper [list m5_$copy nmos 120 0.2 24 {vbt vbt vss}]
-}
+lappend combiner_upper {m5 nmos 40 0.2 8 {vbt vbt vss}}
 
 # grid and pitches in um
 set device_gap 2.5
