@@ -49,9 +49,13 @@ kit-rules: build/layout/kostep_ring.gds
 picture: build/layout/kostep_ring.gds
 	$(PYTHON_EXE) tools/layout_png.py build/layout/kostep_ring.gds doc/kostep_ring.png
 
+# both configurations at once; the drawn core's report is printed after the whole circuit's
 test: netlist kit-rules
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/kostep.toml
+	@mkdir -p build
+	signoff run signoff/kostep_ring.toml >build/signoff-ring.log 2>&1 & ring=$$!; \
+	signoff run signoff/kostep.toml; core=$$?; \
+	wait $$ring; status=$$?; cat build/signoff-ring.log; test $$core -eq 0 && test $$status -eq 0
 
 # the whole circuit from enable at typical, then its spectrum at mid code
 main: netlist
@@ -59,14 +63,15 @@ main: netlist
 	signoff sim signoff/kostep.toml out --corner tt --at code=16 --samples 0 --out build/main/out
 
 # each block's shortest bench at the crossings of the ranges, once, outside CI
+CROSSING_JOBS ?= 4
 CROSSINGS := ss_cold_high ff_hot_low ss_bcs ff_wcs
 CROSSING_RUNS := $(foreach c,$(CROSSINGS),$(c):reg_loop $(c):rep_loop $(c):stage $(c):out)
 crossings: netlist
 	@mkdir -p build/crossings
-	printf '%s\n' $(CROSSING_RUNS) | xargs -P 4 -I RUN sh -c 'c=$${0%%:*}; b=$${0#*:}; \
+	printf '%s\n' $(CROSSING_RUNS) | xargs -P $(CROSSING_JOBS) -I RUN sh -c 'c=$${0%%:*}; b=$${0#*:}; \
 	  signoff sim benches/crossings.toml $$b --corner $$c --samples 0 --out build/crossings/$$c/$$b \
-	  >build/crossings/$$c-$$b.log 2>&1' RUN
-	tail -n +1 build/crossings/*.log
+	  >build/crossings/$$c-$$b.log 2>&1' RUN; status=$$?; \
+	tail -n +1 build/crossings/*.log; exit $$status
 
 clean:
 	rm -rf build

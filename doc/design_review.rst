@@ -102,9 +102,11 @@ the plan, and 17 to 21 from the review of the changed ring stage. Parts named as
      - Only a configuration of kind models exists, so a layout that slows the ring by 10% could leave the
        extracted output near 5.5 GHz at ss_cold while every schematic row passes.
      - trim and rejection rows unguarded after layout
-     - The core cell will get a configuration of kind analog with DRC and LVS, and trim, out and the model's
-       agreement will run on the extracted core. Only the mismatch samples stay on the schematic.
-     - layout, not built yet (pending)
+     - The core cell kostep_ring has a configuration of kind analog with DRC, LVS and its own ring bench on the
+       extracted cell. trim, out and the model's agreement are still to run on the extracted core, which waits for
+       a ring sized against the extracted load. Only the mismatch samples will stay on the schematic.
+     - ``signoff run signoff/kostep_ring.toml`` (DRC, LVS, row ring_fundamental_rejection); the whole circuit on
+       the extracted core is pending
    * - 15
      - The model uses N + code, so a DAC bit built with the wrong weight leaves a 3.9% step that code_step and
        the calibrated error never see.

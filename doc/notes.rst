@@ -276,3 +276,109 @@ harmonic is 0.7% of the fundamental on each node. On the whole circuit at tt cod
 far below threshold, and most of the output came through their gate-drain capacitance from the ring's own
 harmonics. A diagnostic run also showed 1.24 mV of 2 GHz on vdd12d, from the divider, which reaches the output
 through the buffer's loads and is larger than the 0.83 mV of 6 GHz at the summing node.
+
+Third harmonic cancelled by the ring's second harmonic
+------------------------------------------------------
+
+Each ring node carries a common-mode second harmonic of about 10% of its fundamental, at about -34 degrees to
+it. At a tap's gate it works against the tap's own third harmonic in weak inversion and adds to it above
+threshold; at 20 uA of idle it cut the third harmonic by a factor of 2.8 in a trial. The taps were therefore moved
+above threshold, 40u/0.2u at 160 uA with the gate near 0.40 V, and the bleed resistors at the tap drains were
+removed.
+
+Buffer slow to settle
+---------------------
+
+Couplings of 1.35 pF with 20 kohm (27 ns) left the buffer's gain rising through the out bench's window, so the
+output lagged the summing node by a factor of 2. Every coupling is now 0.34 pF with 5 kohm (1.9 ns).
+
+Divider ripple through the buffer
+---------------------------------
+
+About 1.5 mV of the ring frequency on vdd12d, drawn by the divider, was amplified by the later buffer stages and
+set the fundamental at out. The loads of the first three stages now hang from vfilter, a 26 ohm rppd with four
+2.4 pF cap_cmim from vdd12d, which holds 0.42 mV of that ripple.
+
+Tap gate offsets after the ring's start
+---------------------------------------
+
+Tap couplings of 2.4 pF with 3 kohm (7 ns) still held the three tap gates 2.4 mV apart in the window after the
+taps' average current stepped up, and the fundamental rejection at out was -4 dB. Couplings of 0.6 pF (2 ns) gave
+20.6 dB at tt code 16.
+
+Attempts at the output swing and the mismatch rows
+--------------------------------------------------
+
+The swing row (150 mVpp at out) and both 30-sample rejection rows stay unmet after the attempts below on the whole
+circuit at tt code 16 (``signoff sim signoff/kostep.toml out --corner tt --at code=16 --samples 0``), on top of the
+three attempts of the first circuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Swing, mVpp
+     - Fundamental, dB
+     - Second, dB
+   * - 120u taps idling at 1.25 uA, coupling mostly through their gate-drain capacitance
+     - 8 to 10
+     - -8 to -2
+     - 2 to 9
+   * - 120u taps at 5, 10 and 20 uA
+     - 7, 16 and 23
+     - -8 to -5
+     - 2 to 9
+   * - followers at 600 uA (trial bench)
+     - 30
+     - 25
+     - 34
+   * - 40u taps at 160 uA, fast couplings, filtered buffer supply (kept)
+     - 71
+     - 20.6
+     - 36.0
+
+The ring's node waveform at 2 GHz is nearly a sine, and the followers pass about two thirds of its 110 mV
+amplitude to the taps. From 74 mV of drive a tap's third harmonic stays 18 to 28 dB under its fundamental at any
+bias, so a current mismatch of a few percent between taps, which more width does not reduce, leaves more
+fundamental at the summing node than the three taps' third harmonic: six hand-made samples of the whole circuit
+gave -13 to -7 dB, and 30 samples of the combiner and buffer alone in a trial bench gave -10 dB at worst. The
+summing node's 66 fF limits its impedance to about 360 ohm at 6 GHz, and the means of the plan (tap current,
+summing load, cascode, follower current, buffer stages) level off near 80 mVpp within the current budget. The
+remaining levers change the architecture and need the plan's review: a matched gain stage in place of each
+follower, so that the taps see several hundred millivolts, or taps on the ring directly, which load it.
+
+Layout: generated devices and guard rings
+-----------------------------------------
+
+Drawing the ring core in Magic from the kit's device generators met several rule failures, each fixed in the
+script. Without bottom gate contacts the generator puts the guard ring within 0.3 um of the gate ends (pSD.i and
+pSD.j), fixed with a larger gate-to-guard distance. The gate Metal2 pads of the 3 um tail units sat 0.105 um from
+the stripe ends (M2.b), so the script stacks its own vias on the gate. Lone via pads were under the minimum metal
+area (M2.d, M3.d) and are drawn 0.3 by 0.5 um. Magic writes cap_cmim cells and transistors in different units,
+so the script reads each cell's scale (MIM.b, TM1.b). A 0.6 um via area over a cap_cmim gave no TopVia1, which
+left the top plates open in LVS; the area is now 1.0 um. EXTBlock grown from pSD swallowed the guard-ring
+contacts (Rppd.c), so EXTBlock and the rhigh nSD are grown from the resistor body alone.
+
+Layout: summing node and phase nets coupled
+-------------------------------------------
+
+In the first extraction the summing trunk ran about 250 um beside a follower output trunk and coupled 16 fF, and
+the fundamental rejection at the summing node fell to -19 dB at tt. The cascode and its load now sit at the head
+of the tap cluster, with the summing node between quiet trunks. The phase nets were 11% apart because follower
+tracks ran beside the ring tracks and the closing pair ran 1.2 um apart; the follower tracks now start 5 um
+above the ring tracks and the right half of each stage row is mirrored, which leaves the six phase nets within
+2.1% of each other.
+
+Extracted ring slower than the schematic
+----------------------------------------
+
+The first floorplan put 160 to 211 fF of wiring on each phase net, with a stage pitch of about 110 um, and the
+extracted ring ran at half the schematic's frequency. The redrawn core, with a stage pitch of 55.9 um, six equal
+ring wires of 140 um and the followers inside the stages, carries 58 to 59 fF on each phase net, of which only 18
+to 19 fF is wiring: about 40 fF lies inside the generated transistors, mostly the coupling between their drain
+and source stripes, against the 5 fF that the schematic estimates. The extracted ring still runs at 0.70 of the
+schematic's frequency at tt (3.48 and 5.21 GHz at the output for codes 0 and 31 in the ring bench, against 4.94
+and 7.28). The fix is a ring sized against the extracted load: the schematic's wire estimate raised to the
+extracted figure and the stage and DAC set again, with the devices drawn with shorter stripe overlaps (a trial
+of the stage alone cut its device share from 38 to 30 fF a net). It is not done, so the whole circuit's rows
+still run on the schematic.

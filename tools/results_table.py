@@ -9,7 +9,7 @@ import tomllib
 from collections import defaultdict
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
-NETLISTS = {"schematic": "schematic", "extracted": "extracted ring"}
+NETLISTS = {"schematic": "schematic", "layout": "extracted ring", "extracted": "extracted ring"}
 
 
 def rows_of(config_path):
