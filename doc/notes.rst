@@ -382,3 +382,21 @@ and 7.28). The fix is a ring sized against the extracted load: the schematic's w
 extracted figure and the stage and DAC set again, with the devices drawn with shorter stripe overlaps (a trial
 of the stage alone cut its device share from 38 to 30 fF a net). It is not done, so the whole circuit's rows
 still run on the schematic.
+
+Operating point lost again with the cross-coupled ring
+------------------------------------------------------
+
+With the cross-coupled stages and the new combiner, the operating point at tt code 24 failed gmin and source
+stepping and then the transient operating point, so the trim search and the start bench gave no value at tt. With
+p1 and n1 held by their .ic, the cross pairs still leave Newton several solutions on the other four ring nodes. A
+.nodeset of those nodes at the balanced common mode beside the .ic in the out, trim, ripple and start benches let
+the operating point at code 24 converge by gmin stepping.
+
+Shunt resistance of the simulator
+---------------------------------
+
+The option rshunt=1e8, which the first circuit needed for its operating points, was compared at tt code 0 on the
+out bench with 1e10 and 1e12: the swing read 127.9 mVpp against 135.3, the fundamental rejection 23.5 dB against
+23.6 to 23.7, and the frequency 4.7095 GHz against 4.7012 (1e10 and 1e12 gave the same figures). The stage bench's
+operating point at ff_hot fails with 1e10 and with 1e12, also with a .nodeset of the ring nodes, so the option stays
+at 1e8 and is listed as open.
