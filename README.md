@@ -21,57 +21,73 @@ side runs from an on-chip source-follower regulator, because the 3.0 to 3.6 V ra
 
 ## Results
 
-Figures from the schematics, made by `bash .ci/run` (which runs `signoff run signoff/kostep.toml`) on a clean clone at commit a8af0c4. Each is the worst over the codes that the row names at that corner; the mismatch rows are the worst of 30 samples at tt. "no value" is a run whose measurement found no result, which fails its row. The table was printed by
-`tools/results_table.py` from the run's values and completed by hand from the run folders for the three rows
-that gave no value at ff_hot only (supply_ripple, startup, main_corners), and "not built" marks the rows whose
-bench is not built yet.
+The table was printed by `python3 tools/results_table.py signoff/kostep.toml VALUES signoff/kostep_ring.toml
+VALUES` from the values of `bash .ci/run` on a clean clone at commit 6c7cd0b, which runs `signoff run` on both
+configurations. Each figure is the worst over the codes that the row names at that corner, and the mismatch rows
+are the worst of 30 samples at tt. The last column says which netlist made it: the whole circuit still runs on the
+schematics with estimated wire loads, and only the drawn core's own row runs on the extracted `kostep_ring`.
+"no value" marks a row whose bench is not built yet (model, logic and flow). Corners: tt at 3.3 V and 27 C;
+ss_cold at 3.0 V, -20 C, slow MOS, worst-case resistors and capacitors; ff_hot at 3.6 V, 85 C, fast MOS,
+best-case passives.
 
-| Row | Limit | tt | ss_cold | ff_hot | Unit |
-|---|---|---|---|---|---|
-| trim_error | at most 1 | 0.1816 | 0.08251 | 0.5579 | % |
-| fundamental_rejection | at least 12 | 7.113 | 4.917 | -36.21 | dB |
-| fundamental_rejection_mismatch | at least 12 | -16.07 |  |  | dB |
-| second_harmonic_rejection | at least 20 | 24.94 | 22.98 | -11.84 | dB |
-| second_harmonic_rejection_mismatch | at least 20 | 4.032 |  |  | dB |
-| swing | at least 150 | 7.07 | 23.96 | 0.0002768 | mV |
-| supply_ripple | at most 0.5 | 0.07023 | 0.106 | no value | % |
-| calibrated_error | at most 1.5 | not built | not built | not built | % |
-| supply_current | at most 15 | 5.571 |  |  | mA |
-| regulator_phase_margin | at least 45 | 71.83 | 72.88 | 70.55 | deg |
-| startup | at most 500 | 243.6 | 282.2 | no value | ns |
-| model_agreement | at most 2 | not built | not built | not built | % |
-| code_step | at most 2 | not built | not built | not built | % |
-| stage_gain | at least 2.5 |  | 2.733 |  | V/V |
-| replica_phase_margin | at least 45 | 56.83 | 58.16 | 53.22 | deg |
-| main_typical | 5.94 to 6.06 | 6.011 |  |  | GHz |
-| main_corners | 23.9 to 24.1 | 24 | 24 | no value | x |
-| logic_bench | at most 0 | not built |  |  |  |
-| logic_reset | at most 0 | not built |  |  |  |
-| flow_slack_slow | at least 0 | not built |  |  | ns |
-| flow_slack_fast | at least 0 | not built |  |  | ns |
-| flow_violations | at most 0 | not built |  |  |  |
-| fundamental_rejection_stretch (stretch) | at least 20 | 7.113 | 4.917 | -36.21 | dB |
-| swing_flatness (stretch) | at most 2 | 1.23 | 1.998 | 43.32 | dB |
+| Row | Limit | tt | ss_cold | ff_hot | Unit | Netlist |
+|---|---|---|---|---|---|---|
+| trim_error | at most 1 | 0.1555 | 0.3609 | 0.3824 | % | schematic |
+| fundamental_rejection | at least 12 | 15.61 | 15.42 | 7.481 | dB | schematic |
+| fundamental_rejection_mismatch | at least 12 | -20.9 |  |  | dB | schematic |
+| second_harmonic_rejection | at least 20 | 33.72 | 30.69 | 30.71 | dB | schematic |
+| second_harmonic_rejection_mismatch | at least 20 | -2.846 |  |  | dB | schematic |
+| swing | at least 150 | 44.2 | 92.83 | 7.685 | mV | schematic |
+| supply_ripple | at most 0.5 | 0.1569 | 0.1733 | 0.1358 | % | schematic |
+| calibrated_error | at most 1.5 | no value | no value | no value | % | not run |
+| supply_current | at most 15 | 12.91 |  |  | mA | schematic |
+| regulator_phase_margin | at least 45 | 73.42 | 73.99 | 72.98 | deg | schematic |
+| startup | at most 500 | 214.3 | 314.8 | 244 | ns | schematic |
+| model_agreement | at most 2 | no value | no value | no value | % | not run |
+| code_step | at most 2 | no value | no value | no value | % | not run |
+| stage_gain | at least 2.5 |  | 6.339 |  | V/V | schematic |
+| replica_phase_margin | at least 45 | 62.03 | 61.94 | 61.16 | deg | schematic |
+| main_typical | 5.94 to 6.06 | 6.009 |  |  | GHz | schematic |
+| main_corners | 23.9 to 24.1 | 24 | 24 | 24 | x | schematic |
+| logic_bench | at most 0 | no value |  |  |  | not run |
+| logic_reset | at most 0 | no value |  |  |  | not run |
+| flow_slack_slow | at least 0 | no value |  |  | ns | not run |
+| flow_slack_fast | at least 0 | no value |  |  | ns | not run |
+| flow_violations | at most 0 | no value |  |  |  | not run |
+| fundamental_rejection_stretch (stretch) | at least 20 | 15.61 | 15.42 | 7.481 | dB | schematic |
+| swing_flatness (stretch) | at most 2 | 9.279 | 10.36 | 9.306 | dB | schematic |
+| stage_gain_budget (stretch) | at least 4 | 3.418 | 6.339 | 2.316 | V/V | schematic |
+| ring_swing_budget (stretch) | at least 200 | 207.9 | 234 | 152.6 | mV | schematic |
+| swing_budget (stretch) | at least 200 | 44.2 | 92.83 | 7.685 | mV | schematic |
+| supply_current_budget (stretch) | at most 13.5 | 12.91 |  |  | mA | schematic |
+| out_drift | at most 0.05 | 0.01956 | 0.03084 | 0.007267 | % | schematic |
+| trim_drift | at most 0.05 | 0.02283 | 0.03076 | 0.00783 | % | schematic |
+| ripple_drift | at most 0.05 | 0.02418 | 0.02763 | 0.01578 | % | schematic |
+| start_drift | at most 0.05 | 0.005974 | 0.01051 | 0.003708 | % | schematic |
+| ring_fundamental_rejection | at least 12 | -7.039 | -5.185 | -12.22 | dB | extracted ring |
 
-Design figures of the same run: output frequency from enable at typical 6.011 GHz at code 15 (ss_cold 6.003 GHz
-at code 17); vdd12 settles in 149 ns (ss_cold 181 ns), vx in 295 ns (347), vbp in 238 ns (276) and vtail in 186 ns
-(197) after en rises; the largest hv gate voltage (the follower gate and the two enable switch gates) is 1.93 V
-with en low and 2.25 V with en high at typical, 2.35 V at ss_cold; the vdd12 ripple peak is 2.9 to 3.7 mV. The stage
-gain is 2.41 at tt and 2.11 at ff_hot (`signoff sim signoff/kostep.toml stage --corner tt` and `--corner ff_hot` at
-commit a8af0c4).
+Design figures of the same run (schematic): the start bench's search ends at code 17 at tt, 18 at ss_cold and 13 at
+ff_hot, and the output from enable is 6.009, 5.977 and 5.978 GHz there. vdd12 settles in 126 to 162 ns after en
+rises, vx in 256 to 353 ns, vbp in 214 to 237 ns and vtail in 237 to 244 ns. The largest hv gate voltage over the
+corners is 2.10 V with en low and 2.44 V with en high. The vdd12 ripple peak is 3.3 to 3.7 mV
+at tt. Codes 0 and 31 give 4.71 and 6.97 GHz at tt, 4.58 and 6.88 at ss_cold, and 4.97 and 7.22 at ff_hot. The
+smallest ring-node swing is 208 mVpp at tt, 234 at ss_cold and 153 at ff_hot, and the stage gain 3.4, 6.3 and 2.3.
+At tt code 0 the output swings 128 mVpp with 23.5 dB of fundamental rejection, at code 31 44 mVpp with 15.6 dB.
+The extracted core's ring bench gives 3.50 and 5.24 GHz at tt for codes 0 and 31. The same bench on the schematic
+gave 4.94 and 7.28 GHz (`signoff sim signoff/kostep_ring.toml ring --corner tt --schematic --at code=0,31`, run on
+the layout branch before the combiner's last change, so it is a guide only).
 
-The figures are from the schematics with estimated wire loads, at the three corners of the specification (tt:
-3.3 V, 27 C; ss_cold: 3.0 V, -20 C, slow MOS, worst-case resistors and capacitors; ff_hot: 3.6 V, 85 C). Every
-row that is not met, and every part that is not built yet, stands with its reason in `signoff/pending`.
-
-The circuit works at typical and at ss_cold: from enable, the regulator, bias, replica and ring start by
-themselves, the trim search finds a code near the middle of the range, and the output settles at 6.0 GHz with
-the divider giving exactly one twenty-fourth of it. The regulator and replica loops are stable at every corner.
-The output swing is far under the specification, because the ring swings only about 100 mV and the taps then make
-little third harmonic, and the rejection rows are met only in part. At ff_hot the ring's stage gain is 2.1 and
-the ring does not start from enable.
-The design notes give the analysis (Ring swing limited by the stage gain) and the three attempts (Attempts at
-the output swing).
+The ring, regulator, bias and replica do their job at every corner: from enable the core starts by itself, the
+trim search finds a code inside the range, the output settles at 6.0 GHz within the start-up limit and the divider
+gives exactly one twenty-fourth of it, the loops are stable, and the supply ripple moves the frequency by under
+0.2%. The triple push itself falls short. The cross-coupled ring swings 200 to 260 mVpp a node at tt and ss_cold
+(about 155 at ff_hot), but at 2 GHz its node waveform is nearly a sine, and the taps behind the followers see only
+about 74 mV. Their third harmonic then stays far under their fundamental, so the output swing is under the
+specification at most corners, and a few percent of current mismatch between taps leaves the fundamental above the
+third harmonic in every mismatch sample. The drawn core is DRC and LVS clean, but it runs 30% slower than the
+schematic, because the generated transistors hold about 40 fF on each phase net. The design notes give the analysis
+and the recorded attempts (Attempts at the output swing and the mismatch rows, Extracted ring slower than the
+schematic), and every unmet row stands with its reason in `signoff/pending`.
 
 ## Blocks
 
@@ -146,16 +162,19 @@ after the deck.
 
 | Bench | Deck | What it runs | Figures judged | Design figures printed | Wall time a corner |
 |---|---|---|---|---|---|
-| out | benches/out.sp | `kostep` at codes 0 and 31 (and 30 mismatch samples at code 16, tt), from its operating point with a 2 mV kick, 30 ns at 1 ps, measured over the last 15 ns | frej_db, h2rej_db, swing_mvpp, idd_ma, drift_pct, ring_swing_mvpp (own rows) | fout_ghz, div_ratio | OUT_TIME |
-| trim | benches/trim.sp | binary search over code (24 ns runs at 2 ps), keeping the nearer of the found and next codes, then codes 0 and 31, each measured over its last 10 ns | err_pct, swing_flat_db, drift_pct (own row) | trim_code, fout_code0_ghz, fout_code31_ghz | TRIM_TIME |
-| ripple | benches/ripple.sp | `kostep` at codes 0 and 31, 20 ns at the corner's rail, then a 100 mV, 10 MHz square with 1 ns edges to 130 ns, 2 ps | dev_pct, drift_pct of the reference window (own row) | vdd12_peak_mv | RIPPLE_TIME |
-| start | benches/start.sp | the trim search, then 555 ns from en rising at 5 ns at the found code, 2 ps; the final frequency is taken over the run's last 40 ns | settle_ns, fout_ghz, div_ratio, drift_pct of the last 40 ns (own row) | start_code, vdd12, vx, vbp and vtail settle times, largest hv gate voltage with en low and high | START_TIME |
-| reg_loop | benches/reg_loop.sp | regulator loop opened at the OTA's feedback input, AC | pm_deg | unity_hz, vdd12_v, vdd12d_v | REG_TIME |
-| rep_loop | benches/rep_loop.sp | replica loop opened between the OTA output and the replica load, AC | pm_deg | vbp_v, OTA pair, diode and tail margins (vds less vdsat) | REP_TIME |
-| stage | benches/stage.sp | stage 1 at code 31, ring closed at DC and opened for AC | gain | gain_2ghz, ring_cm_v | STAGE_TIME |
-| ring | benches/ring.sp (signoff/kostep_ring.toml) | the extracted `kostep_ring` from a 1.2 V rail with the bias, DAC and buffer schematics and the 30 fF load, codes 0 and 31, 25 ns at 1 ps, measured at the summing node over the last 15 ns | frej_db | fout_ghz, drift_pct, dac_code | RING_TIME |
+| out | benches/out.sp | `kostep` at codes 0 and 31 (and 30 mismatch samples at code 16, tt), from its operating point with a 2 mV kick, 30 ns at 1 ps, measured over the last 15 ns | frej_db, h2rej_db, swing_mvpp, idd_ma, drift_pct, ring_swing_mvpp (own rows) | fout_ghz, div_ratio | 2.0 to 4.8 min |
+| trim | benches/trim.sp | binary search over code (24 ns runs at 2 ps), keeping the nearer of the found and next codes, then codes 0 and 31, each measured over its last 10 ns | err_pct, swing_flat_db, drift_pct (own row) | trim_code, fout_code0_ghz, fout_code31_ghz | 12.3 min |
+| ripple | benches/ripple.sp | `kostep` at codes 0 and 31, 20 ns at the corner's rail, then a 100 mV, 10 MHz square with 1 ns edges to 130 ns, 2 ps | dev_pct, drift_pct of the reference window (own row) | vdd12_peak_mv | 4.7 to 5.0 min |
+| start | benches/start.sp | the trim search, then 555 ns from en rising at 5 ns at the found code, 2 ps; the final frequency is taken over the run's last 40 ns | settle_ns, fout_ghz, div_ratio, drift_pct of the last 40 ns (own row) | start_code, vdd12, vx, vbp and vtail settle times, largest hv gate voltage with en low and high | 22.3 to 22.9 min |
+| reg_loop | benches/reg_loop.sp | regulator loop opened at the OTA's feedback input, AC | pm_deg | unity_hz, vdd12_v, vdd12d_v | 2 to 7 s |
+| rep_loop | benches/rep_loop.sp | replica loop opened between the OTA output and the replica load, AC | pm_deg | vbp_v, OTA pair, diode and tail margins (vds less vdsat) | 1 to 9 s |
+| stage | benches/stage.sp | stage 1 at code 31, ring closed at DC and opened for AC | gain | gain_2ghz, ring_cm_v | 1 to 3 s |
+| ring | benches/ring.sp (signoff/kostep_ring.toml) | the extracted `kostep_ring` from a 1.2 V rail with the bias, DAC and buffer schematics and the 30 fF load, codes 0 and 31, 25 ns at 1 ps, measured at the summing node over the last 15 ns | frej_db | fout_ghz, drift_pct, dac_code | 7.5 to 8.5 min |
 
-Wall times are of single runs with up to eight runs at once. The whole of `.ci/run` took 31 minutes on eight cores at commit a8af0c4 and 28 minutes at commit 0bb66c5, near the 30 minutes aimed at; the start bench's 555 ns runs at 2 ps take most of it.
+Wall times are of single runs in the clean-clone run of `bash .ci/run` at commit 6c7cd0b, with up to eight runs
+at once. That run took 46 minutes on eight cores, over the 30 minutes aimed at: each start run (its own trim search,
+then 555 ns at 2 ps) takes 22 minutes and sets the wall time. A trial of the start run at a 5 ps step saved about a
+third of its time but moved the output frequency by 0.075% against the 2 ps run, more than the 0.05% allowed.
 
 ## Crossings
 
