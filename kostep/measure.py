@@ -137,6 +137,15 @@ def smallest_swing_mvpp(nodes):
     return 1e3 * min(float(np.max(node) - np.min(node)) for node in nodes)
 
 
+def window_figures(time, out, ring, span):
+    """Output figures over the record's last span, with the ring's frequency drift across that window."""
+    start = time[-1] - span
+    keep = time >= start
+    figures = output_figures(time[keep], out[keep], ring[keep])
+    figures["drift_pct"] = frequency_drift_pct(time, ring, start, time[-1])
+    return figures
+
+
 def settle_time(time, ring, final_hz, tolerance=0.01):
     """Time after which every period's frequency stays within tolerance of final_hz."""
     middle, per_period = period_frequencies(time, ring, 0.0)
@@ -171,21 +180,16 @@ def main(arguments):
     kind, path = arguments[0], arguments[1]
     if kind == "out":
         time, columns = read_wrdata(path, ["out", "clk_div", "ring"] + RING_NODES)
-        start = time[-1] - 15e-9
-        keep = time >= start
-        figures = output_figures(time[keep], columns["out"][keep], columns["ring"][keep])
+        figures = window_figures(time, columns["out"], columns["ring"], 15e-9)
         divided = time >= time[-1] - 20e-9
         figures["div_ratio"] = 3 * frequency(time[divided], columns["ring"][divided], 0.0) / frequency(
             time[divided], columns["clk_div"][divided], 0.6)
-        figures["drift_pct"] = frequency_drift_pct(time, columns["ring"], start, time[-1])
+        keep = time >= time[-1] - 15e-9
         figures["ring_swing_mvpp"] = smallest_swing_mvpp([columns[name][keep] for name in RING_NODES])
         _print(figures)
     elif kind == "ring":
         time, columns = read_wrdata(path, ["sum", "ring"])
-        start = time[-1] - 15e-9
-        keep = time >= start
-        figures = output_figures(time[keep], columns["sum"][keep], columns["ring"][keep])
-        figures["drift_pct"] = frequency_drift_pct(time, columns["ring"], start, time[-1])
+        figures = window_figures(time, columns["sum"], columns["ring"], 15e-9)
         _print({name: figures[name] for name in ("frej_db", "fout_ghz", "drift_pct")})
     elif kind == "ripple":
         time, columns = read_wrdata(path, ["ring", "vdd33"])
@@ -221,18 +225,15 @@ def main(arguments):
         figures["hv_gate_en_high_v"] = gates[high].max()
         _print(figures)
     elif kind == "trim":
-        figures, drifts = {}, []
+        figures = {}
         for name in ("found", "next", "0", "31"):
             time, columns = read_wrdata(f"{path}/trim_{name}.txt", ["out", "ring"])
-            start = time[-1] - 10e-9
-            last = time >= start
-            figures[name] = output_figures(time[last], columns["out"][last], columns["ring"][last])
-            drifts.append(frequency_drift_pct(time, columns["ring"], start, time[-1]))
+            figures[name] = window_figures(time, columns["out"], columns["ring"], 10e-9)
         swings = [figures[name]["swing_mvpp"] for name in figures]
         _print({
             "err_pct": min(100 * abs(figures[name]["fout_ghz"] / 6.0 - 1) for name in ("found", "next")),
             "swing_flat_db": 20 * math.log10(max(swings) / min(swings)),
-            "drift_pct": max(drifts),
+            "drift_pct": max(figures[name]["drift_pct"] for name in figures),
             "fout_code0_ghz": figures["0"]["fout_ghz"],
             "fout_code31_ghz": figures["31"]["fout_ghz"],
         })
