@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 RING_LEAVES := kostep_stage kostep_replica kostep_combiner
 
-.PHONY: all netlist test signoff main crossings clean layout kit-rules picture
+.PHONY: all netlist test signoff main crossings clean layout kit-rules picture merged
 
 all: netlist
 
@@ -42,6 +42,13 @@ build/layout/kostep_ring.gds: layout/kostep_ring.tcl layout/mark_resistors.py
 	test -s build/layout/kostep_ring.gds
 	$(PYTHON_EXE) layout/mark_resistors.py build/layout/kostep_ring.gds
 
+# the extracted ring with its parallel fingers merged, which signoff simulates in place of Magic's
+merged: build/extracted/kostep_ring.merged.spice
+
+build/extracted/kostep_ring.merged.spice: build/layout/kostep_ring.gds build/netlist/kostep_ring.spice tools/merge_fingers.py
+	signoff extract signoff/kostep_ring.toml -D ring_extracted= kostep_ring
+	$(PYTHON) tools/merge_fingers.py build/extracted/kostep_ring.spice >$@
+
 kit-rules: build/layout/kostep_ring.gds
 	$(PYTHON_EXE) tools/kit_rules.py build/layout/kostep_ring.gds
 
@@ -50,7 +57,7 @@ picture: build/layout/kostep_ring.gds
 	$(PYTHON_EXE) tools/layout_png.py build/layout/kostep_ring.gds doc/kostep_ring.png
 
 # both configurations at once; the drawn core's report is printed after the whole circuit's
-test: netlist kit-rules
+test: netlist kit-rules merged
 	$(PYTHON) -m pytest -q tests
 	@mkdir -p build
 	signoff run signoff/kostep_ring.toml >build/signoff-ring.log 2>&1 & ring=$$!; \
