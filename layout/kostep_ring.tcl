@@ -7,19 +7,19 @@
 # drawn here to keep their gate wires short, and the dummy stage's pair is shorted out of LVS
 set stage_lower {
     {m1 nmos 24 0.13 6 {outn inp tail}}
-    {m6 nmos 34.2 0.13 9 {outn outp cross}}
+    {m6 nmos 20 0.13 4 {outn outp cross}}
 }
 set stage_lower_right {
-    {m7 nmos 34.2 0.13 9 {outp outn cross}}
+    {m7 nmos 20 0.13 4 {outp outn cross}}
     {m2 nmos 24 0.13 6 {outp inn tail}}
 }
 set stage_upper {
-    {m3 pmos 25.65 0.13 19 {outn vbp vdd12}}
+    {m3 pmos 16.2 0.13 12 {outn vbp vdd12}}
     {fn nmos 12 0.13 6 {vdd12 outn fn}}
 }
 set stage_upper_right {
     {fp nmos 12 0.13 6 {vdd12 outp fp}}
-    {m4 pmos 25.65 0.13 19 {outp vbp vdd12}}
+    {m4 pmos 16.2 0.13 12 {outp vbp vdd12}}
 }
 
 # tail units in two columns, one drain net a column
@@ -32,9 +32,9 @@ foreach unit {0 1 2 3 4 5 6 7 8} {
 }
 
 set replica_devices {
-    {m2 pmos 2.7 0.13 2 {out fb vdd12}}
+    {m2 pmos 1.7 0.13 2 {out fb vdd12}}
     {m1 nmos 2.4 0.13 1 {out vdd12 tail}}
-    {m4 nmos 3.8 0.13 1 {out vdd12 cross}}
+    {m4 nmos 2.22 0.13 1 {out vdd12 cross}}
     {m3 nmos 12 3 3 {tail vtail vss}}
     {m11 nmos 12 3 3 {cross vtail vss}}
     {m7 pmos 3 1 1 {d1 d1 vdd12}}
@@ -475,7 +475,7 @@ proc riser {net x y1 y2} {
     set high [expr {max($y1, $y2) + 0.15}]
     foreach {other_net other_x other_low other_high} $risers {
         if {$other_net ne $net && abs($other_x - $x) < 0.6 && $low < $other_high && $high > $other_low} {
-            error "$net riser at $x um runs into $other_net"
+            error "$net riser at $x um ($low to $high) runs into $other_net at $other_x ($other_low to $other_high)"
         }
     }
     lappend risers $net $x $low $high

@@ -85,27 +85,37 @@ def stage():
     sh = Sheet("kostep_stage", [("io", "vdd12"), ("io", "vss"), ("in", "inp"), ("in", "inn"),
                                 ("out", "outp"), ("out", "outn"), ("in", "vtail"), ("in", "vbp")])
     sh.group(0, -560, "triode loads")
-    pm(0, -440, sh, "M3", "outn", "vbp", "vdd12", "25.65u", "0.13u", 19,
-       "w=25.65u: narrowest that holds vbp at 0.3 V at ss_cold code 31")
-    pm(400, -440, sh, "M4", "outp", "vbp", "vdd12", "25.65u", "0.13u", 19)
+    pm(0, -440, sh, "M3", "outn", "vbp", "vdd12", "16.2u", "0.13u", 12,
+       "w=16.2u: deep in triode, so the stage gains enough at ff_hot; vbp near 0.18 V at ss_cold code 31")
+    pm(400, -440, sh, "M4", "outp", "vbp", "vdd12", "16.2u", "0.13u", 12)
     sh.group(0, -260, "input pair")
     nm(0, -160, sh, "M1", "outn", "inp", "tail", "24u", "0.13u", 6,
        "w=24u: high current density wins back the speed that the cross pair costs")
     nm(400, -160, sh, "M2", "outp", "inn", "tail", "24u", "0.13u", 6)
     sh.group(800, -260, "cross pair")
-    nm(800, -160, sh, "M6", "outn", "outp", "cross", "34.2u", "0.13u", 9,
-       "w=34.2u: more width slows the ring, less loses swing at ff_hot")
-    nm(1200, -160, sh, "M7", "outp", "outn", "cross", "34.2u", "0.13u", 9)
+    nm(800, -160, sh, "M6", "outn", "outp", "cross", "20u", "0.13u", 4,
+       "w=20u: more width slows the ring, less loses swing at ff_hot code 0")
+    nm(1200, -160, sh, "M7", "outp", "outn", "cross", "20u", "0.13u", 4)
     sh.group(0, 40, "input tail")
     nm(0, 140, sh, "M5[9:0]", "tail", "vtail", "vss", "12u", "3u", 3,
        "l=3u: tail current moves under 0.2% per 10 mV on vdd12")
     sh.group(800, 40, "cross tail")
     nm(800, 140, sh, "M8[8:0]", "cross", "vtail", "vss", "12u", "3u", 3,
        "nine units against ten: the input pair always overrides, so the ring holds no DC state")
-    sh.wire(1600, -440, "outp", "5f")
-    sh.wire(1700, -440, "outn", "5f")
-    sh.wire(1600, 140, "tail", "3f")
-    sh.wire(1700, 140, "cross", "3f")
+    sh.group(1600, -560, "layout parasitics")
+    sh.text(1600, -530, "from the extracted core: wiring and coupling between the other phases, and the drain stripes")
+    sh.text(1600, -510, "of each device to its source, 0.34 to 0.49 fF a micrometre of width")
+    x = 1600
+    for out in ("outp", "outn"):
+        for other, value in (("vss", "25f"), ("cross", "7f"), ("tail", "8f"), ("vdd12", "8f"), ("vbp", "2f")):
+            sh.wire(x, -440, out, value, other)
+            x += 100
+    sh.wire(x, -440, "outp", "4f", "outn")
+    x = 1600
+    for net, value, other in (("tail", "23f", "vss"), ("tail", "14f", "vtail"), ("cross", "22f", "vss"),
+                              ("cross", "11f", "vtail")):
+        sh.wire(x, 140, net, value, other)
+        x += 100
     return sh.write()
 
 
@@ -114,10 +124,10 @@ def replica():
     sh = Sheet("kostep_replica", [("io", "vdd12"), ("io", "vss"), ("in", "vref"), ("in", "vtail"),
                                   ("in", "irep"), ("out", "vbp"), ("in", "fb"), ("out", "vx")])
     sh.group(0, -560, "half stage")
-    pm(0, -440, sh, "M2", "out", "fb", "vdd12", "2.7u", "0.13u", 2,
-       "two fingers against nineteen, as two tail units against a stage's nineteen")
+    pm(0, -440, sh, "M2", "out", "fb", "vdd12", "1.7u", "0.13u", 2,
+       "two tail units against a stage's nineteen: 2/9.5 of a stage load")
     nm(0, -240, sh, "M1", "out", "vdd12", "tail", "2.4u", "0.13u", 1, "one tenth of the input pair")
-    nm(400, -240, sh, "M4", "out", "vdd12", "cross", "3.8u", "0.13u", 1, "one ninth of the cross pair")
+    nm(400, -240, sh, "M4", "out", "vdd12", "cross", "2.22u", "0.13u", 1, "one ninth of the cross pair")
     nm(0, -40, sh, "M3", "tail", "vtail", "vss", "12u", "3u", 3)
     nm(400, -40, sh, "M11", "cross", "vtail", "vss", "12u", "3u", 3)
     sh.group(800, -560, "reference 400 mV below vdd12")
