@@ -3,13 +3,18 @@ KOSTEP replica loop gain, opened between the OTA output and the replica load
 .include core_open.inc
 
 xldo vdd33 0 en vrefpin vdd12 vdd12 vdd12d ildo kostep_ldo
-xcore vdd12 vdd12d 0 vrefpin irefpin ifinepin c0 c1 c2 c3 c4 ildo out clk_div vbp fb p1 n1 p1 n1 kostep_core_open
+xcore vdd12 vdd12d vdd12d_divider 0 vrefpin irefpin ifinepin c0 c1 c2 c3 c4 ildo out clk_div vbp fb p1 n1 p1 n1 kostep_core_open
 cout out 0 30f
 cdiv clk_div 0 10f
 vsup vsup_in 0 {vdd}
 rsup vsup_in vdd33 0.5
 ven en_in 0 1.2
 ren en_in en 1k
+
+* the divider runs from a bench rail of its own, because its balanced converters and floating latches on
+* vdd12d stall the operating point without rshunt
+vdivider vdivider_in 0 1.2
+rdivider vdivider_in vdd12d_divider 1
 
 * series injection: fb drives only the replica load gate, vbp is the OTA output
 vinject fb vbp dc 0 ac 1

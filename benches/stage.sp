@@ -6,13 +6,19 @@ KOSTEP stage gain at the bias that kostep gives it
 .param code=31
 
 xldo vdd33 0 en vrefpin vdd12 vdd12 vdd12d ildo kostep_ldo
-xcore vdd12 vdd12d 0 vrefpin irefpin ifinepin c0 c1 c2 c3 c4 ildo out clk_div vbp vbp p1 n1 p1x n1x kostep_core_open
+xcore vdd12 vdd12d vdd12d_divider 0 vrefpin irefpin ifinepin c0 c1 c2 c3 c4 ildo out clk_div vbp vbp p1 n1 p1x n1x kostep_core_open
 cout out 0 30f
 cdiv clk_div 0 10f
 vsup vsup_in 0 {vdd}
 rsup vsup_in vdd33 0.5
 ven en_in 0 1.2
 ren en_in en 1k
+
+* the divider runs from a bench rail of its own, because with the ring balanced its converters sit at their
+* trip points and its latches float, and their current on vdd12d stalls the operating point without rshunt
+* (vdd12d sets none of the ring's bias, and the divider loads the ring only through its converter gates)
+vdivider vdivider_in 0 1.2
+rdivider vdivider_in vdd12d_divider 1
 
 * ring closed at DC through 1 TH, so stage 1 sits at the ring's own bias; opened for AC, where 1 TF ties its
 * inputs to a unit differential drive
