@@ -50,8 +50,8 @@ set replica_devices {
     {c2 cmim 36.5 36.5 1 {vbp vdd12}}
 }
 
-# combiner cluster: the cascode with its loads, then the three taps beside their coupling caps,
-# then the same for the three dummies; the followers sit in the stages
+# combiner: the cascode with its load, the three taps with their coupling caps and gate
+# resistors, and the same for the three dummies; the followers sit in the stages
 set combiner_devices {
     {r21 rppd 2 6.15 1 {vdd12 sum}}
     {m40 nmos 20 0.13 4 {sum vcas tapdrain}}
@@ -77,11 +77,7 @@ set combiner_devices {
     {r15 rhigh 0.5 0.9 1 {g6 vbt}}
 }
 
-# trunk order from the row up: the summing node between quiet nets, then each tap's gate and
-# follower pair apart from the next by a bias or supply trunk
-set combiner_nets {sum vcas vdd12 dummy vss g1 f1 vbt g2 f2 itap g3 f3 pdiode g4 f4 g5 f5 g6 f6}
-
-# follower sinks, the tap replica and the bias over the trunks
+# follower sinks, the tap replica and the bias
 set combiner_upper {
     {m20 nmos 15 0.5 15 {f1 itap vss}}
     {m21 nmos 15 0.5 15 {f2 itap vss}}
@@ -102,6 +98,7 @@ lappend combiner_upper {m5 nmos 40 0.2 8 {vbt vbt vss}}
 
 # grid and pitches in um
 set device_gap 2.5
+set slice_gap 4.0
 set stage_gap 1.5
 set trunk_pitch 1.0
 set slot_pitch 0.8
@@ -296,27 +293,22 @@ proc place_device {cell_name device x y {flip 0}} {
     return [list [expr {$right - $left}] [expr {$top - $bottom}] $pins]
 }
 
-# a leaf cell: a row of devices under one band of metal3 trunks and an optional row over it
-# with its own band on top, one trunk a net, metal4 drops from the pins; a net of both rows is
-# joined at its second slot in the free zone at the left, and the first slot is its port;
-# returns the port trunk heights with both slots, the width and the height
-proc draw_leaf {cell_name devices upper {nets {}} {hubs {}}} {
-    global device_gap trunk_pitch slot_pitch track_pitch occupied risers
+# a leaf cell: a row of devices under one band of metal3 trunks, one trunk a net from the free
+# zone at the left to its last pin, metal4 drops from the pins; a net's port is its slot in the
+# zone, one every two pitches; returns the port trunk heights with their slots, the width and
+# the height
+proc draw_leaf {cell_name devices} {
+    global device_gap trunk_pitch slot_pitch occupied risers
     load $cell_name
     set occupied {}
     set risers {}
-    foreach device [concat $devices $upper] {
+    set nets {}
+    foreach device $devices {
         foreach net [lindex $device 5] {
-            if {$net ni $nets && $net ni $hubs} {lappend nets $net}
+            if {$net ni $nets} {lappend nets $net}
         }
     }
     set zone [expr {[llength $nets] * 2 * $slot_pitch + 1.0}]
-    set slots {}
-    set index 0
-    foreach net $nets {
-        dict set slots $net [list [expr {0.6 + 2 * $index * $slot_pitch}] [expr {0.6 + (2 * $index + 1) * $slot_pitch}]]
-        incr index
-    }
     set x $zone
     set row_top 0
     set pins {}
@@ -328,82 +320,177 @@ proc draw_leaf {cell_name devices upper {nets {}} {hubs {}}} {
     }
     set right $x
     set base [expr {$row_top + 2.0}]
-    set lowest $base
 
-    # hub nets: every other pin gets its own wire of one length to the first pin
-    foreach hub $hubs {
-        set ends {}
-        foreach {net px py} $pins {
-            if {$net eq $hub} {lappend ends $px $py}
-        }
-        lassign [lrange $ends 0 1] hub_x hub_y
-        set wires {}
-        foreach {px py} [lrange $ends 2 end] {
-            lappend wires "$hub at [format %.2f $px] um" $px $py $hub_x $hub_y
-        }
-        set base [expr {max($base, [equal_wires $wires $lowest 0] + $track_pitch + 1.0)}]
-    }
-    set bands [list [draw_band $pins $hubs $base $nets]]
-    set top [expr {$base + [llength [dict keys [lindex $bands 0]]] * $trunk_pitch}]
-
-    # upper row, its pins rising to the band on top
-    if {[llength $upper]} {
-        set x $zone
-        set upper_y [expr {$top + 1.0}]
-        set pins {}
-        foreach device $upper {
-            lassign [place_device $cell_name $device $x $upper_y] width height device_pins
-            set x [expr {$x + $width + $device_gap}]
-            set right [expr {max($right, $x)}]
-            set top [expr {max($top, $upper_y + $height)}]
-            lappend pins {*}$device_pins
-        }
-        set base [expr {$top + 2.0}]
-        lappend bands [draw_band $pins {} $base $nets]
-        set top [expr {$base + [llength [dict keys [lindex $bands 1]]] * $trunk_pitch}]
-    }
-
-    # ports on the lower band where a net has one there, links between the bands
-    set trunks {}
-    foreach net $nets {
-        set heights {}
-        foreach band $bands {
-            if {[dict exists $band $net]} {lappend heights [dict get $band $net]}
-        }
-        lassign [dict get $slots $net] first second
-        dict set trunks $net [list [lindex $heights 0] $first $second]
-        if {[llength $heights] == 2} {
-            riser $net $second {*}$heights
-            foreach y $heights {square via3 $second $y}
-        }
-    }
-    return [list $trunks $right $top]
-}
-
-# one band of trunks in the given order from the zone to the last pin, with the drops from the pins
-proc draw_band {pins skip base order} {
-    global trunk_pitch
-    set trunks {}
+    # trunks in the order of the nets' first pins
     set reach {}
     foreach {net px py} $pins {
-        if {$net in $skip} {continue}
         if {![dict exists $reach $net] || $px > [dict get $reach $net]} {dict set reach $net $px}
     }
-    foreach net $order {
-        if {[dict exists $reach $net]} {
-            dict set trunks $net [expr {$base + [dict size $trunks] * $trunk_pitch}]
-        }
-    }
-    dict for {net y} $trunks {
+    set trunks {}
+    set index 0
+    foreach net $nets {
+        set y [expr {$base + $index * $trunk_pitch}]
         rect metal3 0 [expr {$y - 0.2}] [expr {[dict get $reach $net] + 0.2}] [expr {$y + 0.2}]
+        dict set trunks $net [list $y [expr {0.6 + 2 * $index * $slot_pitch}]]
+        incr index
     }
     foreach {net px py} $pins {
-        if {$net in $skip} {continue}
-        set y [dict get $trunks $net]
+        set y [lindex [dict get $trunks $net] 0]
         riser $net $px $py $y
         square via3 $px $y
     }
-    return $trunks
+    return [list $trunks $right [expr {$base + $index * $trunk_pitch}]]
+}
+
+# the combiner: one slice a follower (its sink, coupling cap, tap and gate resistor) and, where
+# the order names a hub net, the cascode on that net with its load; the bias follows; every slice
+# is drawn alike, and the hub nets get wires of one length from each tap to their cascode; one
+# band of trunks, each from its first to its last pin, where a net of more than one slice or
+# group runs the whole width so that every slice sees the same trunks under its own gate and
+# follower trunks, which come last; returns the ports as net x y, the width and the height
+proc draw_combiner {cell_name devices order} {
+    global device_gap slice_gap trunk_pitch track_pitch occupied risers
+    load $cell_name
+    set occupied {}
+    set risers {}
+
+    # groups of devices: a slice, a cascode with its load, and the bias
+    set groups {}
+    set locals {}
+    set hubs {}
+    foreach name $order {
+        set group {}
+        foreach device $devices {
+            lassign [lindex $device 5] first second third
+            if {[lindex $device 1] eq "nmos" && $third eq $name} {set group [list $device]}
+        }
+        if {[llength $group]} {
+            lappend hubs $name
+            set load [lindex $group 0 5 0]
+            foreach device $devices {
+                if {[lindex $device 1] ne "nmos" && [lindex $device 5 1] eq $load} {set group [linsert $group 0 $device]}
+            }
+        } else {
+            foreach device $devices {
+                lassign [lindex $device 5] first second third
+                if {[lindex $device 1] eq "nmos" && $first eq $name} {set sink $device}
+                if {[lindex $device 1] eq "cmim" && $second eq $name} {set cap $device; set gate $first}
+            }
+            set group [list $sink $cap]
+            foreach device $devices {
+                lassign [lindex $device 5] first second
+                if {[lindex $device 1] eq "nmos" && $second eq $gate} {lappend group $device}
+            }
+            foreach device $devices {
+                if {[lindex $device 1] eq "rhigh" && [lindex $device 5 0] eq $gate} {lappend group $device}
+            }
+            lappend locals $gate $name
+        }
+        lappend groups $group
+    }
+    set grouped [lmap device [concat {*}$groups] {lindex $device 0}]
+    lappend groups [lmap device $devices {if {[lindex $device 0] in $grouped} continue; set device}]
+
+    # one row, a gap between groups
+    set x 0.5
+    set row_top 0
+    set pins {}
+    set owners {}
+    set hub_pins {}
+    foreach group $groups {
+        foreach device $group {
+            lassign [place_device $cell_name $device $x 0] width height device_pins
+            set x [expr {$x + $width + $device_gap}]
+            set row_top [expr {max($row_top, $height)}]
+            lappend pins {*}$device_pins
+            foreach {net px py} $device_pins {dict lappend owners $net $group}
+            if {[lindex $device 5 2] in $hubs} {dict set hub_pins [lindex $device 5 2] [lrange $device_pins 1 2]}
+        }
+        set x [expr {$x + $slice_gap}]
+    }
+    set right [expr {$x - $slice_gap - $device_gap}]
+
+    # hub wires
+    set base [expr {$row_top + 2.0}]
+    foreach hub $hubs {
+        set ends {}
+        foreach {net px py} $pins {
+            if {$net eq $hub} {lappend ends [list $px $py]}
+        }
+        lassign [dict get $hub_pins $hub] hub_x hub_y
+        set wires {}
+        foreach end $ends {
+            lassign $end px py
+            if {$px == $hub_x && $py == $hub_y} {continue}
+            lappend wires "$hub at [format %.2f $px] um" $px $py $hub_x $hub_y
+        }
+        set base [expr {[equal_wires $wires $base 0] + $track_pitch + 1.0}]
+    }
+
+    # ports of the shared nets at the right edge, one column a net
+    set ports {}
+    set column [expr {$right + 1.0}]
+    foreach net {itap vdd12 vss} {
+        dict set ports $net [list $column 0]
+        set column [expr {$column + 1.0}]
+    }
+    set right [expr {$column + 0.5}]
+
+    # trunk spans
+    set spans {}
+    foreach {net px py} [concat $pins [concat {*}[lmap {net point} $ports {list $net [lindex $point 0] 0}]]] {
+        if {$net in $hubs} {continue}
+        if {![dict exists $spans $net]} {dict set spans $net [list $px $px]}
+        lassign [dict get $spans $net] low high
+        dict set spans $net [list [expr {min($low, $px)}] [expr {max($high, $px)}]]
+    }
+    dict for {net span} $spans {
+        if {[llength [lsort -unique [dict get $owners $net]]] > 1 || [dict exists $ports $net]} {
+            dict set spans $net [list 0.5 [lindex $span 1]]
+        }
+    }
+
+    # a follower lands halfway between its sink and its cap, the summing node at the cascode
+    foreach follower [lmap net $locals {if {[string match f* $net]} {set net} else continue}] {
+        lassign [dict get $spans $follower] low high
+        dict set ports $follower [list [snap [expr {($low + $high) / 2}]] 0]
+    }
+    dict set ports sum [list [lindex [dict get $spans sum] 1] 0]
+
+    # levels: the whole-width nets first, the slices' own nets last
+    set levels {}
+    set packed {}
+    foreach net [concat [lmap net [dict keys $spans] {if {$net in $locals} continue; set net}] $locals] {
+        lassign [dict get $spans $net] low high
+        set level 0
+        while {$level in $packed} {
+            set clear 1
+            foreach {other other_level} $levels {
+                lassign [dict get $spans $other] other_low other_high
+                if {$other_level == $level && $low < $other_high + 3.0 && $high > $other_low - 3.0} {set clear 0}
+            }
+            if {$clear} {break}
+            incr level
+        }
+        lappend levels $net $level
+        if {$level ni $packed} {lappend packed $level}
+    }
+
+    # trunks and drops
+    set top $base
+    foreach {net level} $levels {
+        set y [expr {$base + $level * $trunk_pitch}]
+        set top [expr {max($top, $y + 1.0)}]
+        lassign [dict get $spans $net] low high
+        rect metal3 [expr {$low - 0.2}] [expr {$y - 0.2}] [expr {$high + 0.2}] [expr {$y + 0.2}]
+        if {[dict exists $ports $net]} {dict set ports $net [list [lindex [dict get $ports $net] 0] $y]}
+        foreach {pin_net px py} $pins {
+            if {$pin_net ne $net} {continue}
+            riser $net $px $py $y
+            square via3 $px $y
+        }
+    }
+    return [list $ports $right $top]
 }
 
 # wire of metal4 risers from the given points to one metal5 track; every track of the cell
@@ -451,16 +538,33 @@ proc free_level {points start} {
 }
 
 # wires of one length and layer set: each track is raised until riser, run and riser add up to
-# the length of the longest run at the lowest level; returns the highest level used
-proc equal_wires {wires lowest label} {
+# the length of the longest run at the lowest level; the whole set is raised further until every
+# track keeps the clearance from every other one it runs beside; returns the highest level used
+proc equal_wires {wires lowest label {clearance 0.8}} {
+    global occupied track_pitch
     set longest -1e9
     foreach {name x1 y1 x2 y2} $wires {
         set longest [expr {max($longest, abs($x2 - $x1) - $y1 - $y2)}]
     }
-    set length [expr {$longest + 2 * $lowest}]
+    while 1 {
+        set length [expr {$longest + 2 * $lowest}]
+        set runs {}
+        foreach {name x1 y1 x2 y2} $wires {
+            lappend runs [snap [expr {($length + $y1 + $y2 - abs($x2 - $x1)) / 2}]] \
+                [expr {min($x1, $x2) - 0.2}] [expr {max($x1, $x2) + 0.2}]
+        }
+        set clear 1
+        foreach {level low high} $runs {
+            foreach {other other_low other_high} [concat $occupied $runs] {
+                if {$other == $level && $other_low == $low} {continue}
+                if {abs($other - $level) < $clearance && $low < $other_high && $high > $other_low} {set clear 0}
+            }
+        }
+        if {$clear} {break}
+        set lowest [expr {$lowest + $track_pitch}]
+    }
     set highest $lowest
-    foreach {name x1 y1 x2 y2} $wires {
-        set level [snap [expr {($length + $y1 + $y2 - abs($x2 - $x1)) / 2}]]
+    foreach {name x1 y1 x2 y2} $wires {level low high} $runs {
         track [list $x1 $y1 $x2 $y2] $level [expr {$label ? $name : ""}]
         puts [format "%s wire: %.3f um" $name [expr {2 * $level - $y1 - $y2 + abs($x2 - $x1)}]]
         set highest [expr {max($highest, $level)}]
@@ -505,8 +609,9 @@ proc row_width {devices gap} {
 
 # a ring stage, from the bottom: tail units in columns, the tail trunks, the nmos row, the signal
 # trunks and the pmos row with the followers; bias and supply ports rise at the left edge and the
-# ring and follower ports in the gap in the middle of both rows, so that no signal trunk runs
-# further than its own pins
+# ring ports in the gap in the middle of both rows, so that no signal trunk runs further than its
+# own pins; a follower's port is its source pin on the outer side of its device, which keeps the
+# two follower outputs about 24 um apart
 proc draw_stage {cell_name lower lower_right upper upper_right tails} {
     global stage_gap trunk_pitch slot_pitch risers measured
     set device_gap $stage_gap
@@ -516,9 +621,9 @@ proc draw_stage {cell_name lower lower_right upper upper_right tails} {
     set edge_nets {vss vtail tail cross vdd12 vbp}
     # middle slots in steps of two pitches; the order sets the ring tracks of a pair 3.2 um apart
     # over the short runs and 6.8 um apart over the closing run, which is twice as long
-    set middle_slots {inp 0 inn 1 outp 2 fp 4 fn 5 outn 7}
+    set middle_slots {inp 0 inn 1 outp 2 outn 7}
     set low_band {vss vtail tail cross}
-    set high_band {inp outn inn outp vdd12 vbp fn fp}
+    set high_band {inp outn inn outp vdd12 vbp}
     set slots {}
     set index 0
     foreach net $edge_nets {
@@ -605,8 +710,13 @@ proc draw_stage {cell_name lower lower_right upper upper_right tails} {
     }
 
     # drops, one line for the pins of a net above each other as in the tail columns
+    set ports {}
     set columns {}
     foreach {net px py} $pins {
+        if {![dict exists $trunks $net]} {
+            dict set ports $net [list $px $py]
+            continue
+        }
         set y [dict get $trunks $net]
         set key "$net [snap $px]"
         if {[dict exists $columns $key]} {
@@ -621,7 +731,6 @@ proc draw_stage {cell_name lower lower_right upper upper_right tails} {
         riser $net $px {*}$span
         square via3 $px [dict get $trunks $net]
     }
-    set ports {}
     dict for {net sx} $slots {
         dict set ports $net [list $sx [dict get $trunks $net]]
     }
@@ -631,8 +740,13 @@ proc draw_stage {cell_name lower lower_right upper upper_right tails} {
 # leaf cells
 set stage [draw_stage kostep_stage $stage_lower $stage_lower_right $stage_upper $stage_upper_right $stage_tails]
 set leaf(kostep_stage) [list {} {*}[lrange $stage 1 2]]
-set leaf(kostep_replica) [draw_leaf kostep_replica $replica_devices {}]
-set leaf(kostep_combiner) [draw_leaf kostep_combiner $combiner_devices $combiner_upper $combiner_nets {tapdrain dummydrain}]
+set leaf(kostep_replica) [draw_leaf kostep_replica $replica_devices]
+
+# followers by stage; the slices take the order that keeps the follower tracks 9 um apart
+# with the shortest wires, and each cascode sits among its own taps
+set followers {f3 {stage1 fn} f6 {stage1 fp} f5 {stage2 fn} f2 {stage2 fp} f1 {stage3 fn} f4 {stage3 fp}}
+set leaf(kostep_combiner) [draw_combiner kostep_combiner [concat $combiner_devices $combiner_upper] \
+    {f3 f1 tapdrain f2 f5 f6 dummydrain f4}]
 
 # row: replica, three stages, dummy stage, combiner
 load kostep_ring
@@ -649,15 +763,17 @@ foreach {instance cell_name gap} {replica kostep_replica 2.0 stage1 kostep_stage
 set stage_pitch [expr {[lindex [dict get $places stage2] 0] - [lindex [dict get $places stage1] 0]}]
 puts [format "stage pitch: %.3f um" $stage_pitch]
 
-proc port_point {instance net {slot 1}} {
+proc port_point {instance net} {
     global leaf places stage
     lassign [dict get $places $instance] x cell_name
     if {$cell_name eq "kostep_stage"} {
         lassign [dict get [lindex $stage 0] $net] port_x y
-        return [list [expr {$x + $port_x}] $y]
+    } elseif {$cell_name eq "kostep_combiner"} {
+        lassign [dict get [lindex $leaf($cell_name) 0] $net] port_x y
+    } else {
+        lassign [dict get [lindex $leaf($cell_name) 0] $net] y port_x
     }
-    lassign [dict get [lindex $leaf($cell_name) 0] $net] y first second
-    return [list [expr {$x + ($slot == 1 ? $first : $second)}] $y]
+    return [list [expr {$x + $port_x}] $y]
 }
 
 # ring wires of one length and layer, the closing pair (stage3 back to stage1) having the
@@ -670,24 +786,17 @@ foreach {net ends} {p2 {stage1 outp stage2 inp} n2 {stage1 outn stage2 inn} p3 {
 }
 set ring_top [equal_wires $wires [expr {[lindex $stage 3] + 1.0}] 1]
 
-# follower outputs to their coupling caps, well over the ring tracks
+# shared nets over every cell
 set height 0
 foreach cell_name [array names leaf] {
     set height [expr {max($height, [lindex $leaf($cell_name) 2] + 2.0)}]
 }
-foreach {net ends} {f6 {stage1 fp} f3 {stage1 fn} f2 {stage2 fp} f5 {stage2 fn} f4 {stage3 fp} f1 {stage3 fn}} {
-    set points [concat [port_point {*}$ends] [port_point combiner $net]]
-    track $points [free_level $points [expr {max($height, $ring_top + 5.0)}]]
-}
-
-# shared nets over every cell
 set stages {stage1 stage2 stage3}
 set shared [list \
     vdd12 [list {replica vdd12} {combiner vdd12} {*}[lmap s $stages {list $s vdd12}]] \
     vtail [list {replica vtail} {*}[lmap s $stages {list $s vtail}]] \
     vbp [list {replica vbp} {replica fb} {*}[lmap s $stages {list $s vbp}]] \
-    vref {{replica vref}} irep {{replica irep}} vx {{replica vx}} \
-    itap {{combiner itap}} sum {{combiner sum}}]
+    vref {{replica vref}} irep {{replica irep}} vx {{replica vx}} itap {{combiner itap}}]
 set vss_points [list {replica vss} {combiner vss} {*}[lmap s $stages {list $s vss}]]
 foreach net {vss vtail tail cross vdd12 vbp inp outn fn fp outp inn} {lappend vss_points [list dummy $net]}
 lappend shared vss $vss_points
@@ -696,6 +805,21 @@ foreach {net members} $shared {
     foreach member $members {lappend points {*}[port_point {*}$member]}
     track $points [free_level $points $height] $net
 }
+
+# the summing node is labelled on its own trunk, clear of every follower wire
+lassign [port_point combiner sum] x y
+rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] $x [expr {$y + 0.2}]
+box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+label sum c metal3
+port make
+
+# follower outputs to their coupling caps over the shared tracks, in wires of one length; every
+# track is kept 9 um from any other, outside the 8 um reach of Magic's coupling extraction
+set wires {}
+dict for {net ends} $followers {
+    lappend wires $net {*}[port_point {*}$ends] {*}[port_point combiner $net]
+}
+equal_wires $wires [expr {max($height, $ring_top + 5.0)}] 0 9.0
 
 save kostep_ring
 gds write kostep_ring.gds
