@@ -555,8 +555,13 @@ proc equal_wires {wires lowest label {clearance 0.8}} {
         }
         set clear 1
         foreach {level low high} $runs {
-            foreach {other other_low other_high} [concat $occupied $runs] {
+            foreach {other other_low other_high} $runs {
                 if {$other == $level && $other_low == $low} {continue}
+                if {abs($other - $level) < $clearance && $low < $other_high && $high > $other_low} {
+                    error "wires at $level and $other um come closer than $clearance um at any height"
+                }
+            }
+            foreach {other other_low other_high} $occupied {
                 if {abs($other - $level) < $clearance && $low < $other_high && $high > $other_low} {set clear 0}
             }
         }
