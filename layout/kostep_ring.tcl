@@ -410,8 +410,8 @@ proc draw_combiner {cell_name devices order} {
     }
     set right [expr {$x - $slice_gap - $device_gap}]
 
-    # hub wires
-    set base [expr {$row_top + 2.0}]
+    # hub wires under the row, far enough down that no slice's cap or gate wiring sees them
+    set floor -9.0
     foreach hub $hubs {
         set ends {}
         foreach {net px py} $pins {
@@ -424,8 +424,9 @@ proc draw_combiner {cell_name devices order} {
             if {$px == $hub_x && $py == $hub_y} {continue}
             lappend wires "$hub at [format %.2f $px] um" $px $py $hub_x $hub_y
         }
-        set base [expr {[equal_wires $wires $base 0] + $track_pitch + 1.0}]
+        set floor [expr {[equal_wires $wires $floor 0 0.8 -1] - $track_pitch}]
     }
+    set base [expr {$row_top + 2.0}]
 
     # ports of the shared nets at the right edge, one column a net
     set ports {}
@@ -539,18 +540,20 @@ proc free_level {points start} {
 
 # wires of one length and layer set: each track is raised until riser, run and riser add up to
 # the length of the longest run at the lowest level; the whole set is raised further until every
-# track keeps the clearance from every other one it runs beside; returns the highest level used
-proc equal_wires {wires lowest label {clearance 0.8}} {
+# track keeps the clearance from every other one it runs beside; a direction of -1 hangs the
+# tracks below the points instead, from lowest down; a weight under 1 counts a micron of run as
+# less than a micron of riser; returns the farthest level used
+proc equal_wires {wires lowest label {clearance 0.8} {direction 1} {weight 1.0}} {
     global occupied track_pitch
     set longest -1e9
     foreach {name x1 y1 x2 y2} $wires {
-        set longest [expr {max($longest, abs($x2 - $x1) - $y1 - $y2)}]
+        set longest [expr {max($longest, $weight * abs($x2 - $x1) - $direction * ($y1 + $y2))}]
     }
     while 1 {
-        set length [expr {$longest + 2 * $lowest}]
+        set length [expr {$longest + 2 * $direction * $lowest}]
         set runs {}
         foreach {name x1 y1 x2 y2} $wires {
-            lappend runs [snap [expr {($length + $y1 + $y2 - abs($x2 - $x1)) / 2}]] \
+            lappend runs [snap [expr {$direction * ($length + $direction * ($y1 + $y2) - $weight * abs($x2 - $x1)) / 2}]] \
                 [expr {min($x1, $x2) - 0.2}] [expr {max($x1, $x2) + 0.2}]
         }
         set clear 1
@@ -566,15 +569,15 @@ proc equal_wires {wires lowest label {clearance 0.8}} {
             }
         }
         if {$clear} {break}
-        set lowest [expr {$lowest + $track_pitch}]
+        set lowest [expr {$lowest + $direction * $track_pitch}]
     }
-    set highest $lowest
+    set farthest $lowest
     foreach {name x1 y1 x2 y2} $wires {level low high} $runs {
         track [list $x1 $y1 $x2 $y2] $level [expr {$label ? $name : ""}]
-        puts [format "%s wire: %.3f um" $name [expr {2 * $level - $y1 - $y2 + abs($x2 - $x1)}]]
-        set highest [expr {max($highest, $level)}]
+        puts [format "%s wire: %.3f um" $name [expr {abs(2 * $level - $y1 - $y2) + abs($x2 - $x1)}]]
+        if {$direction * $level > $direction * $farthest} {set farthest $level}
     }
-    return $highest
+    return $farthest
 }
 
 # metal4 verticals of one cell, refused where two nets come closer than the metal4 space
@@ -805,10 +808,24 @@ set shared [list \
 set vss_points [list {replica vss} {combiner vss} {*}[lmap s $stages {list $s vss}]]
 foreach net {vss vtail tail cross vdd12 vbp inp outn fn fp outp inn} {lappend vss_points [list dummy $net]}
 lappend shared vss $vss_points
+set levels {}
 foreach {net members} $shared {
     set points {}
     foreach member $members {lappend points {*}[port_point {*}$member]}
-    track $points [free_level $points $height] $net
+    dict set levels $net [free_level $points $height]
+    track $points [dict get $levels $net] $net
+}
+
+# a vss shield beside each follower riser on the side of its stage's ring risers, up to the
+# last ring track, so that no follower sees the ring risers, whose lengths differ from stage to
+# stage; it lands on the vss track
+dict for {net ends} $followers {
+    lassign [port_point {*}$ends] x y
+    lassign [dict get $places [lindex $ends 0]] stage_x
+    set middle [expr {$stage_x + [lindex $leaf(kostep_stage) 1] / 2}]
+    set shield_x [expr {$x + ($middle > $x ? 1.6 : -1.6)}]
+    rect metal4 [expr {$shield_x - 0.15}] $y [expr {$shield_x + 0.15}] [expr {$ring_top + 1.0}]
+    square via4 $shield_x [dict get $levels vss]
 }
 
 # the summing node is labelled on its own trunk, clear of every follower wire
@@ -818,13 +835,15 @@ box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
 label sum c metal3
 port make
 
-# follower outputs to their coupling caps over the shared tracks, in wires of one length; every
-# track is kept 9 um from any other, outside the 8 um reach of Magic's coupling extraction
+# follower outputs to their coupling caps over the shared tracks, in wires of one capacitance;
+# every track is kept 9 um from any other, outside the 8 um reach of Magic's coupling
+# extraction; the kit's extraction rules give a lone metal5 run 57.9 aF/um and a metal4 riser
+# 60.9 aF/um, so a micron of run counts as 0.951 of a riser
 set wires {}
 dict for {net ends} $followers {
     lappend wires $net {*}[port_point {*}$ends] {*}[port_point combiner $net]
 }
-equal_wires $wires [expr {max($height, $ring_top + 5.0)}] 0 9.0
+equal_wires $wires [expr {max($height, $ring_top + 5.0)}] 0 9.0 1 0.951
 
 save kostep_ring
 gds write kostep_ring.gds
