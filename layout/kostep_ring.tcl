@@ -347,7 +347,8 @@ proc draw_leaf {cell_name devices} {
 # is drawn alike, and the hub nets get wires of one length from each tap to their cascode; one
 # band of trunks, each from its first to its last pin, where a net of more than one slice or
 # group runs the whole width so that every slice sees the same trunks under its own gate and
-# follower trunks, which come last; returns the ports as net x y, the width and the height
+# follower trunks, which come last; returns the ports as net x y, the width, the height and the
+# lowest point
 proc draw_combiner {cell_name devices order} {
     global device_gap slice_gap trunk_pitch track_pitch occupied risers
     load $cell_name
@@ -412,6 +413,7 @@ proc draw_combiner {cell_name devices order} {
 
     # hub wires under the row, far enough down that no slice's cap or gate wiring sees them
     set floor -9.0
+    set bottom 0
     foreach hub $hubs {
         set ends {}
         foreach {net px py} $pins {
@@ -424,7 +426,9 @@ proc draw_combiner {cell_name devices order} {
             if {$px == $hub_x && $py == $hub_y} {continue}
             lappend wires "$hub at [format %.2f $px] um" $px $py $hub_x $hub_y
         }
-        set floor [expr {[equal_wires $wires $floor 0 0.8 -1] - $track_pitch}]
+        set farthest [equal_wires $wires $floor 0 0.8 -1]
+        set bottom [expr {min($bottom, $farthest - 0.2)}]
+        set floor [expr {$farthest - $track_pitch}]
     }
     set base [expr {$row_top + 2.0}]
 
@@ -491,7 +495,7 @@ proc draw_combiner {cell_name devices order} {
             square via3 $px $y
         }
     }
-    return [list $ports $right $top]
+    return [list $ports $right $top $bottom]
 }
 
 # wire of metal4 risers from the given points to one metal5 track; every track of the cell
@@ -756,16 +760,19 @@ set followers {f3 {stage1 fn} f6 {stage1 fp} f5 {stage2 fn} f2 {stage2 fp} f1 {s
 set leaf(kostep_combiner) [draw_combiner kostep_combiner [concat $combiner_devices $combiner_upper] \
     {f3 f1 tapdrain f2 f5 f6 dummydrain f4}]
 
-# row: replica, three stages, dummy stage, combiner
+# row: replica, three stages, dummy stage, combiner; the combiner is lifted by the depth of its
+# hub wires, which brings its follower ports closer to the follower tracks
 load kostep_ring
 set occupied {}
 set x 0
 set places {}
+set lift(kostep_combiner) [snap [expr {-[lindex $leaf(kostep_combiner) 3]}]]
 foreach {instance cell_name gap} {replica kostep_replica 2.0 stage1 kostep_stage 0.5 stage2 kostep_stage 0.5 \
         stage3 kostep_stage 0.5 dummy kostep_stage 5.0 combiner kostep_combiner 0} {
-    box values [snap $x]um 0um [snap $x]um 0um
+    set y [expr {[info exists lift($cell_name)] ? $lift($cell_name) : 0}]
+    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
     getcell $cell_name child 0 0
-    dict set places $instance [list $x $cell_name]
+    dict set places $instance [list $x $y $cell_name]
     set x [expr {$x + [lindex $leaf($cell_name) 1] + $gap}]
 }
 set stage_pitch [expr {[lindex [dict get $places stage2] 0] - [lindex [dict get $places stage1] 0]}]
@@ -773,7 +780,7 @@ puts [format "stage pitch: %.3f um" $stage_pitch]
 
 proc port_point {instance net} {
     global leaf places stage
-    lassign [dict get $places $instance] x cell_name
+    lassign [dict get $places $instance] x y0 cell_name
     if {$cell_name eq "kostep_stage"} {
         lassign [dict get [lindex $stage 0] $net] port_x y
     } elseif {$cell_name eq "kostep_combiner"} {
@@ -781,7 +788,7 @@ proc port_point {instance net} {
     } else {
         lassign [dict get [lindex $leaf($cell_name) 0] $net] y port_x
     }
-    return [list [expr {$x + $port_x}] $y]
+    return [list [expr {$x + $port_x}] [expr {$y0 + $y}]]
 }
 
 # ring wires of one length and layer, the closing pair (stage3 back to stage1) having the
@@ -796,8 +803,9 @@ set ring_top [equal_wires $wires [expr {[lindex $stage 3] + 1.0}] 1]
 
 # shared nets over every cell
 set height 0
-foreach cell_name [array names leaf] {
-    set height [expr {max($height, [lindex $leaf($cell_name) 2] + 2.0)}]
+foreach {instance place} $places {
+    lassign $place x y cell_name
+    set height [expr {max($height, $y + [lindex $leaf($cell_name) 2] + 2.0)}]
 }
 set stages {stage1 stage2 stage3}
 set shared [list \
@@ -816,15 +824,16 @@ foreach {net members} $shared {
     track $points [dict get $levels $net] $net
 }
 
-# a vss shield beside each follower riser on the side of its stage's ring risers, up to the
-# last ring track, so that no follower sees the ring risers, whose lengths differ from stage to
-# stage; it lands on the vss track
+# a vss shield at the least spacing beside each follower riser, on the side of its stage's ring
+# risers, from the top of the stage, where the follower's own gate riser stops, to the last ring
+# track; no follower then sees the ring risers, whose lengths differ from stage to stage, and the
+# ring risers see about as much as before; it lands on the vss track
 dict for {net ends} $followers {
     lassign [port_point {*}$ends] x y
     lassign [dict get $places [lindex $ends 0]] stage_x
     set middle [expr {$stage_x + [lindex $leaf(kostep_stage) 1] / 2}]
-    set shield_x [expr {$x + ($middle > $x ? 1.6 : -1.6)}]
-    rect metal4 [expr {$shield_x - 0.15}] $y [expr {$shield_x + 0.15}] [expr {$ring_top + 1.0}]
+    set shield_x [expr {$x + ($middle > $x ? 0.8 : -0.8)}]
+    rect metal4 [expr {$shield_x - 0.15}] [expr {[lindex $leaf(kostep_stage) 2] + 0.3}] [expr {$shield_x + 0.15}] [expr {$ring_top + 1.0}]
     square via4 $shield_x [dict get $levels vss]
 }
 
