@@ -456,19 +456,21 @@ proc draw_combiner {cell_name devices order} {
     }
 
     # a follower lands halfway between its sink and its cap, the summing node at the cascode
-    foreach follower [lmap net $locals {if {[string match f* $net]} {set net} else continue}] {
+    foreach {gate follower} $locals {
         lassign [dict get $spans $follower] low high
         dict set ports $follower [list [snap [expr {($low + $high) / 2}]] 0]
     }
     dict set ports sum [list [lindex [dict get $spans sum] 1] 0]
 
-    # levels: the whole-width nets first, the slices' own nets last
+    # levels: the other nets packed from the bottom, then the slices' own nets together on the
+    # level over every net that runs under any slice, so that they are the top trunks there
     set levels {}
-    set packed {}
-    foreach net [concat [lmap net [dict keys $spans] {if {$net in $locals} continue; set net}] $locals] {
+    set local_level 0
+    foreach net [dict keys $spans] {
+        if {$net in $locals} {continue}
         lassign [dict get $spans $net] low high
         set level 0
-        while {$level in $packed} {
+        while 1 {
             set clear 1
             foreach {other other_level} $levels {
                 lassign [dict get $spans $other] other_low other_high
@@ -478,8 +480,12 @@ proc draw_combiner {cell_name devices order} {
             incr level
         }
         lappend levels $net $level
-        if {$level ni $packed} {lappend packed $level}
+        foreach local $locals {
+            lassign [dict get $spans $local] local_low local_high
+            if {$low < $local_high + 3.0 && $high > $local_low - 3.0} {set local_level [expr {max($local_level, $level + 1)}]}
+        }
     }
+    foreach net $locals {lappend levels $net $local_level}
 
     # trunks and drops
     set top $base
@@ -833,7 +839,8 @@ dict for {net ends} $followers {
     lassign [dict get $places [lindex $ends 0]] stage_x
     set middle [expr {$stage_x + [lindex $leaf(kostep_stage) 1] / 2}]
     set shield_x [expr {$x + ($middle > $x ? 0.8 : -0.8)}]
-    rect metal4 [expr {$shield_x - 0.15}] [expr {[lindex $leaf(kostep_stage) 2] + 0.3}] [expr {$shield_x + 0.15}] [expr {$ring_top + 1.0}]
+    set shield_top [expr {max($ring_top + 1.0, [dict get $levels vss] + 0.15)}]
+    rect metal4 [expr {$shield_x - 0.15}] [expr {[lindex $leaf(kostep_stage) 2] + 0.3}] [expr {$shield_x + 0.15}] $shield_top
     square via4 $shield_x [dict get $levels vss]
 }
 
