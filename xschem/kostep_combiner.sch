@@ -58,15 +58,16 @@ T {cascode gate near 1.0 V} 2830 -890 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 3200 -1000 0 0 {name=C2 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3200 -1030 0 1 {name=l27 lab=vcas}
 C {devices/lab_pin.sym} 3200 -970 0 1 {name=l28 lab=vss}
-C {devices/capa.sym} 3600 -1000 0 0 {name=C40 value=5f}
+T {wire loads from the extracted core} 3600 -1100 0 0 0.3 0.3 {}
+C {devices/capa.sym} 3600 -1000 0 0 {name=C40 value=90f}
 C {devices/lab_pin.sym} 3600 -1030 0 1 {name=l29 lab=itap}
 C {devices/lab_pin.sym} 3600 -970 0 1 {name=l30 lab=vss}
 T {wire} 3620 -1010 0 0 0.15 0.15 {}
-C {devices/capa.sym} 3700 -1000 0 0 {name=C41 value=5f}
+C {devices/capa.sym} 3700 -1000 0 0 {name=C41 value=75f}
 C {devices/lab_pin.sym} 3700 -1030 0 1 {name=l31 lab=vbt}
 C {devices/lab_pin.sym} 3700 -970 0 1 {name=l32 lab=vss}
 T {wire} 3720 -1010 0 0 0.15 0.15 {}
-C {devices/capa.sym} 3800 -1000 0 0 {name=C42 value=5f}
+C {devices/capa.sym} 3800 -1000 0 0 {name=C42 value=45f}
 C {devices/lab_pin.sym} 3800 -1030 0 1 {name=l33 lab=vcas}
 C {devices/lab_pin.sym} 3800 -970 0 1 {name=l34 lab=vss}
 T {wire} 3820 -1010 0 0 0.15 0.15 {}
@@ -87,7 +88,7 @@ C {devices/capa.sym} 300 -600 0 0 {name=C50 value=2f}
 C {devices/lab_pin.sym} 300 -630 0 1 {name=l43 lab=t1}
 C {devices/lab_pin.sym} 300 -570 0 1 {name=l44 lab=vss}
 T {wire} 320 -610 0 0 0.15 0.15 {}
-C {devices/capa.sym} 300 -440 0 0 {name=C60 value=3f}
+C {devices/capa.sym} 300 -440 0 0 {name=C60 value=53f}
 C {devices/lab_pin.sym} 300 -470 0 1 {name=l45 lab=f1}
 C {devices/lab_pin.sym} 300 -410 0 1 {name=l46 lab=vss}
 T {wire} 320 -450 0 0 0.15 0.15 {}
@@ -105,7 +106,7 @@ C {devices/capa.sym} 900 -600 0 0 {name=C51 value=2f}
 C {devices/lab_pin.sym} 900 -630 0 1 {name=l55 lab=t2}
 C {devices/lab_pin.sym} 900 -570 0 1 {name=l56 lab=vss}
 T {wire} 920 -610 0 0 0.15 0.15 {}
-C {devices/capa.sym} 900 -440 0 0 {name=C61 value=3f}
+C {devices/capa.sym} 900 -440 0 0 {name=C61 value=53f}
 C {devices/lab_pin.sym} 900 -470 0 1 {name=l57 lab=f2}
 C {devices/lab_pin.sym} 900 -410 0 1 {name=l58 lab=vss}
 T {wire} 920 -450 0 0 0.15 0.15 {}
@@ -123,7 +124,7 @@ C {devices/capa.sym} 1500 -600 0 0 {name=C52 value=2f}
 C {devices/lab_pin.sym} 1500 -630 0 1 {name=l67 lab=t3}
 C {devices/lab_pin.sym} 1500 -570 0 1 {name=l68 lab=vss}
 T {wire} 1520 -610 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1500 -440 0 0 {name=C62 value=3f}
+C {devices/capa.sym} 1500 -440 0 0 {name=C62 value=53f}
 C {devices/lab_pin.sym} 1500 -470 0 1 {name=l69 lab=f3}
 C {devices/lab_pin.sym} 1500 -410 0 1 {name=l70 lab=vss}
 T {wire} 1520 -450 0 0 0.15 0.15 {}
@@ -141,7 +142,7 @@ C {devices/capa.sym} 2100 -600 0 0 {name=C53 value=2f}
 C {devices/lab_pin.sym} 2100 -630 0 1 {name=l79 lab=d1}
 C {devices/lab_pin.sym} 2100 -570 0 1 {name=l80 lab=vss}
 T {wire} 2120 -610 0 0 0.15 0.15 {}
-C {devices/capa.sym} 2100 -440 0 0 {name=C63 value=3f}
+C {devices/capa.sym} 2100 -440 0 0 {name=C63 value=53f}
 C {devices/lab_pin.sym} 2100 -470 0 1 {name=l81 lab=f4}
 C {devices/lab_pin.sym} 2100 -410 0 1 {name=l82 lab=vss}
 T {wire} 2120 -450 0 0 0.15 0.15 {}
@@ -159,7 +160,7 @@ C {devices/capa.sym} 2700 -600 0 0 {name=C54 value=2f}
 C {devices/lab_pin.sym} 2700 -630 0 1 {name=l91 lab=d2}
 C {devices/lab_pin.sym} 2700 -570 0 1 {name=l92 lab=vss}
 T {wire} 2720 -610 0 0 0.15 0.15 {}
-C {devices/capa.sym} 2700 -440 0 0 {name=C64 value=3f}
+C {devices/capa.sym} 2700 -440 0 0 {name=C64 value=53f}
 C {devices/lab_pin.sym} 2700 -470 0 1 {name=l93 lab=f5}
 C {devices/lab_pin.sym} 2700 -410 0 1 {name=l94 lab=vss}
 T {wire} 2720 -450 0 0 0.15 0.15 {}
@@ -177,7 +178,7 @@ C {devices/capa.sym} 3300 -600 0 0 {name=C55 value=2f}
 C {devices/lab_pin.sym} 3300 -630 0 1 {name=l103 lab=d3}
 C {devices/lab_pin.sym} 3300 -570 0 1 {name=l104 lab=vss}
 T {wire} 3320 -610 0 0 0.15 0.15 {}
-C {devices/capa.sym} 3300 -440 0 0 {name=C65 value=3f}
+C {devices/capa.sym} 3300 -440 0 0 {name=C65 value=53f}
 C {devices/lab_pin.sym} 3300 -470 0 1 {name=l105 lab=f6}
 C {devices/lab_pin.sym} 3300 -410 0 1 {name=l106 lab=vss}
 T {wire} 3320 -450 0 0 0.15 0.15 {}
@@ -196,7 +197,7 @@ C {devices/lab_pin.sym} -20 100 0 0 {name=l112 lab=g1}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l113 lab=vss}
 C {devices/lab_pin.sym} 20 100 0 1 {name=l114 lab=vss}
 T {w=40u: wider taps give more third harmonic but lose it in the drain capacitance} 60 80 0 0 0.15 0.15 {}
-C {devices/capa.sym} 300 100 0 0 {name=C70 value=2f}
+C {devices/capa.sym} 300 100 0 0 {name=C70 value=19f}
 C {devices/lab_pin.sym} 300 70 0 1 {name=l115 lab=g1}
 C {devices/lab_pin.sym} 300 130 0 1 {name=l116 lab=vss}
 T {wire} 320 90 0 0 0.15 0.15 {}
@@ -211,7 +212,7 @@ C {devices/lab_pin.sym} 620 70 0 1 {name=l121 lab=tapdrain}
 C {devices/lab_pin.sym} 580 100 0 0 {name=l122 lab=g2}
 C {devices/lab_pin.sym} 620 130 0 1 {name=l123 lab=vss}
 C {devices/lab_pin.sym} 620 100 0 1 {name=l124 lab=vss}
-C {devices/capa.sym} 900 100 0 0 {name=C71 value=2f}
+C {devices/capa.sym} 900 100 0 0 {name=C71 value=19f}
 C {devices/lab_pin.sym} 900 70 0 1 {name=l125 lab=g2}
 C {devices/lab_pin.sym} 900 130 0 1 {name=l126 lab=vss}
 T {wire} 920 90 0 0 0.15 0.15 {}
@@ -226,7 +227,7 @@ C {devices/lab_pin.sym} 1220 70 0 1 {name=l131 lab=tapdrain}
 C {devices/lab_pin.sym} 1180 100 0 0 {name=l132 lab=g3}
 C {devices/lab_pin.sym} 1220 130 0 1 {name=l133 lab=vss}
 C {devices/lab_pin.sym} 1220 100 0 1 {name=l134 lab=vss}
-C {devices/capa.sym} 1500 100 0 0 {name=C72 value=2f}
+C {devices/capa.sym} 1500 100 0 0 {name=C72 value=19f}
 C {devices/lab_pin.sym} 1500 70 0 1 {name=l135 lab=g3}
 C {devices/lab_pin.sym} 1500 130 0 1 {name=l136 lab=vss}
 T {wire} 1520 90 0 0 0.15 0.15 {}
@@ -241,7 +242,7 @@ C {devices/lab_pin.sym} 1820 70 0 1 {name=l141 lab=dummydrain}
 C {devices/lab_pin.sym} 1780 100 0 0 {name=l142 lab=g4}
 C {devices/lab_pin.sym} 1820 130 0 1 {name=l143 lab=vss}
 C {devices/lab_pin.sym} 1820 100 0 1 {name=l144 lab=vss}
-C {devices/capa.sym} 2100 100 0 0 {name=C73 value=2f}
+C {devices/capa.sym} 2100 100 0 0 {name=C73 value=19f}
 C {devices/lab_pin.sym} 2100 70 0 1 {name=l145 lab=g4}
 C {devices/lab_pin.sym} 2100 130 0 1 {name=l146 lab=vss}
 T {wire} 2120 90 0 0 0.15 0.15 {}
@@ -256,7 +257,7 @@ C {devices/lab_pin.sym} 2420 70 0 1 {name=l151 lab=dummydrain}
 C {devices/lab_pin.sym} 2380 100 0 0 {name=l152 lab=g5}
 C {devices/lab_pin.sym} 2420 130 0 1 {name=l153 lab=vss}
 C {devices/lab_pin.sym} 2420 100 0 1 {name=l154 lab=vss}
-C {devices/capa.sym} 2700 100 0 0 {name=C74 value=2f}
+C {devices/capa.sym} 2700 100 0 0 {name=C74 value=19f}
 C {devices/lab_pin.sym} 2700 70 0 1 {name=l155 lab=g5}
 C {devices/lab_pin.sym} 2700 130 0 1 {name=l156 lab=vss}
 T {wire} 2720 90 0 0 0.15 0.15 {}
@@ -271,7 +272,7 @@ C {devices/lab_pin.sym} 3020 70 0 1 {name=l161 lab=dummydrain}
 C {devices/lab_pin.sym} 2980 100 0 0 {name=l162 lab=g6}
 C {devices/lab_pin.sym} 3020 130 0 1 {name=l163 lab=vss}
 C {devices/lab_pin.sym} 3020 100 0 1 {name=l164 lab=vss}
-C {devices/capa.sym} 3300 100 0 0 {name=C75 value=2f}
+C {devices/capa.sym} 3300 100 0 0 {name=C75 value=19f}
 C {devices/lab_pin.sym} 3300 70 0 1 {name=l165 lab=g6}
 C {devices/lab_pin.sym} 3300 130 0 1 {name=l166 lab=vss}
 T {wire} 3320 90 0 0 0.15 0.15 {}
@@ -286,11 +287,11 @@ C {sg13g2_pr/rppd.sym} 800 500 0 0 {name=R21 w=2u l=6.15u model=rppd body=vss sp
 C {devices/lab_pin.sym} 800 470 0 1 {name=l171 lab=vdd12}
 C {devices/lab_pin.sym} 800 530 0 1 {name=l172 lab=sum}
 T {about 800 ohm, near the pole of the summing node at 6 GHz} 830 490 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1200 500 0 0 {name=C80 value=8f}
+C {devices/capa.sym} 1200 500 0 0 {name=C80 value=15f}
 C {devices/lab_pin.sym} 1200 470 0 1 {name=l173 lab=sum}
 C {devices/lab_pin.sym} 1200 530 0 1 {name=l174 lab=vss}
 T {wire} 1220 490 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1300 500 0 0 {name=C81 value=5f}
+C {devices/capa.sym} 1300 500 0 0 {name=C81 value=61f}
 C {devices/lab_pin.sym} 1300 470 0 1 {name=l175 lab=tapdrain}
 C {devices/lab_pin.sym} 1300 530 0 1 {name=l176 lab=vss}
 T {wire} 1320 490 0 0 0.15 0.15 {}
@@ -303,11 +304,11 @@ C {devices/lab_pin.sym} 1820 500 0 1 {name=l180 lab=vss}
 C {sg13g2_pr/rppd.sym} 2600 500 0 0 {name=R23 w=2u l=6.15u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2600 470 0 1 {name=l181 lab=vdd12}
 C {devices/lab_pin.sym} 2600 530 0 1 {name=l182 lab=dummy}
-C {devices/capa.sym} 3000 500 0 0 {name=C82 value=8f}
+C {devices/capa.sym} 3000 500 0 0 {name=C82 value=15f}
 C {devices/lab_pin.sym} 3000 470 0 1 {name=l183 lab=dummy}
 C {devices/lab_pin.sym} 3000 530 0 1 {name=l184 lab=vss}
 T {wire} 3020 490 0 0 0.15 0.15 {}
-C {devices/capa.sym} 3100 500 0 0 {name=C83 value=5f}
+C {devices/capa.sym} 3100 500 0 0 {name=C83 value=61f}
 C {devices/lab_pin.sym} 3100 470 0 1 {name=l185 lab=dummydrain}
 C {devices/lab_pin.sym} 3100 530 0 1 {name=l186 lab=vss}
 T {wire} 3120 490 0 0 0.15 0.15 {}

@@ -65,7 +65,7 @@ T {nine units against ten: the input pair always overrides, so the ring holds no
 T {layout parasitics} 1600 -560 0 0 0.3 0.3 {}
 T {from the extracted core: wiring and coupling between the other phases, and the drain stripes} 1600 -530 0 0 0.2 0.2 {}
 T {of each device to its source, 0.34 to 0.49 fF a micrometre of width} 1600 -510 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1600 -440 0 0 {name=C101 value=25f}
+C {devices/capa.sym} 1600 -440 0 0 {name=C101 value=20f}
 C {devices/lab_pin.sym} 1600 -470 0 1 {name=l33 lab=outp}
 C {devices/lab_pin.sym} 1600 -410 0 1 {name=l34 lab=vss}
 T {wire} 1620 -450 0 0 0.2 0.2 {}
@@ -85,7 +85,7 @@ C {devices/capa.sym} 2000 -440 0 0 {name=C105 value=2f}
 C {devices/lab_pin.sym} 2000 -470 0 1 {name=l41 lab=outp}
 C {devices/lab_pin.sym} 2000 -410 0 1 {name=l42 lab=vbp}
 T {wire} 2020 -450 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2100 -440 0 0 {name=C106 value=25f}
+C {devices/capa.sym} 2100 -440 0 0 {name=C106 value=20f}
 C {devices/lab_pin.sym} 2100 -470 0 1 {name=l43 lab=outn}
 C {devices/lab_pin.sym} 2100 -410 0 1 {name=l44 lab=vss}
 T {wire} 2120 -450 0 0 0.2 0.2 {}

@@ -41,9 +41,10 @@ def combiner():
     s.resistor("rhigh", "R1", 2800, -1000, "vdd12", "vcas", "0.5u", "1.54u")
     s.resistor("rhigh", "R2", 2800, -880, "vcas", "vss", "0.5u", "7.7u", "cascode gate near 1.0 V")
     s.mim("C2", 3200, -1000, "vcas", "vss", "26u", "26u")
-    s.wire("C40", 3600, -1000, "itap", "5f")
-    s.wire("C41", 3700, -1000, "vbt", "5f")
-    s.wire("C42", 3800, -1000, "vcas", "5f")
+    s.text("wire loads from the extracted core", 3600, -1100, 0.3)
+    s.wire("C40", 3600, -1000, "itap", "90f")
+    s.wire("C41", 3700, -1000, "vbt", "75f")
+    s.wire("C42", 3800, -1000, "vcas", "45f")
 
     s.text("followers, one on each ring node", 0, -700, 0.3)
     nodes = [("t1", "f1"), ("t2", "f2"), ("t3", "f3"), ("d1", "f4"), ("d2", "f5"), ("d3", "f6")]
@@ -54,7 +55,7 @@ def combiner():
         s.mos("lv_nmos", "M%d" % (20 + index), x, -440, {"D": follower, "G": "itap", "S": "vss", "B": "vss"},
               "15u", "0.5u", 15, "300 uA, fifteen units of M1" if index == 0 else None)
         s.wire("C%d" % (50 + index), x + 300, -600, ring, "2f")
-        s.wire("C%d" % (60 + index), x + 300, -440, follower, "3f")
+        s.wire("C%d" % (60 + index), x + 300, -440, follower, "53f")
 
     s.text("taps on t1 t2 t3, dummy taps on d1 d2 d3", 0, -200, 0.3)
     for index, (_, follower) in enumerate(nodes):
@@ -70,20 +71,20 @@ def combiner():
         s.mos("lv_nmos", "M%d" % (30 + index), x, 100, {"D": drain, "G": gate, "S": "vss", "B": "vss"},
               TAP_W, TAP_L, TAP_NG, "w=40u: wider taps give more third harmonic but lose it in the drain capacitance"
               if first else None)
-        s.wire("C%d" % (70 + index), x + 300, 100, gate, "2f")
+        s.wire("C%d" % (70 + index), x + 300, 100, gate, "19f")
 
     s.text("summing cascode and load", 0, 400, 0.3)
     s.mos("lv_nmos", "M40", 0, 500, {"D": "sum", "G": "vcas", "S": "tapdrain", "B": "vss"}, "20u", "0.13u", 4,
           "w=20u: low input impedance against the three tap drains, little load on sum")
     s.resistor("rppd", "R21", 800, 500, "vdd12", "sum", "2u", "6.15u", "about 800 ohm, near the pole of the summing node at 6 GHz")
-    s.wire("C80", 1200, 500, "sum", "8f")
-    s.wire("C81", 1300, 500, "tapdrain", "5f")
+    s.wire("C80", 1200, 500, "sum", "15f")
+    s.wire("C81", 1300, 500, "tapdrain", "61f")
 
     s.text("dummy cascode and load", 1800, 400, 0.3)
     s.mos("lv_nmos", "M41", 1800, 500, {"D": "dummy", "G": "vcas", "S": "dummydrain", "B": "vss"}, "20u", "0.13u", 4)
     s.resistor("rppd", "R23", 2600, 500, "vdd12", "dummy", "2u", "6.15u")
-    s.wire("C82", 3000, 500, "dummy", "8f")
-    s.wire("C83", 3100, 500, "dummydrain", "5f")
+    s.wire("C82", 3000, 500, "dummy", "15f")
+    s.wire("C83", 3100, 500, "dummydrain", "61f")
     s.write(os.path.join(OUT, "kostep_combiner.sch"))
 
 

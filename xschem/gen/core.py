@@ -107,7 +107,7 @@ def stage():
     sh.text(1600, -510, "of each device to its source, 0.34 to 0.49 fF a micrometre of width")
     x = 1600
     for out in ("outp", "outn"):
-        for other, value in (("vss", "25f"), ("cross", "7f"), ("tail", "8f"), ("vdd12", "8f"), ("vbp", "2f")):
+        for other, value in (("vss", "20f"), ("cross", "7f"), ("tail", "8f"), ("vdd12", "8f"), ("vbp", "2f")):
             sh.wire(x, -440, out, value, other)
             x += 100
     sh.wire(x, -440, "outp", "4f", "outn")
