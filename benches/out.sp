@@ -13,11 +13,11 @@ ren en_in en 1k
 
 .options method=gear reltol=1e-4
 .save v(out) v(clk_div) v(xk.xcore.p1) v(xk.xcore.n1) v(xk.xcore.p2) v(xk.xcore.n2) v(xk.xcore.p3) v(xk.xcore.n3) i(vsup)
-.tran 1p 30n
+.tran 1p 40n
 
 .control
 run
-meas tran idd avg i(vsup) from=15n to=30n
+meas tran idd avg i(vsup) from=25n to=40n
 let idd_ma = -idd*1e3
 print idd_ma
 wrdata out.txt v(out) v(clk_div) v(xk.xcore.p1)-v(xk.xcore.n1) v(xk.xcore.p1) v(xk.xcore.n1) v(xk.xcore.p2) v(xk.xcore.n2) v(xk.xcore.p3) v(xk.xcore.n3)
