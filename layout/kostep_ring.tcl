@@ -88,7 +88,7 @@ set combiner_upper {
     {m1 nmos 1 0.5 1 {itap itap vss}}
     {m2 nmos 1 0.5 1 {pdiode itap vss}}
     {m3 pmos 2 0.5 1 {pdiode pdiode vdd12}}
-    {m4 pmos 16 0.5 8 {vbt pdiode vdd12}}
+    {m4 pmos 2 0.5 1 {vbt pdiode vdd12}}
     {r1 rhigh 0.5 1.54 1 {vdd12 vcas}}
     {r2 rhigh 0.5 7.7 1 {vcas vss}}
     {c1 cmim 26 26 1 {vbt vss}}

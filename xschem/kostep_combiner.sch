@@ -32,12 +32,12 @@ C {devices/lab_pin.sym} 820 -1030 0 1 {name=l9 lab=vdd12}
 C {devices/lab_pin.sym} 780 -1000 0 0 {name=l10 lab=pdiode}
 C {devices/lab_pin.sym} 820 -970 0 1 {name=l11 lab=pdiode}
 C {devices/lab_pin.sym} 820 -1000 0 1 {name=l12 lab=vdd12}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -1000 0 0 {name=M4 l=0.5u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -1000 0 0 {name=M4 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -1030 0 1 {name=l13 lab=vdd12}
 C {devices/lab_pin.sym} 1180 -1000 0 0 {name=l14 lab=pdiode}
 C {devices/lab_pin.sym} 1220 -970 0 1 {name=l15 lab=vbt}
 C {devices/lab_pin.sym} 1220 -1000 0 1 {name=l16 lab=vdd12}
-T {eight units of M3: the taps idle at 160 uA, where the third harmonic at the summing node levels off} 1260 -1020 0 0 0.15 0.15 {}
+T {one unit of M3: the taps idle at 20 uA, where the extracted ring's summing node leaks the least fundamental} 1260 -1020 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -1000 0 0 {name=M5 l=0.2u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -1030 0 1 {name=l17 lab=vbt}
 C {devices/lab_pin.sym} 1580 -1000 0 0 {name=l18 lab=vbt}

@@ -33,8 +33,8 @@ def combiner():
           "unit of the follower sinks")
     s.mos("lv_nmos", "M2", 400, -1000, {"D": "pdiode", "G": "itap", "S": "vss", "B": "vss"}, "1u", "0.5u", 1)
     s.mos("lv_pmos", "M3", 800, -1000, {"S": "vdd12", "G": "pdiode", "D": "pdiode", "B": "vdd12"}, "2u", "0.5u", 1)
-    s.mos("lv_pmos", "M4", 1200, -1000, {"S": "vdd12", "G": "pdiode", "D": "vbt", "B": "vdd12"}, "16u", "0.5u", 8,
-          "eight units of M3: the taps idle at 160 uA, where the third harmonic at the summing node levels off")
+    s.mos("lv_pmos", "M4", 1200, -1000, {"S": "vdd12", "G": "pdiode", "D": "vbt", "B": "vdd12"}, "2u", "0.5u", 1,
+          "one unit of M3: the taps idle at 20 uA, where the extracted ring's summing node leaks the least fundamental")
     s.mos("lv_nmos", "M5", 1600, -1000, {"D": "vbt", "G": "vbt", "S": "vss", "B": "vss"}, TAP_W, TAP_L, TAP_NG,
           "one exact copy of the tap")
     s.mim("C1", 2400, -1000, "vbt", "vss", "26u", "26u", "1 pF keeps ring-frequency residue off the tap bias")
