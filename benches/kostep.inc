@@ -4,3 +4,13 @@
 xk vdd33 0 en vrefpin irefpin ifinepin c0 c1 c2 c3 c4 out clk_div kostep
 cout out 0 30f
 cdiv clk_div 0 10f
+
+* ring kicked 2 mV off its balanced point; en_static scales the start for a run from enable
+.param en_static=1 kick=0.001
+.ic v(xk.xcore.p1)={en_static*ring_cm+kick} v(xk.xcore.n1)={en_static*ring_cm-kick}
+
+* the cross pairs give Newton several solutions near the balanced ring, and without a guess at the
+* rails and bias the operating point fails at some corners and codes
+.nodeset v(xk.xcore.p2)={en_static*ring_cm} v(xk.xcore.n2)={en_static*ring_cm} v(xk.xcore.p3)={en_static*ring_cm}
++ v(xk.xcore.n3)={en_static*ring_cm} v(xk.vdd12)={en_static*1.19} v(xk.vdd12d)={en_static*1.2}
++ v(xk.xcore.vbp)={en_static*0.3} v(xk.xcore.vtail)={en_static*0.5}

@@ -7,10 +7,6 @@ rsup vsup_in vdd33 0.5
 ven en_in 0 1.2
 ren en_in en 1k
 
-* the ring's other nodes near their balanced point, where the cross pairs give Newton several solutions
-.ic v(xk.xcore.p1)={ring_cm+0.001} v(xk.xcore.n1)={ring_cm-0.001}
-.nodeset v(xk.xcore.p2)={ring_cm} v(xk.xcore.n2)={ring_cm} v(xk.xcore.p3)={ring_cm} v(xk.xcore.n3)={ring_cm}
-
 .options method=gear reltol=1e-4
 .save v(xk.xcore.p1) v(xk.xcore.n1) v(vdd33) v(xk.vdd12)
 .tran 2p 130n
