@@ -234,13 +234,12 @@ load fingers.
 Ring swing and stage gain short at ff_hot
 -----------------------------------------
 
-The ring swings 149 to 153 mVpp a node at ff_hot against the 200 mVpp budget, and the stage gain there is 2.3
-against a budget of 4 (the specification's 2.5 holds at ss_cold, 6.4). The load width is set by the replica OTA,
-which must keep vbp at 0.3 V or more at ss_cold and code 31. At ff_hot the same load sits at vbp of 0.48 to 0.58 V
-with little overdrive, and every micrometre of load width costs swing there (22.5 um gave 219 mVpp at tt against
-201 for 27 um, at the same frequency). More cross width buys swing at ff_hot but slows the ring. The plan's remedy,
-cross tails biased for a constant gm_x R from a triode PMOS gated by vbp, is not built, and the budget rows
-ring_swing_budget and stage_gain_budget print the shortfall.
+With the first cross-coupled stage, the ring swung 149 to 153 mVpp a node at ff_hot against the 200 mVpp
+budget, and the stage gain there was 2.3 against a budget of 4. The load was then as narrow as a vbp of 0.3 V at
+ss_cold code 31 allowed, and at ff_hot it sat at vbp of 0.48 to 0.58 V with little overdrive. The narrower load
+of the resized stage (below, Extracted ring slower than the schematic) raised the ff_hot stage gain to 2.55 and
+the swing at ff_hot code 31 to about 200 mVpp, but ff_hot code 0 still swings about 167 mVpp and the gain
+budget of 4 is still missed. The budget rows ring_swing_budget and stage_gain_budget print the shortfall.
 
 DAC range and step
 ------------------
@@ -374,14 +373,73 @@ Extracted ring slower than the schematic
 
 The first floorplan put 160 to 211 fF of wiring on each phase net, with a stage pitch of about 110 um, and the
 extracted ring ran at half the schematic's frequency. The redrawn core, with a stage pitch of 55.9 um, six equal
-ring wires of 140 um and the followers inside the stages, carries 58 to 59 fF on each phase net, of which only 18
-to 19 fF is wiring: about 40 fF lies inside the generated transistors, mostly the coupling between their drain
-and source stripes, against the 5 fF that the schematic estimates. The extracted ring still runs at 0.70 of the
-schematic's frequency at tt (3.48 and 5.21 GHz at the output for codes 0 and 31 in the ring bench, against 4.94
-and 7.28). The fix is a ring sized against the extracted load: the schematic's wire estimate raised to the
-extracted figure and the stage and DAC set again, with the devices drawn with shorter stripe overlaps (a trial
-of the stage alone cut its device share from 38 to 30 fF a net). It is not done, so the whole circuit's rows
-still run on the schematic.
+ring wires of 140 um and the followers inside the stages, carried 58 to 59 fF on each phase net against the 5 fF
+that the schematic estimated: 18 to 19 fF of wiring and about 40 fF inside the generated transistors, mostly the
+coupling between each device's drain and source stripes (0.34 fF a micrometre of width for the NMOS pairs, 0.49
+for the PMOS loads). The extracted ring ran at 0.70 of the schematic's frequency at tt (3.48 and 5.21 GHz at the
+output for codes 0 and 31).
+
+The schematic now carries these parasitics as its wire estimate, per stage output: 20 fF to vss, 8 fF to the
+tail node, 7 fF to the cross node, 8 fF to vdd12, 2 fF to vbp and 4 fF to the other output. With the old stage
+sizes, this estimate ran 2.5% faster than the extraction. A fixed ratio of cross to input tail could not then
+give both the speed at ss_cold code 31 and the gain at ff_hot code 31. Trials of the ring core with the real
+bias, DAC, replica and combiner on this estimate, 25 ns at 1 ps (frequency at the output, ring node swing;
+current relative to the old DAC reference of 11 units; widths of input pair, cross pair and load in um):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - tt code 16
+     - ss_cold code 31
+     - ff_hot code 31
+   * - none (24, 34.2, 25.65)
+     - 4.47 GHz, 215 mV
+     - about 5.2 GHz
+     - 5.44 GHz, 167 mV
+   * - current 1.38, load 35.3
+     - 5.47 GHz, 183 mV
+     - 6.30 GHz
+     - no oscillation
+   * - current 1.1, load 28.2
+     - not run
+     - 5.52 GHz
+     - 5.82 GHz, 142 mV
+   * - cross pair 24
+     - 5.27 GHz, 188 mV
+     - 6.05 GHz
+     - 48 mV, still growing at 25 ns
+   * - current 1.22, cross 24, load 31.4
+     - 6.07 GHz, 149 mV
+     - 6.86 GHz
+     - no oscillation
+   * - cross 24, constant-gm cross tail (below)
+     - 5.32 GHz, 183 mV
+     - 6.25 GHz
+     - 83 mV, still growing
+   * - load 16, cross 24
+     - 5.24 GHz, 249 mV
+     - 6.05 GHz
+     - 6.18 GHz, 234 mV
+   * - load 16.2, cross 20 (kept)
+     - 5.61 GHz, 239 mV
+     - 6.43 GHz
+     - 179 mV at code 0
+
+More current at the same widths lowers gm/Id, and ff_hot, where gm/Id is lowest, stops oscillating. The load
+is the lever: the old 25.65 um load ran close to the edge of saturation at ff_hot, where its small-signal
+resistance is lowest. A 16.2 um load runs deeper in triode at every corner, which raises the stage gain and
+takes capacitance off the node, and the cross pair could then shrink to 20 um. The replica then drives vbp down
+to 0.18 to 0.20 V at ss_cold code 31, where its OTA's input pair leaves saturation by 70 mV, but the replica loop
+keeps 81 degrees of phase margin there. The extracted ring makes 4.51 to 6.50 GHz at ss_cold, 4.58 to 6.59 at
+tt and 4.74 to 6.80 at ff_hot on the ring bench, so that 6.0 GHz lies inside the range at every corner.
+
+A cross tail from a constant-gm reference was also tried (a PMOS beta multiplier with K of 4 whose resistor is
+a triode PMOS gated by vbp, with the replica's cross device on the same bias). With the replica carrying both
+currents, the loop through vbp is positive: more cross current lowers vbp, which lowers the reference
+resistor and raises the cross current again as its inverse square, a loop gain of twice the cross share of the
+tail current. A reference PMOS of 1.2 um gave a cross tail gate of 0.385 V and one of 4 um ran away to 0.85 V
+with vbp at 0.15 V. At 1.8 um it made no more gain at ff_hot than a fixed ratio, so it was not kept.
 
 Operating point lost again with the cross-coupled ring
 ------------------------------------------------------
@@ -395,8 +453,67 @@ the operating point at code 24 converge by gmin stepping.
 Shunt resistance of the simulator
 ---------------------------------
 
-The option rshunt=1e8, which the first circuit needed for its operating points, was compared at tt code 0 on the
-out bench with 1e10 and 1e12: the swing read 127.9 mVpp against 135.3, the fundamental rejection 23.5 dB against
-23.6 to 23.7, and the frequency 4.7095 GHz against 4.7012 (1e10 and 1e12 gave the same figures). The stage bench's
-operating point at ff_hot fails with 1e10 and with 1e12, also with a .nodeset of the ring nodes, so the option stays
-at 1e8 and is listed as open.
+The option rshunt=1e8, which the first circuit needed for its operating points, was compared at tt on the out
+bench with 1e12: at code 0 the swing read 127.9 mVpp against 135.4, the frequency 4.7095 GHz against 4.7012,
+and at ss_cold code 0 the swing 302.9 against 321.5 mVpp. The extracted core's netlist also gave a result that
+depended on how it was written, because the shunt sits on every node, the inner nodes of each finger included:
+Magic's netlist and the same netlist with its fingers merged were 0.4% apart in frequency at 1e8, and agreed to
+six digits with no shunt. The shunt is now 1e12 everywhere but in the regulator loop bench (below).
+
+Operating point of the loop benches
+-----------------------------------
+
+The stage and replica loop benches failed their operating point at ff_hot with rshunt of 1e10 and 1e12, also with
+a .nodeset of the ring. The cause was the divider: with the ring balanced, its three converters sit at their
+trip points, and its latches on a static clock hold nodes through leakage alone. Both benches now run the
+divider from a rail of their own, and converge with 1e12 at every corner. The regulator loop bench cannot do the
+same, because kostep_core puts the divider on vdd12d, so it keeps rshunt=1e8 for itself. In the stage bench, a
+fallback transient operating point is a wrong one (p1 sat 40 mV under p1x at 1e9), so its run log must show gmin
+or source stepping completing.
+
+Operating point lost at ss_cold code 31
+---------------------------------------
+
+After the core was redrawn, the out bench at ss_cold code 31 failed gmin and source stepping, with every node at
+NaN from the first step, and the transient operating point then ran for more than 15 minutes. The same deck
+converged a few layout changes earlier, and with rshunt of 1e8, 1e10 or 1e12 it failed alike. A .nodeset of
+vdd12, vdd12d, vbp and vtail beside that of the ring let source stepping converge. The kick and these guesses
+are now in one place, the benches' common include, scaled by en_static for the run from enable.
+
+Merged fingers of the extracted core
+------------------------------------
+
+Magic writes each finger of a generated transistor as a device of its own: 733 of them in the ring core, 137 of
+them dummies with every terminal on vss. The extracted core is now simulated with its parallel fingers merged
+into one kit device each, which is 5.7 to 6 times faster. Merging them as one device of the summed width with ng
+fingers lost 24% of the gate-drain capacitance, because the kit divides the outer fringe capacitance by ng.
+They are merged as m copies of one finger instead, which gave the same current and capacitance as the separate
+fingers. The kit's mismatch draws delvto and factuo over the square root of m times w times l, so the merged
+device keeps the sigma of the whole area, but its one draw of dl and dw is no longer averaged over the fingers:
+400 samples of four 3.8u/0.13u fingers gave a current sigma of 2.36% merged against 2.12% separate.
+
+Follower outputs unequal and coupled
+------------------------------------
+
+The extracted ring gave -12 to +1 dB of fundamental rejection at the summing node, against 43 to 52 dB in the
+schematic. The six follower outputs ran from the stages to the combiner cluster in wires of different length and
+then as long parallel trunks in the combiner, so they carried 62 to 108 fF and up to 20.8 fF between outputs of
+other phases, and the follower output resistance of about 300 ohm turned that into a phase error of several
+degrees between taps. The combiner is now drawn as six equal slices (sink, coupling cap, tap and gate resistor)
+in the order of the follower ports, the follower wires are equal in capacitance and 9 um apart, and each
+follower riser has a vss shield beside its stage's ring risers. The followers now carry 53.0 to 53.4 fF with at
+most 0.14 fF between them. Tap drain wires that first ran over other slices coupled 1.7 to 2.6 fF into the tap
+gates, and now hang under the combiner row, so the three tap gates carry 19.11 fF each.
+
+Third harmonic cancelled in the taps with the resized ring
+----------------------------------------------------------
+
+With the resized stage, the ring node's waveform changed, and at 160 uA a tap's third harmonic nearly cancelled
+against the ring's own: the third harmonic at the summing node fell from 4.7 to 0.39 mV at tt code 16 in the
+ring bench, and rose again on both sides (1.2 mV at 40 uA and at 480 uA). On the extracted core, the summing node
+gave the following fundamental rejection, in dB, for tap idle currents of 20, 40, 80 and 160 uA: 14.8, 10.6,
+not run and 8.8 at ff_hot code 31; 21.5, 16.7, 11.4 and 5.7 at ss_cold code 31; 32.4, 21.6, 15.3 and 12.3 at tt
+code 31. The taps now idle at 20 uA, where the ring core's own row holds at every corner (14.8 to 37.4 dB). The
+output rows still miss: the third harmonic at the summing node stays 0.2 to 1.2 mV, so the second harmonic that
+the taps and the buffer leave is as large as the third at out.
+
