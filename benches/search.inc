@@ -1,46 +1,66 @@
 * binary search over code, msb first: a ring above 6.0 GHz clears the bit
+* The step is left to the truncation error until 5 ns and is 2 ps from there, a ns before the frequency is measured.
+* Each run is kept, so that the found and next codes are judged and written from the search's own runs.
 set found = 0
 set bit = 16
 while $bit >= 1
   let trial = $found + $bit
-  alterparam code = $&trial
+  set trial = $&trial
+  alterparam code = $trial
   reset
+  stop when time = 5n
+  set nostepsizelimit
   run
+  unset nostepsizelimit
+  resume
   let ring = v(xk.xcore.p1)-v(xk.xcore.n1)
-  meas tran search_ta when ring=0 rise=1 from=10n
-  meas tran search_tb when ring=0 rise=11 from=10n
-  let search_fout = 30/(search_tb-search_ta)
-  if search_fout <= 6e9
-    set found = $&trial
+  meas tran search_ta when ring=0 rise=1 from=6n
+  meas tran search_tb when ring=0 rise=11 from=6n
+  let search_miss = abs(30/(search_tb-search_ta)-6e9)
+  if 30/(search_tb-search_ta) <= 6e9
+    set found = $trial
+    set found_plot = $curplot
+    set found_miss = $&search_miss
+  else
+    set next_plot = $curplot
+    set next_miss = $&search_miss
   end
   let half = floor($bit/2)
   set bit = $&half
-  destroy all
 end
+
+* code 0 is the only found code that the search has not run
+if $?found_plot eq 0
+  alterparam code = 0
+  reset
+  stop when time = 5n
+  set nostepsizelimit
+  run
+  unset nostepsizelimit
+  resume
+  let ring = v(xk.xcore.p1)-v(xk.xcore.n1)
+  meas tran search_ta when ring=0 rise=1 from=6n
+  meas tran search_tb when ring=0 rise=11 from=6n
+  let search_miss = abs(30/(search_tb-search_ta)-6e9)
+  set found_plot = $curplot
+  set found_miss = $&search_miss
+end
+
+* the next code was the last one cleared, except above code 30
 let next = $found + 1 - floor(($found + 1)/32)
 set next = $&next
+if $found eq 31
+  set next_plot = $found_plot
+  set next_miss = $found_miss
+end
 
 * keep whichever of the found code and the next one is nearer 6.0 GHz
-alterparam code = $found
-reset
-run
-let ring = v(xk.xcore.p1)-v(xk.xcore.n1)
-meas tran search_ta when ring=0 rise=1 from=10n
-meas tran search_tb when ring=0 rise=11 from=10n
-let found_miss = abs(30/(search_tb-search_ta)-6e9)
-set found_miss = $&found_miss
-wrdata trim_found.txt v(out) ring
-destroy all
-alterparam code = $next
-reset
-run
-let ring = v(xk.xcore.p1)-v(xk.xcore.n1)
-meas tran search_ta when ring=0 rise=1 from=10n
-meas tran search_tb when ring=0 rise=11 from=10n
-let next_miss = abs(30/(search_tb-search_ta)-6e9)
-wrdata trim_next.txt v(out) ring
 set code = $found
-if next_miss < $found_miss
+if $next_miss < $found_miss
   set code = $next
 end
+setplot $found_plot
+wrdata trim_found.txt v(out) ring
+setplot $next_plot
+wrdata trim_next.txt v(out) ring
 destroy all

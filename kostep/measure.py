@@ -7,6 +7,8 @@ import numpy as np
 
 RING_NODES = ["p1", "n1", "p2", "n2", "p3", "n3"]
 RIPPLE_START = 20e-9
+FINE_STEP = 2e-12
+SETTLE_MARGIN = 10e-9
 
 
 class MeasureError(Exception):
@@ -25,6 +27,15 @@ def read_wrdata(path, names):
     if not np.all(np.isfinite(table)) or np.any(np.diff(time) <= 0):
         raise MeasureError(f"{path}: time does not rise strictly, or a value is not finite")
     return time, {name: table[:, 2 * index + 1] for index, name in enumerate(names)}
+
+
+def require_fine_steps(time, start, stop, step=FINE_STEP):
+    """Fail unless the record is stepped at step or finer from start to stop, as the frequency figures need."""
+    inside = time[(time >= start) & (time <= stop)]
+    if inside.size < 2:
+        raise MeasureError(f"no record between {start:g} and {stop:g} s")
+    if np.diff(inside).max() > 1.001 * step:
+        raise MeasureError(f"steps over {step:g} s between {start:g} and {stop:g} s, where a figure is taken")
 
 
 def rising_crossings(time, value, level):
@@ -159,13 +170,22 @@ def settle_time(time, ring, final_hz, tolerance=0.01):
 
 
 def level_settle_time(time, value, tolerance, final_span=50e-9):
-    """Time after which value stays within tolerance of its mean over the last final_span."""
+    """Time after which value stays within tolerance of its mean over the last final_span, interpolated.
+
+    The crossing is interpolated between the last point outside and the next, because the record may be stepped
+    coarsely where only the regulator rises.
+    """
     time, value = np.asarray(time, float), np.asarray(value, float)
     final = value[time >= time[-1] - final_span].mean()
-    outside = np.nonzero(np.abs(value - final) > tolerance)[0]
-    if outside.size and outside[-1] == value.size - 1:
+    excess = np.abs(value - final) - tolerance
+    outside = np.nonzero(excess > 0)[0]
+    if not outside.size:
+        return time[0]
+    last = outside[-1]
+    if last == value.size - 1:
         raise MeasureError("the last point is still outside the tolerance")
-    return time[outside[-1] + 1] if outside.size else time[0]
+    fraction = excess[last] / (excess[last] - excess[last + 1])
+    return time[last] + fraction * (time[last + 1] - time[last])
 
 
 def _print(figures):
@@ -207,13 +227,17 @@ def main(arguments):
             raise MeasureError(f"en rose {enabled.size} times; the start-up run needs exactly one edge")
         reference = time >= time[-1] - 40e-9
         last = time >= time[-1] - 15e-9
+        require_fine_steps(time, time[-1] - 40e-9, time[-1])
+        require_fine_steps(time, time[0], enabled[0])
         final = frequency(time[reference], columns["ring"][reference], 0.0)
+        settled = settle_time(time, columns["ring"], final)
+        require_fine_steps(time, settled - SETTLE_MARGIN, settled + SETTLE_MARGIN)
         spectrum = output_figures(time[last], columns["out"][last], columns["ring"][last])
         divided = frequency(time[reference], columns["clk_div"][reference], 0.6)
         low, high = time < enabled[0], time > enabled[0] + 20e-9
         gates = np.maximum.reduce([columns[name] for name in ("gate", "en_hv", "en_hv_b")])
         figures = {
-            "settle_ns": 1e9 * (settle_time(time, columns["ring"], final) - enabled[0]),
+            "settle_ns": 1e9 * (settled - enabled[0]),
             "fout_ghz": spectrum["fout_ghz"],
             "div_ratio": 3 * final / divided,
             "drift_pct": frequency_drift_pct(time, columns["ring"], time[-1] - 40e-9, time[-1]),
@@ -228,6 +252,7 @@ def main(arguments):
         figures = {}
         for name in ("found", "next", "0", "31"):
             time, columns = read_wrdata(f"{path}/trim_{name}.txt", ["out", "ring"])
+            require_fine_steps(time, time[-1] - 10e-9, time[-1])
             figures[name] = window_figures(time, columns["out"], columns["ring"], 10e-9)
         swings = [figures[name]["swing_mvpp"] for name in figures]
         _print({

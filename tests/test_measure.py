@@ -131,6 +131,12 @@ def test_level_settle_time_takes_the_last_excursion_either_side():
         assert measure.level_settle_time(time, value, 0.004) == pytest.approx(150e-9, abs=0.2e-9)
 
 
+def test_level_settle_time_is_interpolated_between_coarse_points():
+    time = np.concatenate([np.linspace(0, 200e-9, 11), np.linspace(200e-9, 300e-9, 1001)[1:]])
+    value = 1.2 - 0.1 * np.clip(1 - time / 200e-9, 0, None)
+    assert measure.level_settle_time(time, value, 0.004) == pytest.approx(192e-9, abs=0.01e-9)
+
+
 def test_level_still_moving_at_the_end_fails():
     time = np.linspace(0, 300e-9, 3001)
     with pytest.raises(measure.MeasureError):
@@ -177,3 +183,33 @@ def test_smallest_swing_picks_the_weaker_node_in_either_order():
 def test_smallest_swing_of_no_node_fails():
     with pytest.raises(measure.MeasureError):
         measure.smallest_swing_mvpp([])
+
+
+def test_fine_steps_pass_and_a_coarse_stretch_in_the_window_fails():
+    time = np.concatenate([np.linspace(0, 10e-9, 5001), np.linspace(10e-9, 20e-9, 2001)[1:], np.linspace(20e-9, 30e-9, 5001)[1:]])
+    measure.require_fine_steps(time, 0, 10e-9)
+    measure.require_fine_steps(time, 20e-9, 30e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.require_fine_steps(time, 15e-9, 25e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.require_fine_steps(time, 40e-9, 50e-9)
+
+
+def write_trim_records(folder, coarse_from):
+    fine = np.linspace(0, coarse_from, round(coarse_from / 2e-12) + 1)
+    coarse = np.linspace(coarse_from, 16e-9, round((16e-9 - coarse_from) / 4e-12) + 1)
+    time = np.concatenate([fine, coarse[1:]])
+    phase = 2 * np.pi * RING_HZ * time
+    out = 0.1 * np.sin(3 * phase) + 0.01 * np.sin(phase) + 0.004 * np.sin(2 * phase)
+    table = np.column_stack([time, out, time, np.sin(phase)])
+    for name in ("found", "next", "0", "31"):
+        np.savetxt(folder / f"trim_{name}.txt", table)
+
+
+def test_trim_record_stepped_coarsely_in_its_window_fails(tmp_path, capsys):
+    write_trim_records(tmp_path, 16e-9)
+    measure.main(["trim", str(tmp_path)])
+    assert "err_pct" in capsys.readouterr().out
+    write_trim_records(tmp_path, 12e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.main(["trim", str(tmp_path)])
