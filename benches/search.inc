@@ -15,9 +15,9 @@ while $bit >= 1
   resume
   let ring = v(xk.xcore.p1)-v(xk.xcore.n1)
   meas tran search_ta when ring=0 rise=1 from=6n
-  meas tran search_tb when ring=0 rise=11 from=6n
-  let search_miss = abs(30/(search_tb-search_ta)-6e9)
-  if 30/(search_tb-search_ta) <= 6e9
+  meas tran search_tb when ring=0 rise=7 from=6n
+  let search_miss = abs(18/(search_tb-search_ta)-6e9)
+  if 18/(search_tb-search_ta) <= 6e9
     set found = $trial
     set found_plot = $curplot
     set found_miss = $&search_miss
@@ -40,8 +40,8 @@ if $?found_plot eq 0
   resume
   let ring = v(xk.xcore.p1)-v(xk.xcore.n1)
   meas tran search_ta when ring=0 rise=1 from=6n
-  meas tran search_tb when ring=0 rise=11 from=6n
-  let search_miss = abs(30/(search_tb-search_ta)-6e9)
+  meas tran search_tb when ring=0 rise=7 from=6n
+  let search_miss = abs(18/(search_tb-search_ta)-6e9)
   set found_plot = $curplot
   set found_miss = $&search_miss
 end

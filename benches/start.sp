@@ -15,7 +15,7 @@ ren en_in en 1k
 .options method=gear reltol=1e-4
 .save v(out) v(xk.xcore.p1) v(xk.xcore.n1) v(clk_div) v(en) v(xk.vdd12) v(xk.xcore.vx) v(xk.xcore.vbp)
 + v(xk.xcore.vtail) v(xk.xldo.gate) v(xk.xldo.en_hv) v(xk.xldo.en_hv_b)
-.tran 2p 15n
+.tran 2p 12.5n
 
 .control
 .include search.inc
@@ -27,13 +27,14 @@ alterparam en_static = 0
 alterparam kick = 0
 reset
 
-* steps of 2 ps over the en edge, from before the ring starts until it has settled, and over the last 42 ns
+* steps of 2 ps over the en edge, from before the ring starts until it has settled, and over the last 41 ns
 * Between those the step is left to the truncation error, tightened while the regulator rises (trtol 7 is the default).
+* A stop must lie more than one coarse step after the one before it, or ngspice passes it without stopping.
 stop when time = 7n
 stop when time = 150n
-stop when time = 340n
-stop when time = 513n
-tran 2p 555n
+stop when time = 335n
+stop when time = 474n
+tran 2p 515n
 set nostepsizelimit
 option trtol=1
 resume
