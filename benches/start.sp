@@ -29,9 +29,10 @@ reset
 
 * steps of 2 ps over the en edge, from before the ring starts until it has settled, and over the last 41 ns
 * Between those the step is left to the truncation error, tightened while the regulator rises (trtol 7 is the default).
-* A stop must lie more than one coarse step after the one before it, or ngspice passes it without stopping.
+* ngspice passed a stop at 7 ns that came 2.5 ns after a coarse stretch, so the en edge is stepped at 2 ps from 0.
+* A missed stop leaves one resume over, which starts a new run that the post rejects.
 stop when time = 7n
-stop when time = 150n
+stop when time = 160n
 stop when time = 335n
 stop when time = 474n
 tran 2p 515n
