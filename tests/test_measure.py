@@ -213,3 +213,28 @@ def test_trim_record_stepped_coarsely_in_its_window_fails(tmp_path, capsys):
     write_trim_records(tmp_path, 12e-9)
     with pytest.raises(measure.MeasureError):
         measure.main(["trim", str(tmp_path)])
+
+
+def write_start_record(path, coarse_from, coarse_to):
+    fine_step, coarse_step = 2e-12, 5e-12
+    time = np.concatenate([np.arange(0, coarse_from, fine_step), np.arange(coarse_from, coarse_to, coarse_step),
+                           np.arange(coarse_to, 200e-9, fine_step)])
+    hz = np.where(time < 100e-9, 0.95 * RING_HZ, RING_HZ)
+    phase = 2 * np.pi * np.concatenate([[0], np.cumsum(hz[:-1] * np.diff(time))])
+    out = 0.1 * np.sin(3 * phase) + 0.01 * np.sin(phase) + 0.004 * np.sin(2 * phase)
+    en = np.clip((time - 5e-9) / 1e-9, 0, 1) * 1.2
+    flat = np.full_like(time, 1.2)
+    columns = [out, np.sin(phase), np.sin(phase / 8), en] + [flat] * 7
+    np.savetxt(path, np.column_stack([column for values in columns for column in (time, values)]))
+
+
+def test_start_settle_time_next_to_a_coarse_stretch_fails(tmp_path, capsys):
+    record = tmp_path / "start_run.txt"
+    write_start_record(record, 130e-9, 150e-9)
+    measure.main(["start", str(record)])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["settle_ns"]) == pytest.approx(100 - 5.5, abs=0.6)
+    assert float(printed["div_ratio"]) == pytest.approx(24, rel=1e-4)
+    write_start_record(record, 105e-9, 150e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.main(["start", str(record)])
