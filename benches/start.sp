@@ -1,16 +1,11 @@
 KOSTEP start-up from enable at the trimmed code
 .include kostep.inc
 
-* en held high for the search and the steady reference, low until 5 ns for the start-up run
-.param en_static=1 kick=0.001
+* en held high for the search, low until 5 ns for the start-up run
 vsup vsup_in 0 {vdd}
 rsup vsup_in vdd33 0.5
 ven en_in 0 pwl(0 {1.2*en_static} 5n {1.2*en_static} 6n 1.2)
 ren en_in en 1k
-
-* the ring's other nodes near their balanced point, where the cross pairs give Newton several solutions
-.ic v(xk.xcore.p1)={en_static*ring_cm+kick} v(xk.xcore.n1)={en_static*ring_cm-kick}
-.nodeset v(xk.xcore.p2)={en_static*ring_cm} v(xk.xcore.n2)={en_static*ring_cm} v(xk.xcore.p3)={en_static*ring_cm} v(xk.xcore.n3)={en_static*ring_cm}
 
 .options method=gear reltol=1e-4
 .save v(out) v(xk.xcore.p1) v(xk.xcore.n1) v(clk_div) v(en) v(xk.vdd12) v(xk.xcore.vx) v(xk.xcore.vbp)

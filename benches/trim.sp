@@ -6,11 +6,6 @@ rsup vsup_in vdd33 0.5
 ven en_in 0 1.2
 ren en_in en 1k
 
-* kick the ring off its balanced operating point
-.ic v(xk.xcore.p1)={ring_cm+0.001} v(xk.xcore.n1)={ring_cm-0.001}
-* the ring's other nodes near their balanced point, where the cross pairs give Newton several solutions
-.nodeset v(xk.xcore.p2)={ring_cm} v(xk.xcore.n2)={ring_cm} v(xk.xcore.p3)={ring_cm} v(xk.xcore.n3)={ring_cm}
-
 .options method=gear reltol=1e-4
 .save v(out) v(xk.xcore.p1) v(xk.xcore.n1)
 .tran 2p 16n
