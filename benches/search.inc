@@ -1,6 +1,6 @@
 * binary search over code, msb first: a ring above 6.0 GHz clears the bit
-* The step is left to the truncation error until 5 ns and is 2 ps from there, a ns before the frequency is measured.
-* Each run is kept, so that the found and next codes are judged and written from the search's own runs.
+* the ring runs fast while its swing still grows, so each code is measured over ten periods from 10 ns
+* each run is kept, so that the found and next codes are judged and written from the search's own runs
 set found = 0
 set bit = 16
 while $bit >= 1
@@ -8,16 +8,12 @@ while $bit >= 1
   set trial = $&trial
   alterparam code = $trial
   reset
-  stop when time = 5n
-  set nostepsizelimit
   run
-  unset nostepsizelimit
-  resume
   let ring = v(xk.xcore.p1)-v(xk.xcore.n1)
-  meas tran search_ta when ring=0 rise=1 from=6n
-  meas tran search_tb when ring=0 rise=7 from=6n
-  let search_miss = abs(18/(search_tb-search_ta)-6e9)
-  if 18/(search_tb-search_ta) <= 6e9
+  meas tran search_ta when ring=0 rise=1 from=10n
+  meas tran search_tb when ring=0 rise=11 from=10n
+  let search_miss = abs(30/(search_tb-search_ta)-6e9)
+  if 30/(search_tb-search_ta) <= 6e9
     set found = $trial
     set found_plot = $curplot
     set found_miss = $&search_miss
@@ -33,15 +29,11 @@ end
 if $?found_plot eq 0
   alterparam code = 0
   reset
-  stop when time = 5n
-  set nostepsizelimit
   run
-  unset nostepsizelimit
-  resume
   let ring = v(xk.xcore.p1)-v(xk.xcore.n1)
-  meas tran search_ta when ring=0 rise=1 from=6n
-  meas tran search_tb when ring=0 rise=7 from=6n
-  let search_miss = abs(18/(search_tb-search_ta)-6e9)
+  meas tran search_ta when ring=0 rise=1 from=10n
+  meas tran search_tb when ring=0 rise=11 from=10n
+  let search_miss = abs(30/(search_tb-search_ta)-6e9)
   set found_plot = $curplot
   set found_miss = $&search_miss
 end

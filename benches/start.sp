@@ -10,7 +10,7 @@ ren en_in en 1k
 .options method=gear reltol=1e-4
 .save v(out) v(xk.xcore.p1) v(xk.xcore.n1) v(clk_div) v(en) v(xk.vdd12) v(xk.xcore.vx) v(xk.xcore.vbp)
 + v(xk.xcore.vtail) v(xk.xldo.gate) v(xk.xldo.en_hv) v(xk.xldo.en_hv_b)
-.tran 2p 12.5n
+.tran 2p 20n
 
 .control
 .include search.inc

@@ -8,29 +8,21 @@ ren en_in en 1k
 
 .options method=gear reltol=1e-4
 .save v(out) v(xk.xcore.p1) v(xk.xcore.n1)
-.tran 2p 16n
+.tran 2p 24n
 
 .control
 .include search.inc
 echo trim_code = $code
 
-* both ends, stepped as in the search, which wrote the found and next codes
+* both ends; the search wrote the found and next codes
 alterparam code = 0
 reset
-stop when time = 5n
-set nostepsizelimit
 run
-unset nostepsizelimit
-resume
 wrdata trim_0.txt v(out) v(xk.xcore.p1)-v(xk.xcore.n1)
 destroy all
 alterparam code = 31
 reset
-stop when time = 5n
-set nostepsizelimit
 run
-unset nostepsizelimit
-resume
 wrdata trim_31.txt v(out) v(xk.xcore.p1)-v(xk.xcore.n1)
 .endc
 .end
