@@ -103,10 +103,11 @@ the plan, and 17 to 21 from the review of the changed ring stage. Parts named as
        extracted output near 5.5 GHz at ss_cold while every schematic row passes.
      - trim and rejection rows unguarded after layout
      - The core cell kostep_ring has a configuration of kind analog with DRC, LVS and its own ring bench on the
-       extracted cell. trim, out and the model's agreement are still to run on the extracted core, which waits for
-       a ring sized against the extracted load. Only the mismatch samples will stay on the schematic.
-     - ``signoff run signoff/kostep_ring.toml`` (DRC, LVS, row ring_fundamental_rejection); the whole circuit on
-       the extracted core is pending
+       extracted cell, and the whole circuit's configuration lists it with its layout, so every transistor row of
+       kostep, the 30-sample rows included, runs on the extracted core (its parallel fingers merged). The ring was
+       sized again against the extracted load. The model's agreement is still to come with the model.
+     - ``signoff run signoff/kostep_ring.toml`` (DRC, LVS, row ring_fundamental_rejection) and ``signoff run
+       signoff/kostep.toml`` (every row on the extracted core)
    * - 15
      - The model uses N + code, so a DAC bit built with the wrong weight leaves a 3.9% step that code_step and
        the calibrated error never see.

@@ -517,3 +517,25 @@ code 31. The taps now idle at 20 uA, where the ring core's own row holds at ever
 output rows still miss: the third harmonic at the summing node stays 0.2 to 1.2 mV, so the second harmonic that
 the taps and the buffer leave is as large as the third at out.
 
+Start bench setting the CI wall time
+------------------------------------
+
+The start bench took 22 to 23 minutes a corner, 555 ns at 2 ps after seven search runs of 20 ns, and set the
+wall time of CI. The search now keeps each run and judges and writes the found and next codes from them, and the
+start run ends at 515 ns and is stepped at 2 ps only over the en edge (0 to 7 ns), the ring's start and settling
+(160 to 335 ns) and the reference window (474 to 515 ns), with the step left to the truncation error between
+them. On the schematic of the first cross-coupled stage this moved the output frequency by 0.012% at most and the
+settle time by under 1 ns, for 52 to 53% of the time. Coarse steps while the ring runs read its frequency about
+0.24% low (the ss_cold settle time came out 305.2 ns against 314.8), so the measurement now refuses a settle time
+or a window that was stepped coarser than 2 ps. ngspice once skipped a stop that came 2.5 ns after a coarse
+stretch, and the leftover resume started a new run, which the measurement rejects, so the first stretch at 2 ps
+now runs from 0. Trim runs of 16 ns read 0.070% of drift at ff_hot, because the bias loops settle for about 14
+ns after the kick, so they stay at 24 ns.
+
+Trim search fooled by the growing swing
+---------------------------------------
+
+Search runs of 12.5 ns, measured over six periods from 6 ns, chose code 7 at ss_cold and 15 at tt on the resized
+extracted core, where the true codes are 22 and 21, and the start bench then settled at 5.0 and 5.6 GHz. The
+resized ring runs up to 8% fast while its swing still grows after the kick (1.62 GHz between 5 and 10 ns against
+1.498 GHz from 10 ns at ss_cold code 0). The search measures over ten periods from 10 ns again, in 20 ns runs.
