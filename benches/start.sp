@@ -22,25 +22,8 @@ alterparam en_static = 0
 alterparam kick = 0
 reset
 
-* steps of 2 ps over the en edge, from before the ring starts until it has settled, and over the last 41 ns
-* Between those the step is left to the truncation error, tightened while the regulator rises (trtol 7 is the default).
-* ngspice passed a stop at 7 ns that came 2.5 ns after a coarse stretch, so the en edge is stepped at 2 ps from 0.
-* A missed stop leaves one resume over, which starts a new run that the post rejects.
-stop when time = 7n
-stop when time = 160n
-stop when time = 335n
-stop when time = 474n
+* 2 ps throughout: a coarse stretch while the regulator rises stopped at ff_hot with a timestep too small
 tran 2p 515n
-set nostepsizelimit
-option trtol=1
-resume
-unset nostepsizelimit
-option trtol=7
-resume
-set nostepsizelimit
-resume
-unset nostepsizelimit
-resume
 wrdata start_run.txt v(out) v(xk.xcore.p1)-v(xk.xcore.n1) v(clk_div) v(en) v(xk.vdd12) v(xk.xcore.vx)
 + v(xk.xcore.vbp) v(xk.xcore.vtail) v(xk.xldo.gate) v(xk.xldo.en_hv) v(xk.xldo.en_hv_b)
 .endc

@@ -532,6 +532,10 @@ stretch, and the leftover resume started a new run, which the measurement reject
 now runs from 0. Trim runs of 16 ns read 0.070% of drift at ff_hot, because the bias loops settle for about 14
 ns after the kick, so they stay at 24 ns.
 
+On the resized extracted core, the start run at ff_hot then stopped at 122 ns with a timestep too small at
+vrefpin, inside the stretch stepped coarsely while the regulator rose, in the CI run at commit 0bb0684. The
+start run is now stepped at 2 ps throughout, which keeps the shorter search and the 515 ns run.
+
 Trim search fooled by the growing swing
 ---------------------------------------
 

@@ -27,14 +27,25 @@ def bound(row):
     return f"at least {row['min']}" if "min" in row else f"at most {row['max']}"
 
 
+def drawn_cells(config_path):
+    with open(config_path, "rb") as handle:
+        config = tomllib.load(handle)
+    return [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+
+
 def table(config_path, values_path):
+    # signoff calls a run "schematic" while any block is; name the drawn blocks that ran extracted
+    drawn = drawn_cells(config_path)
     found = defaultdict(lambda: defaultdict(list))
     netlists = defaultdict(set)
     with open(values_path) as handle:
         for entry in csv.DictReader(handle):
             corner = entry["where"].split()[0]
             found[entry["row"]][corner].append(float(entry["value"]))
-            netlists[entry["row"]].add(NETLISTS.get(entry["netlist"], entry["netlist"]))
+            netlist = NETLISTS.get(entry["netlist"], entry["netlist"])
+            if netlist == "schematic" and drawn:
+                netlist = "extracted " + ", ".join(drawn) + " with schematic blocks"
+            netlists[entry["row"]].add(netlist)
     lines = []
     for row in rows_of(config_path):
         name = row["name"]

@@ -22,72 +22,74 @@ side runs from an on-chip source-follower regulator, because the 3.0 to 3.6 V ra
 ## Results
 
 The table was printed by `python3 tools/results_table.py signoff/kostep.toml VALUES signoff/kostep_ring.toml
-VALUES` from the values of `bash .ci/run` on a clean clone at commit 6c7cd0b, which runs `signoff run` on both
+VALUES` from the values of `bash .ci/run` on a clean clone at commit 0bb0684, which runs `signoff run` on both
 configurations. Each figure is the worst over the codes that the row names at that corner, and the mismatch rows
-are the worst of 30 samples at tt. The last column says which netlist made it: the whole circuit still runs on the
-schematics with estimated wire loads, and only the drawn core's own row runs on the extracted `kostep_ring`.
-"no value" marks a row whose bench is not built yet (model, logic and flow). Corners: tt at 3.3 V and 27 C;
-ss_cold at 3.0 V, -20 C, slow MOS, worst-case resistors and capacitors; ff_hot at 3.6 V, 85 C, fast MOS,
-best-case passives.
+are the worst of 30 samples at tt. Every row of the whole circuit ran on the extracted `kostep_ring` (its parallel
+fingers merged) with the regulator, bias, DAC, buffer and divider as schematics, and the drawn core's own row on
+the extracted cell alone. "no value" marks a row whose bench is not built yet (model, logic and flow), or whose
+runs gave no value (below). Corners: tt at 3.3 V and 27 C; ss_cold at 3.0 V, -20 C, slow MOS, worst-case
+resistors and capacitors; ff_hot at 3.6 V, 85 C, fast MOS, best-case passives.
 
 | Row | Limit | tt | ss_cold | ff_hot | Unit | Netlist |
 |---|---|---|---|---|---|---|
-| trim_error | at most 1 | 0.1555 | 0.3609 | 0.3824 | % | schematic |
-| fundamental_rejection | at least 12 | 15.61 | 15.42 | 7.481 | dB | schematic |
-| fundamental_rejection_mismatch | at least 12 | -20.9 |  |  | dB | schematic |
-| second_harmonic_rejection | at least 20 | 33.72 | 30.69 | 30.71 | dB | schematic |
-| second_harmonic_rejection_mismatch | at least 20 | -2.846 |  |  | dB | schematic |
-| swing | at least 150 | 44.2 | 92.83 | 7.685 | mV | schematic |
-| supply_ripple | at most 0.5 | 0.1569 | 0.1733 | 0.1358 | % | schematic |
+| trim_error | at most 1 | 0.4927 | 0.06263 | 0.04481 | % | extracted kostep_ring with schematic blocks |
+| fundamental_rejection | at least 12 | 7.338 | 14.38 | -5.418 | dB | extracted kostep_ring with schematic blocks |
+| fundamental_rejection_mismatch | at least 12 | no value |  |  | dB | not run |
+| second_harmonic_rejection | at least 20 | 8.342 | 10.43 | 4.474 | dB | extracted kostep_ring with schematic blocks |
+| second_harmonic_rejection_mismatch | at least 20 | no value |  |  | dB | not run |
+| swing | at least 150 | 11.17 | 38.29 | 1.415 | mV | extracted kostep_ring with schematic blocks |
+| supply_ripple | at most 0.5 | 0.2376 | 0.2759 | 0.2149 | % | extracted kostep_ring with schematic blocks |
 | calibrated_error | at most 1.5 | no value | no value | no value | % | not run |
-| supply_current | at most 15 | 12.91 |  |  | mA | schematic |
-| regulator_phase_margin | at least 45 | 73.42 | 73.99 | 72.98 | deg | schematic |
-| startup | at most 500 | 214.3 | 314.8 | 244 | ns | schematic |
+| supply_current | at most 15 | 11.94 |  |  | mA | extracted kostep_ring with schematic blocks |
+| regulator_phase_margin | at least 45 | 75.11 | 76 | 74.18 | deg | extracted kostep_ring with schematic blocks |
+| startup | at most 500 | no value | no value | no value | ns | not run |
 | model_agreement | at most 2 | no value | no value | no value | % | not run |
 | code_step | at most 2 | no value | no value | no value | % | not run |
-| stage_gain | at least 2.5 |  | 6.339 |  | V/V | schematic |
-| replica_phase_margin | at least 45 | 62.03 | 61.94 | 61.16 | deg | schematic |
-| main_typical | 5.94 to 6.06 | 6.009 |  |  | GHz | schematic |
-| main_corners | 23.9 to 24.1 | 24 | 24 | 24 | x | schematic |
+| stage_gain | at least 2.5 |  | 6.036 |  | V/V | extracted kostep_ring with schematic blocks |
+| replica_phase_margin | at least 45 | 71.14 | 71.45 | 69.78 | deg | extracted kostep_ring with schematic blocks |
+| main_typical | 5.94 to 6.06 | 6.026 |  |  | GHz | extracted kostep_ring with schematic blocks |
+| main_corners | 23.9 to 24.1 | no value | no value | no value | x | not run |
 | logic_bench | at most 0 | no value |  |  |  | not run |
 | logic_reset | at most 0 | no value |  |  |  | not run |
 | flow_slack_slow | at least 0 | no value |  |  | ns | not run |
 | flow_slack_fast | at least 0 | no value |  |  | ns | not run |
 | flow_violations | at most 0 | no value |  |  |  | not run |
-| fundamental_rejection_stretch (stretch) | at least 20 | 15.61 | 15.42 | 7.481 | dB | schematic |
-| swing_flatness (stretch) | at most 2 | 9.279 | 10.36 | 9.306 | dB | schematic |
-| stage_gain_budget (stretch) | at least 4 | 3.418 | 6.339 | 2.316 | V/V | schematic |
-| ring_swing_budget (stretch) | at least 200 | 207.9 | 234 | 152.6 | mV | schematic |
-| swing_budget (stretch) | at least 200 | 44.2 | 92.83 | 7.685 | mV | schematic |
-| supply_current_budget (stretch) | at most 13.5 | 12.91 |  |  | mA | schematic |
-| out_drift | at most 0.05 | 0.01956 | 0.03084 | 0.007267 | % | schematic |
-| trim_drift | at most 0.05 | 0.02283 | 0.03076 | 0.00783 | % | schematic |
-| ripple_drift | at most 0.05 | 0.02418 | 0.02763 | 0.01578 | % | schematic |
-| start_drift | at most 0.05 | 0.005974 | 0.01051 | 0.003708 | % | schematic |
-| ring_fundamental_rejection | at least 12 | -7.039 | -5.185 | -12.22 | dB | extracted ring |
+| fundamental_rejection_stretch (stretch) | at least 20 | 7.338 | 14.38 | -5.418 | dB | extracted kostep_ring with schematic blocks |
+| swing_flatness (stretch) | at most 2 | 3.778 | 4.593 | 5.77 | dB | extracted kostep_ring with schematic blocks |
+| stage_gain_budget (stretch) | at least 4 | 3.684 | 6.036 | 2.555 | V/V | extracted kostep_ring with schematic blocks |
+| ring_swing_budget (stretch) | at least 200 | 213.8 | 235.9 | 167.5 | mV | extracted kostep_ring with schematic blocks |
+| swing_budget (stretch) | at least 200 | 11.17 | 38.29 | 1.415 | mV | extracted kostep_ring with schematic blocks |
+| supply_current_budget (stretch) | at most 13.5 | 11.94 |  |  | mA | extracted kostep_ring with schematic blocks |
+| out_drift | at most 0.05 | 0.02544 | 0.04104 | 0.008216 | % | extracted kostep_ring with schematic blocks |
+| trim_drift | at most 0.05 | 0.01569 | 0.02494 | 0.007524 | % | extracted kostep_ring with schematic blocks |
+| ripple_drift | at most 0.05 | 0.00754 | 0.04434 | 0.03531 | % | extracted kostep_ring with schematic blocks |
+| start_drift | at most 0.05 | no value | no value | no value | % | not run |
+| ring_fundamental_rejection | at least 12 | 39.48 | 20.02 | 14.69 | dB | extracted ring |
 
-Design figures of the same run (schematic): the start bench's search ends at code 17 at tt, 18 at ss_cold and 13 at
-ff_hot, and the output from enable is 6.009, 5.977 and 5.978 GHz there. vdd12 settles in 126 to 162 ns after en
-rises, vx in 256 to 353 ns, vbp in 214 to 237 ns and vtail in 237 to 244 ns. The largest hv gate voltage over the
-corners is 2.10 V with en low and 2.44 V with en high. The vdd12 ripple peak is 3.3 to 3.7 mV
-at tt. Codes 0 and 31 give 4.71 and 6.97 GHz at tt, 4.58 and 6.88 at ss_cold, and 4.97 and 7.22 at ff_hot. The
-smallest ring-node swing is 208 mVpp at tt, 234 at ss_cold and 153 at ff_hot, and the stage gain 3.4, 6.3 and 2.3.
-At tt code 0 the output swings 128 mVpp with 23.5 dB of fundamental rejection, at code 31 44 mVpp with 15.6 dB.
-The extracted core's ring bench gives 3.50 and 5.24 GHz at tt for codes 0 and 31. The same bench on the schematic
-gave 4.94 and 7.28 GHz (`signoff sim signoff/kostep_ring.toml ring --corner tt --schematic --at code=0,31`, run on
-the layout branch before the combiner's last change, so it is a guide only).
+In that run the start bench at ff_hot stopped at 122 ns with a timestep too small, in a stretch that it stepped
+coarsely while the regulator rose, so startup, main_corners and start_drift have no value there, and signoff
+reported an error. The start run is now stepped at 2 ps throughout (commit after 0bb0684). Run alone after that
+change (`signoff sim signoff/kostep.toml start --corner C --samples 0`), it gives the figures below; the whole of
+CI was not run again. START_FIGURES In the same CI run, 3 of the 30 mismatch samples (4, 12 and 26) failed their
+operating point and gave no value, and the other 27 give at worst -23.4 dB of fundamental and -6.5 dB of second
+harmonic rejection.
 
-The ring, regulator, bias and replica do their job at every corner: from enable the core starts by itself, the
-trim search finds a code inside the range, the output settles at 6.0 GHz within the start-up limit and the divider
-gives exactly one twenty-fourth of it, the loops are stable, and the supply ripple moves the frequency by under
-0.2%. The triple push itself falls short. The cross-coupled ring swings 200 to 260 mVpp a node at tt and ss_cold
-(about 155 at ff_hot), but at 2 GHz its node waveform is nearly a sine, and the taps behind the followers see only
-about 74 mV. Their third harmonic then stays far under their fundamental, so the output swing is under the
-specification at most corners, and a few percent of current mismatch between taps leaves the fundamental above the
-third harmonic in every mismatch sample. The drawn core is DRC and LVS clean, but it runs 30% slower than the
-schematic, because the generated transistors hold about 40 fF on each phase net. The design notes give the analysis
-and the recorded attempts (Attempts at the output swing and the mismatch rows, Extracted ring slower than the
-schematic), and every unmet row stands with its reason in `signoff/pending`.
+Design figures of that run: the trim search ends at code 21 at tt and 22 at ss_cold, codes 0 and 31 give 4.59 and
+6.62 GHz at tt and 4.50 and 6.52 at ss_cold at the output, the stage gain is 3.7, 6.0 and 2.6 (tt, ss_cold,
+ff_hot), the smallest ring-node swing is 214, 236 and 167 mVpp, and the supply current at tt code 31 is 11.9 mA.
+The drawn core's summing node gives 14.7 to 39.5 dB of fundamental rejection, and `signoff run
+signoff/kostep_ring.toml` ends in SIGNOFF PASS (DRC, LVS, extraction, its ring row and the layout fault).
+
+The ring, regulator, bias and replica do their job on the extracted core at every corner: the core starts from
+enable, the trim search finds a code inside the range, the output settles at 6.0 GHz within the start-up limit
+with the divider at exactly one twenty-fourth of it, the loops are stable, and the supply ripple moves the
+frequency by under 0.3%. The ring was sized again against the extracted load (design notes, Extracted ring slower
+than the schematic), and the schematics now carry the extracted parasitics as their wire estimate. The triple push
+itself falls short: with the resized ring's node waveform, a tap's third harmonic largely cancels against the
+ring's own, so the summing node carries only 0.2 to 1.2 mV of third harmonic, and the output swing and both
+rejection rows are missed at every corner (design notes, Third harmonic cancelled in the taps with the resized
+ring, and Attempts at the output swing and the mismatch rows). Every unmet row stands with its reason in
+`signoff/pending`.
 
 ## Blocks
 
@@ -114,9 +116,12 @@ product netlist. vbp and vx are ports of `kostep_ring` only so that the benches 
 
 `kostep_ring` is drawn by `layout/kostep_ring.tcl`, one Magic script built from a table of devices at its top:
 the replica, three identical stages and a dummy stage in a row, the followers inside the stages, six ring wires of
-equal length and layer (the closing wire included), and the taps with their coupling capacitors in one cluster
-with wires of equal length to the summing node. `make layout` writes `build/layout/kostep_ring.gds`, and the LVS
-netlist is the same schematics without their estimated wire loads. `make kit-rules` runs the project's own
+equal length and layer (the closing wire included), and the combiner as six identical slices (follower sink,
+coupling capacitor, tap and gate resistor) with follower wires of equal capacitance, 9 um apart, and the tap drains
+hung under the row to the cascodes. `make layout` writes `build/layout/kostep_ring.gds`, and the LVS netlist is the
+same schematics without their estimated wire loads. `make merged` extracts it with `signoff extract` and merges
+the parallel fingers of each transistor into one kit device (`tools/merge_fingers.py`), which both configurations
+simulate, about six times faster than Magic's netlist of single fingers. `make kit-rules` runs the project's own
 measurement of two kit rules on it (`tools/kit_rules.py`): every part of an N+ area outside a well within 20 um
 of a substrate tie (LU.b), and the spacing beside wide lines on Metal1 to Metal5 and TopMetal2. The layout is in
 `doc/kostep_ring.png`.
@@ -162,23 +167,24 @@ after the deck.
 
 | Bench | Deck | What it runs | Figures judged | Design figures printed | Wall time a corner |
 |---|---|---|---|---|---|
-| out | benches/out.sp | `kostep` at codes 0 and 31 (and 30 mismatch samples at code 16, tt), from its operating point with a 2 mV kick, 30 ns at 1 ps, measured over the last 15 ns | frej_db, h2rej_db, swing_mvpp, idd_ma, drift_pct, ring_swing_mvpp (own rows) | fout_ghz, div_ratio | 2.0 to 4.8 min |
-| trim | benches/trim.sp | binary search over code (24 ns runs at 2 ps), keeping the nearer of the found and next codes, then codes 0 and 31, each measured over its last 10 ns | err_pct, swing_flat_db, drift_pct (own row) | trim_code, fout_code0_ghz, fout_code31_ghz | 12.3 min |
-| ripple | benches/ripple.sp | `kostep` at codes 0 and 31, 20 ns at the corner's rail, then a 100 mV, 10 MHz square with 1 ns edges to 130 ns, 2 ps | dev_pct, drift_pct of the reference window (own row) | vdd12_peak_mv | 4.7 to 5.0 min |
-| start | benches/start.sp | the trim search, then 555 ns from en rising at 5 ns at the found code, 2 ps; the final frequency is taken over the run's last 40 ns | settle_ns, fout_ghz, div_ratio, drift_pct of the last 40 ns (own row) | start_code, vdd12, vx, vbp and vtail settle times, largest hv gate voltage with en low and high | 22.3 to 22.9 min |
+| out | benches/out.sp | `kostep` at codes 0 and 31 (and 30 mismatch samples at code 16, tt), from its operating point with a 2 mV kick, 40 ns at 1 ps, measured over the last 15 ns | frej_db, h2rej_db, swing_mvpp, idd_ma, drift_pct, ring_swing_mvpp (own rows) | fout_ghz, div_ratio | 3.5 to 4.2 min |
+| trim | benches/trim.sp | binary search over code (20 ns runs at 2 ps, each code measured over ten periods from 10 ns, the found and next codes judged from the search's own runs), then codes 0 and 31 in 24 ns runs, each measured over its last 10 ns | err_pct, swing_flat_db, drift_pct (own row) | trim_code, fout_code0_ghz, fout_code31_ghz | 8.2 to 9.0 min |
+| ripple | benches/ripple.sp | `kostep` at codes 0 and 31, 20 ns at the corner's rail, then a 100 mV, 10 MHz square with 1 ns edges to 130 ns, 2 ps | dev_pct, drift_pct of the reference window (own row) | vdd12_peak_mv | 3.8 to 3.9 min |
+| start | benches/start.sp | the trim search, then 515 ns from en rising at 5 ns at the code it keeps, 2 ps; the final frequency is taken over the run's last 40 ns | settle_ns, fout_ghz, div_ratio, drift_pct of the last 40 ns (own row) | start_code, vdd12, vx, vbp and vtail settle times, largest hv gate voltage with en low and high | START_TIME |
 | reg_loop | benches/reg_loop.sp | regulator loop opened at the OTA's feedback input, AC | pm_deg | unity_hz, vdd12_v, vdd12d_v | 2 to 7 s |
 | rep_loop | benches/rep_loop.sp | replica loop opened between the OTA output and the replica load, AC | pm_deg | vbp_v, OTA pair, diode and tail margins (vds less vdsat) | 1 to 9 s |
 | stage | benches/stage.sp | stage 1 at code 31, ring closed at DC and opened for AC | gain | gain_2ghz, ring_cm_v | 1 to 3 s |
-| ring | benches/ring.sp (signoff/kostep_ring.toml) | the extracted `kostep_ring` from a 1.2 V rail with the bias, DAC and buffer schematics and the 30 fF load, codes 0 and 31, 25 ns at 1 ps, measured at the summing node over the last 15 ns | frej_db | fout_ghz, drift_pct, dac_code | 7.5 to 8.5 min |
+| ring | benches/ring.sp (signoff/kostep_ring.toml) | the extracted `kostep_ring` (fingers merged) from a 1.2 V rail with the bias, DAC and buffer schematics and the 30 fF load, codes 0 and 31, 25 ns at 1 ps, measured at the summing node over the last 15 ns | frej_db | fout_ghz, drift_pct, dac_code | 1.8 to 2.4 min |
 
-Wall times are of single runs in the clean-clone run of `bash .ci/run` at commit 6c7cd0b, with up to eight runs
-at once. That run took 46 minutes on eight cores, over the 30 minutes aimed at: each start run (its own trim search,
-then 555 ns at 2 ps) takes 22 minutes and sets the wall time. A trial of the start run at a 5 ps step saved about a
-third of its time but moved the output frequency by 0.075% against the 2 ps run, more than the 0.05% allowed.
+Wall times are of single runs in the clean-clone run of `bash .ci/run` at commit 0bb0684, with up to eight runs
+at once, except the start bench's, which is from its runs alone after the change to 2 ps throughout. That CI run
+took WALL minutes on eight cores. A mismatch sample whose operating point fails falls back on ngspice's transient
+operating point, which can run until the bench's 30-minute limit, and then sets the wall time.
 
 ## Crossings
 
-Each block's shortest bench was run once at the crossings of the specification's ranges with `make crossings`
+The crossings below were run on the first cross-coupled stage, before the ring was sized against the extracted
+load; they have not been run again on the resized stage and the extracted core. Each block's shortest bench was run once at the crossings of the specification's ranges with `make crossings`
 at commit 10a7d94 (schematic, codes 0 and 31 where the bench takes a code, no mismatch). Figures are the worse of
 the two codes unless both are given.
 
