@@ -68,9 +68,11 @@ resistors and capacitors; ff_hot at 3.6 V, 85 C, fast MOS, best-case passives.
 
 In that run the start bench at ff_hot stopped at 122 ns with a timestep too small, in a stretch that it stepped
 coarsely while the regulator rose, so startup, main_corners and start_drift have no value there, and signoff
-reported an error. The start run is now stepped at 2 ps throughout (commit after 0bb0684). Run alone after that
-change (`signoff sim signoff/kostep.toml start --corner C --samples 0`), it gives the figures below; the whole of
-CI was not run again. START_FIGURES In the same CI run, 3 of the 30 mismatch samples (4, 12 and 26) failed their
+reported an error. The start run is now stepped at 2 ps throughout (commit a88016b). Run alone after that
+change (`signoff sim signoff/kostep.toml start --corner C --samples 0`), it gives these figures, and the whole of
+CI was not run again. Startup takes 226, 301 and 250 ns (tt, ss_cold, ff_hot), the output from enable is 6.026, 5.992 and 6.001
+GHz at codes 21, 22 and 17, the divide ratio 24.001, 24.004 and 24.000, and start_drift at most 0.013%, so
+startup, main_typical and main_corners are met at every corner. In the same CI run, 3 of the 30 mismatch samples (4, 12 and 26) failed their
 operating point and gave no value, and the other 27 give at worst -23.4 dB of fundamental and -6.5 dB of second
 harmonic rejection.
 
@@ -170,7 +172,7 @@ after the deck.
 | out | benches/out.sp | `kostep` at codes 0 and 31 (and 30 mismatch samples at code 16, tt), from its operating point with a 2 mV kick, 40 ns at 1 ps, measured over the last 15 ns | frej_db, h2rej_db, swing_mvpp, idd_ma, drift_pct, ring_swing_mvpp (own rows) | fout_ghz, div_ratio | 3.5 to 4.2 min |
 | trim | benches/trim.sp | binary search over code (20 ns runs at 2 ps, each code measured over ten periods from 10 ns, the found and next codes judged from the search's own runs), then codes 0 and 31 in 24 ns runs, each measured over its last 10 ns | err_pct, swing_flat_db, drift_pct (own row) | trim_code, fout_code0_ghz, fout_code31_ghz | 8.2 to 9.0 min |
 | ripple | benches/ripple.sp | `kostep` at codes 0 and 31, 20 ns at the corner's rail, then a 100 mV, 10 MHz square with 1 ns edges to 130 ns, 2 ps | dev_pct, drift_pct of the reference window (own row) | vdd12_peak_mv | 3.8 to 3.9 min |
-| start | benches/start.sp | the trim search, then 515 ns from en rising at 5 ns at the code it keeps, 2 ps; the final frequency is taken over the run's last 40 ns | settle_ns, fout_ghz, div_ratio, drift_pct of the last 40 ns (own row) | start_code, vdd12, vx, vbp and vtail settle times, largest hv gate voltage with en low and high | START_TIME |
+| start | benches/start.sp | the trim search, then 515 ns from en rising at 5 ns at the code it keeps, 2 ps; the final frequency is taken over the run's last 40 ns | settle_ns, fout_ghz, div_ratio, drift_pct of the last 40 ns (own row) | start_code, vdd12, vx, vbp and vtail settle times, largest hv gate voltage with en low and high | 17.8 to 18.1 min |
 | reg_loop | benches/reg_loop.sp | regulator loop opened at the OTA's feedback input, AC | pm_deg | unity_hz, vdd12_v, vdd12d_v | 2 to 7 s |
 | rep_loop | benches/rep_loop.sp | replica loop opened between the OTA output and the replica load, AC | pm_deg | vbp_v, OTA pair, diode and tail margins (vds less vdsat) | 1 to 9 s |
 | stage | benches/stage.sp | stage 1 at code 31, ring closed at DC and opened for AC | gain | gain_2ghz, ring_cm_v | 1 to 3 s |
@@ -178,7 +180,8 @@ after the deck.
 
 Wall times are of single runs in the clean-clone run of `bash .ci/run` at commit 0bb0684, with up to eight runs
 at once, except the start bench's, which is from its runs alone after the change to 2 ps throughout. That CI run
-took WALL minutes on eight cores. A mismatch sample whose operating point fails falls back on ngspice's transient
+took 73 minutes on eight cores, over the 30 minutes aimed at, because one mismatch sample and the planted
+combiner fault's ss_cold run each ran into the 30-minute limit (below). A mismatch sample whose operating point fails falls back on ngspice's transient
 operating point, which can run until the bench's 30-minute limit, and then sets the wall time.
 
 ## Crossings
