@@ -170,11 +170,7 @@ def settle_time(time, ring, final_hz, tolerance=0.01):
 
 
 def level_settle_time(time, value, tolerance, final_span=50e-9):
-    """Time after which value stays within tolerance of its mean over the last final_span, interpolated.
-
-    The crossing is interpolated between the last point outside and the next, because the record may be stepped
-    coarsely where only the regulator rises.
-    """
+    """Time after which value stays within tolerance of its mean over the last final_span, interpolated."""
     time, value = np.asarray(time, float), np.asarray(value, float)
     final = value[time >= time[-1] - final_span].mean()
     excess = np.abs(value - final) - tolerance
