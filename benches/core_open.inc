@@ -16,3 +16,9 @@ xcombiner vdd12 vss p1x p3 n2 n1x n3 p2 itap sum kostep_combiner
 xbuffer vdd12d vss sum ibuf out kostep_buffer
 xdivider vdd12d_divider vss p1x n1x p2 n2 p3 n3 clk_div kostep_div8
 .ends kostep_core_open
+
+* the divider runs from a bench rail of its own, because with the ring balanced its converters sit at their
+* trip points and its latches float, and their current on vdd12d stalls the operating point without rshunt
+* (vdd12d sets none of the ring's bias, and the divider loads the ring only through its converter gates)
+vdivider vdivider_in 0 1.2
+rdivider vdivider_in vdd12d_divider 1

@@ -11,11 +11,6 @@ rsup vsup_in vdd33 0.5
 ven en_in 0 1.2
 ren en_in en 1k
 
-* the divider runs from a bench rail of its own, because its balanced converters and floating latches on
-* vdd12d stall the operating point without rshunt
-vdivider vdivider_in 0 1.2
-rdivider vdivider_in vdd12d_divider 1
-
 * series injection: fb drives only the replica load gate, vbp is the OTA output
 vinject fb vbp dc 0 ac 1
 

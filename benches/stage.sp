@@ -14,12 +14,6 @@ rsup vsup_in vdd33 0.5
 ven en_in 0 1.2
 ren en_in en 1k
 
-* the divider runs from a bench rail of its own, because with the ring balanced its converters sit at their
-* trip points and its latches float, and their current on vdd12d stalls the operating point without rshunt
-* (vdd12d sets none of the ring's bias, and the divider loads the ring only through its converter gates)
-vdivider vdivider_in 0 1.2
-rdivider vdivider_in vdd12d_divider 1
-
 * ring closed at DC through 1 TH, so stage 1 sits at the ring's own bias; opened for AC, where 1 TF ties its
 * inputs to a unit differential drive
 lringp p1x p1 1T
