@@ -35,7 +35,9 @@ for k in (1, 2, 3):
     s.mos("lv_nmos", "MT%da" % k, x, y + 240, {"D": pre_tail, "G": "nbias", "S": "vss", "B": "vss"}, "5u", "0.5u", 1,
           notes["pretail"] if first else None)
     s.mos("lv_pmos", "MM%da" % k, x, y + 380, {"S": "vdd12d", "G": mirror, "D": mirror, "B": "vdd12d"}, "2u", "0.13u", 1)
-    s.mos("lv_pmos", "MM%db" % k, x + 300, y + 380, {"S": "vdd12d", "G": mirror, "D": amp, "B": "vdd12d"}, "2u", "0.13u", 1)
+    s.mos("lv_pmos", "MM%db" % k, x + 300, y + 380, {"S": "vdd12d", "G": mirror, "D": amp, "B": "vdd12d"}, "4u", "0.13u", 1,
+          "w=4u, twice its diode: 30 to 43 mV of offset at the ring, so that a stopped or balanced ring leaves "
+          "ck high rather than at the trip point" if first else None)
     s.mos("lv_nmos", "MA%da" % k, x, y + 500, {"D": mirror, "G": pre_n, "S": tail, "B": "vss"}, "3u", "0.13u", 1,
           notes["pair"] if first else None)
     s.mos("lv_nmos", "MA%db" % k, x + 300, y + 500, {"D": amp, "G": pre_p, "S": tail, "B": "vss"}, "3u", "0.13u", 1)
@@ -47,39 +49,52 @@ for k in (1, 2, 3):
     s.mos("lv_pmos", "MS%dc" % k, x + 300, y + 760, {"S": "vdd12d", "G": inv, "D": ck, "B": "vdd12d"}, "2u", "0.13u", 1)
     s.mos("lv_nmos", "MS%dd" % k, x + 300, y + 880, {"D": ck, "G": inv, "S": "vss", "B": "vss"}, "1u", "0.13u", 1)
     for index, (net, value) in enumerate([(pre_p, "2f"), (pre_n, "2f"), (pre_tail, "1f"), (amp, "1f"),
-                                          (tail, "1f"), (inv, "1f"), (ck, "3f" if first else "5f")]):
+                                          (tail, "1f"), (inv, "1f" if first else "4f"), (ck, "3f" if first else "5f")]):
         s.wire("CW%d%d" % (k, index), x + 80 * index, y + 1020, net, value)
     if not first:
-        s.text("5 fF at ck%d stands in for the divider's clock load" % k, x, y + 1080, 0.15)
+        s.text("5 fF at ck%d and 3 fF more at inv%d stand in for the latches' clock load" % (k, k), x, y + 1080, 0.15)
 
-def tspc(stage, x, y, clock, q):
-    a, xn, yn, b, c = ("t%d_%s" % (stage, name) for name in ("a", "x", "y", "b", "c"))
+def toggle(stage, x, y, clock, clock_b, q, q_b):
+    a, m, b = ("l%d_%s" % (stage, name) for name in ("a", "m", "b"))
     s.text("divide-by-2 stage %d" % stage, x, y - 100, 0.3)
-    s.mos("lv_pmos", "MD%da" % stage, x, y, {"S": "vdd12d", "G": q, "D": a, "B": "vdd12d"}, "1u", "0.13u", 1)
-    s.mos("lv_pmos", "MD%db" % stage, x, y + 120, {"S": a, "G": clock, "D": xn, "B": "vdd12d"}, "1u", "0.13u", 1)
-    s.mos("lv_nmos", "MD%dc" % stage, x, y + 240, {"D": xn, "G": q, "S": "vss", "B": "vss"}, "0.5u", "0.13u", 1)
-    s.mos("lv_pmos", "MD%dd" % stage, x + 250, y, {"S": "vdd12d", "G": clock, "D": yn, "B": "vdd12d"}, "1u", "0.13u", 1)
-    s.mos("lv_nmos", "MD%de" % stage, x + 250, y + 120, {"D": yn, "G": xn, "S": b, "B": "vss"}, "0.5u", "0.13u", 1)
-    s.mos("lv_nmos", "MD%df" % stage, x + 250, y + 240, {"D": b, "G": clock, "S": "vss", "B": "vss"}, "0.5u", "0.13u", 1)
-    s.mos("lv_pmos", "MD%dg" % stage, x + 500, y, {"S": "vdd12d", "G": yn, "D": q, "B": "vdd12d"}, "1u", "0.13u", 1)
-    s.mos("lv_nmos", "MD%dh" % stage, x + 500, y + 120, {"D": q, "G": clock, "S": c, "B": "vss"}, "0.5u", "0.13u", 1)
-    s.mos("lv_nmos", "MD%di" % stage, x + 500, y + 240, {"D": c, "G": yn, "S": "vss", "B": "vss"}, "0.5u", "0.13u", 1)
+
+    # master, open while the clock is low
+    s.mos("lv_nmos", "MG%da" % stage, x, y, {"D": a, "G": clock_b, "S": q_b, "B": "vss"}, "0.5u", "0.13u", 1,
+          "0.5u/1u: toggles at the 2.3 GHz ring of ff_hot code 31 with room" if stage == 1 else None)
+    s.mos("lv_pmos", "MG%db" % stage, x, y + 120, {"S": q_b, "G": clock, "D": a, "B": "vdd12d"}, "1u", "0.13u", 1)
+    inverter("MN%d" % stage, x + 250, y, a, m, "1u", "0.5u")
+    clocked_keeper("MK%d" % stage, x + 500, y, m, a, clock, clock_b)
+
+    # slave, open while the clock is high
+    s.mos("lv_nmos", "MG%dc" % stage, x + 750, y, {"D": b, "G": clock, "S": m, "B": "vss"}, "0.5u", "0.13u", 1)
+    s.mos("lv_pmos", "MG%dd" % stage, x + 750, y + 120, {"S": m, "G": clock_b, "D": b, "B": "vdd12d"}, "1u", "0.13u", 1)
+    inverter("MO%d" % stage, x + 1000, y, b, q, "1u", "0.5u")
+    clocked_keeper("ML%d" % stage, x + 1250, y, q, b, clock_b, clock)
+
+def clocked_keeper(name, x, y, a, out, enable, enable_b):
+    s.mos("lv_pmos", name + "a", x, y, {"S": "vdd12d", "G": enable_b, "D": name.lower() + "_p", "B": "vdd12d"},
+          "0.3u", "0.13u", 1, "0.3u: weak, and off while its gate is open" if name == "MK1" else None)
+    s.mos("lv_pmos", name + "b", x, y + 120, {"S": name.lower() + "_p", "G": a, "D": out, "B": "vdd12d"}, "0.3u", "0.13u", 1)
+    s.mos("lv_nmos", name + "c", x, y + 240, {"D": out, "G": a, "S": name.lower() + "_n", "B": "vss"}, "0.3u", "0.13u", 1)
+    s.mos("lv_nmos", name + "d", x, y + 360, {"D": name.lower() + "_n", "G": enable, "S": "vss", "B": "vss"}, "0.3u", "0.13u", 1)
 
 def inverter(name, x, y, a, out, wp, wn):
     s.mos("lv_pmos", name + "a", x, y, {"S": "vdd12d", "G": a, "D": out, "B": "vdd12d"}, wp, "0.13u", 1)
     s.mos("lv_nmos", name + "b", x, y + 120, {"D": out, "G": a, "S": "vss", "B": "vss"}, wn, "0.13u", 1)
 
 top = 600
-s.text("d is tied to q, which makes each stage a toggle that halves from any start", 0, top - 160, 0.2)
-tspc(1, 0, top, "ck1", "q1")
-inverter("MQ1", 800, top, "q1", "q1_b", "1u", "0.5u")
-tspc(2, 1100, top, "q1_b", "q2")
-inverter("MQ2", 1900, top, "q2", "q2_b", "1u", "0.5u")
-tspc(3, 2200, top, "q2_b", "q3")
-s.text("output driver", 3000, top - 100, 0.3)
-inverter("MQ3", 3000, top, "q3", "clk_div", "2u", "1u")
-s.wire("CQ1", 800, top + 300, "q1_b", "2f")
-s.wire("CQ2", 1900, top + 300, "q2_b", "2f")
-s.wire("CQ3", 3000, top + 300, "q3", "1f")
+s.text("each stage latches its own inverted output, so it toggles from any start; static latches hold their state "
+       "while the clock stops and leave no node floating at the operating point", 0, top - 160, 0.2)
+toggle(1, 0, top, "ck1", "inv1", "q1", "q1_b")
+inverter("MQ1", 1600, top, "q1", "q1_b", "1u", "0.5u")
+toggle(2, 1900, top, "q1_b", "q1", "q2", "q2_b")
+inverter("MQ2", 3500, top, "q2", "q2_b", "1u", "0.5u")
+toggle(3, 3800, top, "q2_b", "q2", "q3", "q3_b")
+inverter("MF3", 5400, top, "q3", "q3_b", "1u", "0.5u")
+s.text("output driver", 5700, top - 100, 0.3)
+inverter("MQ3", 5700, top, "q3", "clk_div", "2u", "1u")
+s.wire("CQ1", 1600, top + 300, "q1_b", "2f")
+s.wire("CQ2", 3500, top + 300, "q2_b", "2f")
+s.wire("CQ3", 5700, top + 300, "q3", "1f")
 
 s.write(sys.argv[1])
