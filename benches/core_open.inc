@@ -5,7 +5,7 @@
 .include ../build/netlist/kostep_replica.spice
 .include ../build/netlist/kostep_combiner.spice
 
-.subckt kostep_core_open vdd12 vdd12d vdd12d_divider vss vref iref ifine code0 code1 code2 code3 code4 ildo out clk_div vbp fb p1 n1 p1x n1x
+.subckt kostep_core_open vdd12 vdd12d vss vref iref ifine code0 code1 code2 code3 code4 ildo out clk_div vbp fb p1 n1 p1x n1x
 xbias vdd12 vss iref ifine ildo idac ifn irep itap ibuf kostep_bias
 xdac vdd12 vss idac ifn code0 code1 code2 code3 code4 vtail kostep_dac
 xreplica vdd12 vss vref vtail irep vbp fb vx kostep_replica
@@ -14,11 +14,6 @@ xstage2 vdd12 vss p2 n2 p3 n3 vtail vbp kostep_stage
 xstage3 vdd12 vss p3 n3 n1x p1x vtail vbp kostep_stage
 xcombiner vdd12 vss p1x p3 n2 n1x n3 p2 itap sum kostep_combiner
 xbuffer vdd12d vss sum ibuf out kostep_buffer
-xdivider vdd12d_divider vss p1x n1x p2 n2 p3 n3 clk_div kostep_div8
+xdivider vdd12d vss p1x n1x p2 n2 p3 n3 clk_div kostep_div8
 .ends kostep_core_open
 
-* the divider runs from a bench rail of its own, because with the ring balanced its converters sit at their
-* trip points and its latches float, and their current on vdd12d stalls the operating point without rshunt
-* (vdd12d sets none of the ring's bias, and the divider loads the ring only through its converter gates)
-vdivider vdivider_in 0 1.2
-rdivider vdivider_in vdd12d_divider 1

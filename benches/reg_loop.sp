@@ -11,10 +11,6 @@ rsup vsup_in vdd33 0.5
 ven en_in 0 1.2
 ren en_in en 1k
 
-* a 100 Mohm shunt on every node for this bench alone, because the divider's converters sit at their trip
-* points with the ring balanced and its latches float, and without it no operating-point method converges at
-* ff_hot (the margin moves by 0.05 degrees against 1e12)
-.option rshunt=1e8
 
 * series injection: fb is the OTA input, vdd12 the follower output
 vinject fb vdd12 dc 0 ac 1

@@ -3,7 +3,7 @@ KOSTEP replica loop gain, opened between the OTA output and the replica load
 .include core_open.inc
 
 xldo vdd33 0 en vrefpin vdd12 vdd12 vdd12d ildo kostep_ldo
-xcore vdd12 vdd12d vdd12d_divider 0 vrefpin irefpin ifinepin c0 c1 c2 c3 c4 ildo out clk_div vbp fb p1 n1 p1 n1 kostep_core_open
+xcore vdd12 vdd12d 0 vrefpin irefpin ifinepin c0 c1 c2 c3 c4 ildo out clk_div vbp fb p1 n1 p1 n1 kostep_core_open
 cout out 0 30f
 cdiv clk_div 0 10f
 vsup vsup_in 0 {vdd}

@@ -6,7 +6,7 @@ KOSTEP stage gain at the bias that kostep gives it
 .param code=31
 
 xldo vdd33 0 en vrefpin vdd12 vdd12 vdd12d ildo kostep_ldo
-xcore vdd12 vdd12d vdd12d_divider 0 vrefpin irefpin ifinepin c0 c1 c2 c3 c4 ildo out clk_div vbp vbp p1 n1 p1x n1x kostep_core_open
+xcore vdd12 vdd12d 0 vrefpin irefpin ifinepin c0 c1 c2 c3 c4 ildo out clk_div vbp vbp p1 n1 p1x n1x kostep_core_open
 cout out 0 30f
 cdiv clk_div 0 10f
 vsup vsup_in 0 {vdd}

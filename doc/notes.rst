@@ -458,18 +458,42 @@ bench with 1e12: at code 0 the swing read 127.9 mVpp against 135.4, the frequenc
 and at ss_cold code 0 the swing 302.9 against 321.5 mVpp. The extracted core's netlist also gave a result that
 depended on how it was written, because the shunt sits on every node, the inner nodes of each finger included:
 Magic's netlist and the same netlist with its fingers merged were 0.4% apart in frequency at 1e8, and agreed to
-six digits with no shunt. The shunt is now 1e12 everywhere but in the regulator loop bench (below).
+six digits with no shunt. The shunt is now 1e12 in every bench (see the two entries below).
 
 Operating point of the loop benches
 -----------------------------------
 
 The stage and replica loop benches failed their operating point at ff_hot with rshunt of 1e10 and 1e12, also with
-a .nodeset of the ring. The cause was the divider: with the ring balanced, its three converters sit at their
-trip points, and its latches on a static clock hold nodes through leakage alone. Both benches now run the
-divider from a rail of their own, and converge with 1e12 at every corner. The regulator loop bench cannot do the
-same, because kostep_core puts the divider on vdd12d, so it keeps rshunt=1e8 for itself. In the stage bench, a
-fallback transient operating point is a wrong one (p1 sat 40 mV under p1x at 1e9), so its run log must show gmin
-or source stepping completing.
+a .nodeset of the ring, and the regulator loop bench needed rshunt=1e8. The cause was the divider (next entry).
+For a while the stage and replica benches ran the divider from a rail of its own and the regulator bench kept the
+shunt. With the static divider all three loop benches run the divider on vdd12d with rshunt=1e12 and converge at
+every corner, with the same margins and gain as before (regulator 74.1 to 77.0 degrees, replica 69.8 to 83.0,
+stage gain 2.555, 3.684 and 6.036 at ff_hot, tt and ss_cold). In the stage bench, a fallback transient operating
+point is a wrong one (p1 sat 40 mV under p1x at 1e9), so its run log must show gmin or source stepping
+completing.
+
+Divider latches floating at the operating point
+-----------------------------------------------
+
+The whole circuit's operating point never converged by Newton alone, and at some corners and mismatch samples
+gmin and source stepping failed too. ngspice then fell back on its transient operating point, which ran into the
+bench's 30-minute limit in the CI run at commit 0bb0684 (one mismatch sample and the planted combiner fault's
+ss_cold run) and set that run's 73 minutes. The ring, bias and regulator converge directly with the divider taken
+out (sample 4 at tt code 16), so the cause was the divider: its true single-phase-clock flip-flops are dynamic,
+and with the ring balanced several of their nodes are held by nothing but leakage. The flip-flops are now static
+master-slave latches with transmission gates and clocked keepers, so no node floats. The latches' clock
+complement comes from an inverter of its own on ck1: with inv1 driving the latches as well, ck1 swung only from
+0.2 to 1.2 V at 2.2 GHz and the divider stopped at ss_cold and ff_hot code 31. The divider alone, driven by
+three 120-degree sines of 83 mV amplitude (the smallest ring swing), divides at 2.6 GHz at ss and ff.
+
+A built-in offset in the converters, to hold ck1 at a rail while the ring is balanced, was tried with the
+amplifier's mirror at 2.6, 3 and 4 um against its 2 um diode (9 to 43 mV at the ring). It helped the operating
+point, but the amplifier's output then slewed too slowly one way and the divider stopped at 2.2 GHz with 2.6 um
+already, so the converters stay balanced. With a .nodeset of the divider's state beside that of the ring, 29 of
+the 30 mismatch samples at tt code 16 converge by Newton or gmin stepping and one (sample 1) by the transient
+operating point, which now takes about 10 s (operating-point decks of the out bench at commit 1d18417 with the
+clock inverter added, one thread each). Every corner of the out bench converges by gmin stepping, and the
+divider divides by 24.00 at every corner and code.
 
 Operating point lost at ss_cold code 31
 ---------------------------------------

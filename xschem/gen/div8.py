@@ -35,9 +35,7 @@ for k in (1, 2, 3):
     s.mos("lv_nmos", "MT%da" % k, x, y + 240, {"D": pre_tail, "G": "nbias", "S": "vss", "B": "vss"}, "5u", "0.5u", 1,
           notes["pretail"] if first else None)
     s.mos("lv_pmos", "MM%da" % k, x, y + 380, {"S": "vdd12d", "G": mirror, "D": mirror, "B": "vdd12d"}, "2u", "0.13u", 1)
-    s.mos("lv_pmos", "MM%db" % k, x + 300, y + 380, {"S": "vdd12d", "G": mirror, "D": amp, "B": "vdd12d"}, "4u", "0.13u", 1,
-          "w=4u, twice its diode: 30 to 43 mV of offset at the ring, so that a stopped or balanced ring leaves "
-          "ck high rather than at the trip point" if first else None)
+    s.mos("lv_pmos", "MM%db" % k, x + 300, y + 380, {"S": "vdd12d", "G": mirror, "D": amp, "B": "vdd12d"}, "2u", "0.13u", 1)
     s.mos("lv_nmos", "MA%da" % k, x, y + 500, {"D": mirror, "G": pre_n, "S": tail, "B": "vss"}, "3u", "0.13u", 1,
           notes["pair"] if first else None)
     s.mos("lv_nmos", "MA%db" % k, x + 300, y + 500, {"D": amp, "G": pre_p, "S": tail, "B": "vss"}, "3u", "0.13u", 1)
@@ -49,10 +47,10 @@ for k in (1, 2, 3):
     s.mos("lv_pmos", "MS%dc" % k, x + 300, y + 760, {"S": "vdd12d", "G": inv, "D": ck, "B": "vdd12d"}, "2u", "0.13u", 1)
     s.mos("lv_nmos", "MS%dd" % k, x + 300, y + 880, {"D": ck, "G": inv, "S": "vss", "B": "vss"}, "1u", "0.13u", 1)
     for index, (net, value) in enumerate([(pre_p, "2f"), (pre_n, "2f"), (pre_tail, "1f"), (amp, "1f"),
-                                          (tail, "1f"), (inv, "1f" if first else "4f"), (ck, "3f" if first else "5f")]):
+                                          (tail, "1f"), (inv, "1f"), (ck, "3f" if first else "10f")]):
         s.wire("CW%d%d" % (k, index), x + 80 * index, y + 1020, net, value)
     if not first:
-        s.text("5 fF at ck%d and 3 fF more at inv%d stand in for the latches' clock load" % (k, k), x, y + 1080, 0.15)
+        s.text("10 fF at ck%d stands in for the latches' clock load and the clock inverter" % k, x, y + 1080, 0.15)
 
 def toggle(stage, x, y, clock, clock_b, q, q_b):
     a, m, b = ("l%d_%s" % (stage, name) for name in ("a", "m", "b"))
@@ -85,7 +83,11 @@ def inverter(name, x, y, a, out, wp, wn):
 top = 600
 s.text("each stage latches its own inverted output, so it toggles from any start; static latches hold their state "
        "while the clock stops and leave no node floating at the operating point", 0, top - 160, 0.2)
-toggle(1, 0, top, "ck1", "inv1", "q1", "q1_b")
+s.text("clock complement", -600, top - 100, 0.3)
+inverter("MC1", -600, top, "ck1", "ck1_b", "2u", "1u")
+s.text("2u/1u: the latches' clock edges stay sharp at 2.3 GHz; inv1 alone could not also drive them", -540, top + 260, 0.15)
+s.wire("CC1", -600, top + 300, "ck1_b", "2f")
+toggle(1, 0, top, "ck1", "ck1_b", "q1", "q1_b")
 inverter("MQ1", 1600, top, "q1", "q1_b", "1u", "0.5u")
 toggle(2, 1900, top, "q1_b", "q1", "q2", "q2_b")
 inverter("MQ2", 3500, top, "q2", "q2_b", "1u", "0.5u")

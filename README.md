@@ -104,7 +104,7 @@ ring, and Attempts at the output swing and the mismatch rows). Every unmet row s
 | `kostep_replica` | xschem/kostep_replica.sch | half stage with an input and a cross device, each on its own tail unit, and the OTA that sets vbp for a 400 mV load drop |
 | `kostep_combiner` | xschem/kostep_combiner.sch | six source followers, three coupled taps into a cascode and a shared rppd load, three dummy taps with a matched load |
 | `kostep_buffer` | xschem/kostep_buffer.sch | five common-source stages coupled through high-pass networks into the 30 fF next stage |
-| `kostep_div8` | xschem/kostep_div8.sch | differential-to-CMOS converter and three TSPC divide-by-2 stages |
+| `kostep_div8` | xschem/kostep_div8.sch | differential-to-CMOS converter and three static master-slave divide-by-2 stages |
 | `kostep_ring` | spice/kostep_ring.spice, layout/kostep_ring.tcl | the drawn core: three stages, replica and combiner with both loops closed |
 | `kostep_core` | spice/kostep_core.spice | everything on vdd12 and vdd12d |
 | `kostep` | spice/kostep.spice | analog top: regulator and core |
