@@ -8,7 +8,7 @@ ren en_in en 1k
 
 .options method=gear reltol=1e-4
 .save v(out) v(clk_div) v(xk.xcore.p1) v(xk.xcore.n1) v(xk.xcore.p2) v(xk.xcore.n2) v(xk.xcore.p3) v(xk.xcore.n3) i(vsup)
-.tran 1p 40n
+.tran 2p 40n
 
 .control
 run

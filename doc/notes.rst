@@ -567,3 +567,13 @@ Search runs of 12.5 ns, measured over six periods from 6 ns, chose code 7 at ss_
 extracted core, where the true codes are 22 and 21, and the start bench then settled at 5.0 and 5.6 GHz. The
 resized ring runs up to 8% fast while its swing still grows after the kick (1.62 GHz between 5 and 10 ns against
 1.498 GHz from 10 ns at ss_cold code 0). The search measures over ten periods from 10 ns again, in 20 ns runs.
+
+Out bench step
+--------------
+
+The out bench's 36 runs a corner set (codes 0 and 31 at three corners and 30 mismatch samples) took about 140
+minutes of CPU at 1 ps steps, the largest share of CI. The same deck at tt code 31 (commit 6dd7aa0) at 2 ps gave
+7.58 dB of fundamental and 8.72 dB of second-harmonic rejection against 7.52 and 8.76 at 1 ps, 10.95 mVpp of
+swing against 11.01, 6.6224 GHz against 6.6234 and the same drift (0.016%), in 1 minute 47 s against about 3.5
+minutes. The out bench now steps at 2 ps, like the trim, ripple and start benches.
+
