@@ -5,8 +5,8 @@ xk vdd33 0 en vrefpin irefpin ifinepin c0 c1 c2 c3 c4 out clk_div kostep
 cout out 0 30f
 cdiv clk_div 0 10f
 
-* ring kicked 2 mV off its balanced point; en_static scales the start for a run from enable
-.param en_static=1 kick=0.001
+* ring kicked 20 mV off its balanced point; en_static scales the start for a run from enable
+.param en_static=1 kick=0.01
 .ic v(xk.xcore.p1)={en_static*ring_cm+kick} v(xk.xcore.n1)={en_static*ring_cm-kick}
 
 * the cross pairs and the divider's latches give Newton several solutions near the balanced ring, and without

@@ -492,8 +492,11 @@ point, but the amplifier's output then slewed too slowly one way and the divider
 already, so the converters stay balanced. With a .nodeset of the divider's state beside that of the ring, 29 of
 the 30 mismatch samples at tt code 16 converge by Newton or gmin stepping and one (sample 1) by the transient
 operating point, which now takes about 10 s (operating-point decks of the out bench at commit 1d18417 with the
-clock inverter added, one thread each). Every corner of the out bench converges by gmin stepping, and the
-divider divides by 24.00 at every corner and code.
+clock inverter added, one thread each). The crossings run then lost the operating point at ss_bcs code 31 and
+ss_cold_high code 0, where the transient fallback failed too. With the ring's kick raised from 2 to 20 mV
+(still a tenth of the smallest ring swing) the operating point of all 44 decks tried (the three corners and four
+crossings at codes 0 and 31, and the 30 samples) converges by Newton or dynamic gmin stepping, with no fallback.
+The divider divides by 24.00 at every corner and code.
 
 Operating point lost at ss_cold code 31
 ---------------------------------------
