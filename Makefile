@@ -82,3 +82,8 @@ crossings: netlist
 
 clean:
 	rm -rf build
+
+# the calibration FSM's bench around the model and its reset test, in Icarus
+.PHONY: logic
+logic:
+	bash benches/logic.sh
