@@ -23,9 +23,9 @@ module logic_case #(
   localparam real CYCLE_NS = 10.0;
   localparam real WINDOW_S = 160 * 10e-9;
   localparam real TARGET = 400.0;
-  // the window reaches the divided domain one divided period late or early at
-  // either end, and the count is whole, so each count may be off by two
-  localparam real TOLERANCE = 2.0;
+  // the count is the number of divided edges within the window, so it lies
+  // within one of the ideal count
+  localparam real TOLERANCE = 1.0;
 
   logic clk_ref = 1'b0;
   logic rst_n;
@@ -87,7 +87,7 @@ module logic_case #(
         if (prefixes[prefix]) begin
           count = expected_count(prefix | 1 << bit_index);
           if (count - TOLERANCE <= TARGET) next_prefixes[prefix|1<<bit_index] = 1'b1;
-          if (count + TOLERANCE > TARGET) next_prefixes[prefix] = 1'b1;
+          if (count + TOLERANCE > TARGET + 1) next_prefixes[prefix] = 1'b1;
         end
       end
       prefixes = next_prefixes;
@@ -161,6 +161,7 @@ module logic_case #(
                                    input bit error_expected, input real low_cycles,
                                    input real high_cycles);
     logic [31:0] acceptable;
+    logic [31:0] expected;
     realtime deadline;
     real cycles;
     logic [4:0] final_code;
@@ -193,8 +194,9 @@ module logic_case #(
     if (cycles < low_cycles || cycles > high_cycles)
       fail($sformatf("%s: done after %0.0f cycles, expected %0.0f to %0.0f", label, cycles,
                      low_cycles, high_cycles));
-    $display("case %s: %s code %0d error %b after %0.0f cycles (bound %0.0f to %0.0f)", NAME,
-             label, code, error, cycles, low_cycles, high_cycles);
+    expected = error_expected ? 32'h0001_0000 : acceptable;
+    $display("case %s: %s code %0d (%s) error %b after %0.0f cycles (%0.0f to %0.0f)", NAME,
+             label, code, code_list(expected), error, cycles, low_cycles, high_cycles);
 
     repeat (200) begin
       @(posedge clk_ref);
