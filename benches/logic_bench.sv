@@ -2,7 +2,7 @@
 
 module logic_bench;
 
-  localparam int CASES = 18;
+  localparam int CASES = 21;
   localparam real LIMIT_NS = 80000.0;
 
   int failures[CASES];
@@ -51,6 +51,11 @@ module logic_bench;
       ring_fast (failures[13], finished[13]);
   logic_case #(.NAME("ring_slow"), .PARAMS("tests/cases/ring_slow.txt"), .CLOCK_PHASE_NS(4.2))
       ring_slow (failures[14], finished[14]);
+  logic_case #(.NAME("ring_very_fast"), .PARAMS("tests/cases/ring_very_fast.txt"))
+      ring_very_fast (failures[19], finished[19]);
+  logic_case #(.NAME("clock_twice_reference"), .PARAMS("tests/cases/ring_twice_reference.txt"),
+               .I_FINE(0.0))
+      clock_twice_reference (failures[20], finished[20]);
 
   // events during a calibration
   logic_case #(.NAME("reset_in_window"), .EVENT(1), .CLOCK_PHASE_NS(0.9))
@@ -59,6 +64,8 @@ module logic_bench;
       clock_stops (failures[16], finished[16]);
   logic_case #(.NAME("start_again"), .EVENT(3), .CLOCK_PHASE_NS(3.3))
       start_again (failures[17], finished[17]);
+  logic_case #(.NAME("clock_burst"), .EN_NS(-1.0), .EVENT(4), .CLOCK_PHASE_NS(1.1))
+      clock_burst (failures[18], finished[18]);
 
   int total;
   int unfinished;

@@ -19,6 +19,7 @@ module logic_case #(
   localparam int RESET_IN_WINDOW = 1;
   localparam int CLOCK_STOPS = 2;
   localparam int START_AGAIN = 3;
+  localparam int CLOCK_BURST = 4;
 
   localparam real CYCLE_NS = 10.0;
   localparam real WINDOW_S = 160 * 10e-9;
@@ -208,17 +209,26 @@ module logic_case #(
   endtask
 
   // bounds of a whole calibration in clk_ref cycles
+  // a search that ends at code 31 has no next code to count, so it takes five
+  // windows where the others take seven
   real clock_wait_ns;
   real activity_cycles;
   real low_bound;
   real high_bound;
 
   task automatic set_bounds(input realtime started_at, input realtime enabled_at);
+    logic [31:0] acceptable;
+    int fewest_windows;
+    int most_windows;
+    acceptable = acceptable_codes();
+    fewest_windows = acceptable[31] ? 5 : 7;
+    most_windows = (acceptable & 32'h7fff_ffff) != 0 ? 7 : 5;
     clock_wait_ns = enabled_at + model.t_start_s * 1e9 - started_at;
     if (clock_wait_ns < 0) clock_wait_ns = 0;
     activity_cycles = 32 * 24.0 / model.frequency_hz(5'd0, VDD33, I_FINE) / (CYCLE_NS * 1e-9);
-    low_bound = clock_wait_ns / CYCLE_NS + 64 + 5 * (16 + 160);
-    high_bound = clock_wait_ns / CYCLE_NS + activity_cycles + 10 + 64 + 7 * (16 + 160 + 32);
+    low_bound = clock_wait_ns / CYCLE_NS + 64 + fewest_windows * (16 + 160);
+    high_bound = clock_wait_ns / CYCLE_NS + activity_cycles + 10 + 64 +
+        most_windows * (16 + 160 + 32);
   endtask
 
   realtime enabled_at;
@@ -302,6 +312,14 @@ module logic_case #(
           fail($sformatf("start after done: done %b code %0d after 6 cycles", done, code));
         set_bounds(started_at, EN_NS);
         check_calibration("start after done", started_at, 0, low_bound, high_bound);
+      end
+
+      // about twenty divided periods, too few for four synchronised edges
+      CLOCK_BURST: begin
+        en = 1'b1;
+        #(model.t_start_s * 1e9 + 20 * 24e9 / model.frequency_hz(5'd16, VDD33, I_FINE));
+        en = 1'b0;
+        check_calibration("clock burst", started_at, 1, 1024, 1024 + 10);
       end
 
       default: fail("unknown event");
