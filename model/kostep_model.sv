@@ -1,5 +1,7 @@
 `timescale 1ns / 1fs
 
+// PARAMS is left untyped, because Icarus 13 cannot pass a string-typed
+// parameter on from a parameter of the instantiating module
 module kostep_model #(
     parameter PARAMS = "model/params/tt.txt"
 ) (
@@ -60,6 +62,7 @@ module kostep_model #(
     return digits > 0 && (!in_exponent || exponent_digits > 0);
   endfunction
 
+  // static, because Icarus 13 crashes on an automatic task with a string queue
   task read_parameters(input string file_name);
     int file;
     int line_number;
