@@ -87,3 +87,8 @@ clean:
 .PHONY: logic
 logic:
 	bash benches/logic.sh
+
+# the kit's OpenROAD flow on the calibration FSM, its slack at both corners and its violations
+.PHONY: flow
+flow:
+	$(PYTHON) flow/run.py

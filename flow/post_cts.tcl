@@ -1,0 +1,5 @@
+# port delays count from the built tree, so the constraints are read again before repair
+set ::clock_tree_built 1
+source $::env(KOSTEP_SDC)
+repair_timing_helper
+detailed_placement
