@@ -62,7 +62,8 @@ the plan, and 17 to 21 from the review of the changed ring stage. Parts named as
      - calibrated error fails in use
      - Wait 64 reference cycles after start and 16 after each code change, and time out on the close
        handshake with error high.
-     - logic bench with a late and a missing clk_div; not built yet
+     - logic bench (``make logic``): cases no_clock, clock_too_late and clock_stops end in error with code 16,
+       and each case checks the 64- and 16-cycle waits inside the FSM
    * - 8
      - An rhigh pull-up of the enable shifter to vdd33 puts up to 3.65 V on hv switch gates.
      - oxide reliability
@@ -121,7 +122,9 @@ the plan, and 17 to 21 from the review of the changed ring stage. Parts named as
      - calibrated error fails in use
      - The start-up wait will begin only after clk_div edges are seen, with a time-out to error, and the logic
        bench will start the clock before, during and after the first window.
-     - logic bench, not built yet (pending)
+     - logic bench (``make logic``): cases en_with_start, clock_in_first_window, clock_after_first_window and
+       clock_just_in_time start clk_div with start, during and after the first window and must reach the
+       expected code
    * - 17
      - With the taps, coupling capacitors and bottom plates taken as two thirds of each ring node's
        capacitance, a cross ratio of 0.43 to 0.5 would run the ring at 1.0 to 1.1 GHz at code 16, and 2 GHz

@@ -580,3 +580,12 @@ minutes of CPU at 1 ps steps, the largest share of CI. The same deck at tt code 
 swing against 11.01, 6.6224 GHz against 6.6234 and the same drift (0.016%), in 1 minute 47 s against about 3.5
 minutes. The out bench now steps at 2 ps, like the trim, ripple and start benches.
 
+Divided clock aliased at the sampler
+------------------------------------
+
+The calibration logic first took clk_div itself into the clk_ref domain to see it start. A ring at 4.8 GHz gives
+clk_div at exactly 200 MHz, twice clk_ref, which a 100 MHz sampler sees as a steady level, so a running core could
+end in the start time-out. clk_div is now divided by 16 in its own domain before the synchroniser, and the start
+wait counts four toggles of that bit. The logic bench's case clock_twice_reference holds it, and sampling clk_div
+or clk_div/2 makes that case fail (scratch copies of the logic).
+
