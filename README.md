@@ -186,23 +186,22 @@ operating point, which can run until the bench's 30-minute limit, and then sets 
 
 ## Crossings
 
-The crossings below were run on the first cross-coupled stage, before the ring was sized against the extracted
-load; they have not been run again on the resized stage and the extracted core. Each block's shortest bench was run once at the crossings of the specification's ranges with `make crossings`
-at commit 10a7d94 (schematic, codes 0 and 31 where the bench takes a code, no mismatch). Figures are the worse of
-the two codes unless both are given.
+Each block's shortest bench was run once at the crossings of the specification's ranges with `make crossings` at
+commit 16ca41c (the extracted `kostep_ring` with the other blocks as schematics, codes 0 and 31 where the bench
+takes a code, no mismatch). Figures are the worse of the two codes unless both are given.
 
 | Crossing | MOS, rail, temperature, passives | reg_loop pm_deg | rep_loop pm_deg | stage gain | out frej_db (0 / 31) | out swing_mvpp (0 / 31) | out h2rej_db |
 |---|---|---|---|---|---|---|---|
-| ss_cold_high | ss, 3.6 V, -20 C, wcs | 73.9 | 61.5 | 6.55 | 33.8 / 16.0 | 318 / 98 | 30.9 |
-| ff_hot_low | ff, 3.0 V, 85 C, bcs | 73.1 | 61.9 | 2.28 | 13.6 / 6.7 | 20 / 7 | 30.4 |
-| ss_bcs | ss, 3.0 V, -20 C, bcs | 72.8 | 60.2 | 6.33 | 26.8 / 19.4 | 149 / 54 | 35.9 |
-| ff_wcs | ff, 3.6 V, 85 C, wcs | 74.1 | 63.6 | 2.32 | 15.1 / 6.1 | 46 / 14 | 27.2 |
+| ss_cold_high | ss, 3.6 V, -20 C, wcs | 75.8 | 71.0 | 6.16 | 15.9 / 15.1 | 67 / 40 | 10.6 |
+| ff_hot_low | ff, 3.0 V, 85 C, bcs | 74.2 | 70.4 | 2.53 | -4.1 / -6.3 | 2.2 / 1.2 | 4.6 |
+| ss_bcs | ss, 3.0 V, -20 C, bcs | 74.2 | 69.1 | 6.03 | 13.7 / 13.1 | 26 / 19 | 11.4 |
+| ff_wcs | ff, 3.6 V, 85 C, wcs | 75.7 | 72.2 | 2.56 | -1.7 / -5.3 | 5.5 / 2.7 | 4.0 |
 
-The regulator and replica loops hold their margins at every crossing, and the divider divides by 24.00 in every out
-run. The replica OTA's tail sits 2 mV into triode at ss_bcs and ss_cold_high, code 31. The two fast crossings
-behave as ff_hot does: the stage gain falls to 2.3, under the 2.5 that the specification sets at the slow and cold
-corner, the ring swings about 150 mVpp, and the fundamental rejection at code 31 and the swing are missed. These
-are the rows already listed as unmet at ff_hot, so no new row was added.
+The regulator and replica loops hold their margins at every crossing, every operating point converges, and the
+divider divides by 24.00 in every out run. The replica OTA's tail sits up to 15 mV into triode at ss_bcs and
+ss_cold_high, code 31, as at ss_cold. The crossings behave as the corner of the same MOS does: the slow ones as
+ss_cold, the fast ones as ff_hot, where the stage gain is 2.5 to 2.6 and the output swing and both rejections are
+missed. These are the rows already listed as unmet at those corners, so no new row was added.
 
 ## Documents
 
