@@ -1,7 +1,8 @@
-"""Print the README's results table from the values that `signoff run` leaves in its spec folder.
+"""Print the results table of the README or the datasheet from the values that `signoff run` leaves in its spec folder.
 
-Usage: results_table.py CONFIG VALUES [CONFIG VALUES ...], each CONFIG a signoff configuration whose rows, own and
-included, are listed in its order, and VALUES the spec/values.csv of its run.
+Usage: results_table.py [--rst] CONFIG VALUES [CONFIG VALUES ...], each CONFIG a signoff configuration whose rows,
+own and included, are listed in its order, and VALUES the spec/values.csv of its run. The table is Markdown, or an
+reStructuredText list-table with --rst.
 """
 import csv
 import sys
@@ -10,6 +11,14 @@ from collections import defaultdict
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 NETLISTS = {"schematic": "schematic", "layout": "extracted ring", "extracted": "extracted ring"}
+HEADER = ["Row", "Limit", "tt", "ss_cold", "ff_hot", "Unit", "Netlist"]
+
+# figures of these benches come from the model or the logic, whatever netlist signoff names for the run
+SOURCES = {
+    "model": "model, with parameters from the extracted kostep_ring and schematic blocks",
+    "logic": "model and RTL in Icarus",
+    "flow": "OpenROAD flow on the RTL",
+}
 
 
 def rows_of(config_path):
@@ -36,6 +45,8 @@ def drawn_cells(config_path):
 def table(config_path, values_path):
     # signoff calls a run "schematic" while any block is; name the drawn blocks that ran extracted
     drawn = drawn_cells(config_path)
+    spec = rows_of(config_path)
+    benches = {row["name"]: row["figure"].split(".")[0] for row in spec}
     found = defaultdict(lambda: defaultdict(list))
     netlists = defaultdict(set)
     with open(values_path) as handle:
@@ -43,11 +54,13 @@ def table(config_path, values_path):
             corner = entry["where"].split()[0]
             found[entry["row"]][corner].append(float(entry["value"]))
             netlist = NETLISTS.get(entry["netlist"], entry["netlist"])
-            if netlist == "schematic" and drawn:
+            if benches.get(entry["row"]) in SOURCES:
+                netlist = SOURCES[benches[entry["row"]]]
+            elif netlist == "schematic" and drawn:
                 netlist = "extracted " + ", ".join(drawn) + " with schematic blocks"
             netlists[entry["row"]].add(netlist)
-    lines = []
-    for row in rows_of(config_path):
+    table_rows = []
+    for row in spec:
         name = row["name"]
         cells = []
         for corner in CORNERS:
@@ -59,17 +72,32 @@ def table(config_path, values_path):
                 cells.append("no value" if corner in judged else "")
         stretch = " (stretch)" if row.get("stretch") else ""
         source = ", ".join(sorted(netlists[name])) or "not run"
-        lines.append(f"| {name}{stretch} | {bound(row)} | {' | '.join(cells)} | {row.get('unit', '')} | {source} |")
+        table_rows.append([name + stretch, bound(row), *cells, row.get("unit", ""), source])
+    return table_rows
+
+
+def markdown(rows):
+    lines = ["| " + " | ".join(HEADER) + " |", "|" + "---|" * len(HEADER)]
+    return lines + ["| " + " | ".join(row) + " |" for row in rows]
+
+
+def rst(rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [HEADER] + rows:
+        lines += [f"   * - {row[0]}"] + [f"     - {cell}" for cell in row[1:]]
     return lines
 
 
 def main(arguments):
+    style = markdown
+    if arguments[:1] == ["--rst"]:
+        style, arguments = rst, arguments[1:]
     if not arguments or len(arguments) % 2:
-        sys.exit("usage: results_table.py CONFIG VALUES [CONFIG VALUES ...]")
-    print("| Row | Limit | tt | ss_cold | ff_hot | Unit | Netlist |")
-    print("|---|---|---|---|---|---|---|")
+        sys.exit("usage: results_table.py [--rst] CONFIG VALUES [CONFIG VALUES ...]")
+    rows = []
     for config_path, values_path in zip(arguments[::2], arguments[1::2]):
-        print("\n".join(table(config_path, values_path)))
+        rows += table(config_path, values_path)
+    print("\n".join(style(rows)))
 
 
 if __name__ == "__main__":
