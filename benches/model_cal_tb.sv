@@ -7,7 +7,7 @@ module model_cal_tb;
   localparam int MEASURE_LIMIT_CYCLES = 2 * MEASURE_EDGES;
 
   logic clk_ref = 1'b0;
-  logic rst_n = 1'b0;
+  logic rst_n = 1'b1;
   logic start = 1'b0;
   logic en = 1'b0;
   logic [4:0] code;
@@ -39,13 +39,16 @@ module model_cal_tb;
     if (!$value$plusargs("vdd33=%f", vdd33)) $fatal(1, "model_cal_tb: no +vdd33");
     if (!$value$plusargs("i_fine=%f", i_fine)) $fatal(1, "model_cal_tb: no +i_fine");
 
-    // enable and start together after reset
+    // reset asserted by an edge, since an initial low value triggers no asynchronous reset
+    #1 rst_n = 1'b0;
+
+    // enable with the end of reset, then start once the reset synchronisers have let go
     repeat (4) @(posedge clk_ref);
     rst_n = 1'b1;
     en = 1'b1;
-    @(posedge clk_ref);
+    repeat (8) @(posedge clk_ref);
     start = 1'b1;
-    @(posedge clk_ref);
+    repeat (4) @(posedge clk_ref);
     start = 1'b0;
 
     for (int cycle = 0; cycle < CAL_LIMIT_CYCLES && !done && !error; cycle++) @(posedge clk_ref);
