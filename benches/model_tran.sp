@@ -8,21 +8,13 @@ ven en_in 0 1.2
 ren en_in en 1k
 
 .options method=gear reltol=1e-4
-.save v(xk.xcore.p1) v(xk.xcore.n1)
+.save v(out) v(xk.xcore.p1) v(xk.xcore.n1)
 .tran 2p 24n
 
 .control
 set num_threads=1
-
-* no kick: at ss_cold code 31 the cross pairs leave no operating point with the ring held even 0.1 mV off
-* balance, so the ring is held at its own balanced point and starts from the divider's offsets
-alterparam kick = 0
-reset
-op
-let common = (v(xk.xcore.p1) + v(xk.xcore.n1)) / 2
-alterparam ring_cm = $&common
-reset
 run
 wrdata ring.txt v(xk.xcore.p1)-v(xk.xcore.n1)
+wrdata out.txt v(out)
 .endc
 .end
