@@ -104,3 +104,8 @@ logic:
 .PHONY: flow
 flow:
 	$(PYTHON) flow/run.py
+
+# the datasheet's curves, from the run folders of the last `signoff run signoff/kostep.toml`
+.PHONY: datasheet
+datasheet:
+	PYTHONPATH=. $(PYTHON) tools/datasheet_plots.py build/signoff/kostep/spec doc
