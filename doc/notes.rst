@@ -249,6 +249,15 @@ a base of about 40 units or fewer, and a step of 1.6% at ss_cold about 46 or mor
 range holds at every corner (1.458 at ff_hot) and the largest step is 1.83%, from code 0 to 1 at ss_cold, inside
 the specification's 2% but over the plan's 1.6% budget.
 
+The ring resized against its extraction has a lower alpha, which the model bench measures on the extracted core
+at 0.647, 0.655 and 0.637 (tt, ss_cold, ff_hot; `make model-params` at commit 8b522d0). With the 39-unit base the
+range over the codes is 1.442, 1.449 and 1.433 to 1, a little short of the plan's 1.45, and the largest step is
+1.59, 1.61 and 1.56%. By the model's equation (the fine current adds about 1.4 units), a base of 38 units would
+give 1.455, 1.462 and 1.447 with steps of 1.61 to 1.65%, and 37 units 1.458 at ff_hot with steps up to 1.70%, so
+no base meets both budgets at this alpha, and the base stays. The specification's rows hold with room:
+code_step is 1.56 to 1.61% against 2%, and the trim search lands within 0.5% of 6.0 GHz at every corner, with the
+fastest corner at code 17 and the slowest at code 22, 14 codes from either end.
+
 Taps near threshold leaked fundamental
 --------------------------------------
 
