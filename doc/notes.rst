@@ -598,3 +598,12 @@ end in the start time-out. clk_div is now divided by 16 in its own domain before
 wait counts four toggles of that bit. The logic bench's case clock_twice_reference holds it, and sampling clk_div
 or clk_div/2 makes that case fail (scratch copies of the logic).
 
+Ripple bench's reference drifting at ss_cold
+--------------------------------------------
+
+In the CI run at commit 4650488 the ripple bench's reference window (12 to 20 ns) drifted by 0.0501% at ss_cold
+code 0, against 0.05%, after the ring's kick was raised to 20 mV; it had been 0.044% in the run at 0bb0684. The
+ripple now starts at 30 ns, so the reference is taken from 22 to 30 ns, and the run is 140 ns long. Run alone at
+the three corners (`signoff sim signoff/kostep.toml ripple --corner C`), the drift is at most 0.024% and the
+ripple moves the frequency by at most 0.22%.
+

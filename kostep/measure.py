@@ -6,7 +6,7 @@ import numpy as np
 
 
 RING_NODES = ["p1", "n1", "p2", "n2", "p3", "n3"]
-RIPPLE_START = 20e-9
+RIPPLE_START = 30e-9
 FINE_STEP = 2e-12
 SETTLE_MARGIN = 10e-9
 

@@ -180,27 +180,30 @@ under `$FLOW_HOME` (`/opt/orfs/flow` here). `.ci/run` stops with a message when 
 
 ## Benches
 
-Every bench is a plain ngspice deck under `benches/`. Each instantiates `kostep` (or, for the loops, its blocks
-with one loop opened) with real source impedances and edges, a 30 fF next stage on out and 10 fF on clk_div.
-Frequency, rejection, swing and per-period frequency come from one numpy measurement, `kostep/measure.py`, run
-after the deck.
+Every transistor bench is a plain ngspice deck under `benches/`, except the model bench, which is a command. Each
+instantiates `kostep` (or, for the loops, its blocks with one loop opened) with real source impedances and edges,
+a 30 fF next stage on out and 10 fF on clk_div. Frequency, rejection, swing and per-period frequency come from one
+numpy measurement, `kostep/measure.py`, run after the deck. The out, trim, ripple and model benches start from the
+operating point with the ring kicked 20 mV off balance.
 
-| Bench | Deck | What it runs | Figures judged | Design figures printed | Wall time a corner |
+| Bench | Source | What it runs | Figures judged | Design figures printed | Wall time a run |
 |---|---|---|---|---|---|
-| out | benches/out.sp | `kostep` at codes 0 and 31 (and 30 mismatch samples at code 16, tt), from its operating point with a 20 mV kick, 40 ns at 2 ps, measured over the last 15 ns | frej_db, h2rej_db, swing_mvpp, idd_ma, drift_pct, ring_swing_mvpp (own rows) | fout_ghz, div_ratio | about 2 min (at 1 ps: 3.5 to 4.2 min) |
-| trim | benches/trim.sp | binary search over code (20 ns runs at 2 ps, each code measured over ten periods from 10 ns, the found and next codes judged from the search's own runs), then codes 0 and 31 in 24 ns runs, each measured over its last 10 ns | err_pct, swing_flat_db, drift_pct (own row) | trim_code, fout_code0_ghz, fout_code31_ghz | 8.2 to 9.0 min |
-| ripple | benches/ripple.sp | `kostep` at codes 0 and 31, 20 ns at the corner's rail, then a 100 mV, 10 MHz square with 1 ns edges to 130 ns, 2 ps | dev_pct, drift_pct of the reference window (own row) | vdd12_peak_mv | 3.8 to 3.9 min |
-| start | benches/start.sp | the trim search, then 515 ns from en rising at 5 ns at the code it keeps, 2 ps; the final frequency is taken over the run's last 40 ns | settle_ns, fout_ghz, div_ratio, drift_pct of the last 40 ns (own row) | start_code, vdd12, vx, vbp and vtail settle times, largest hv gate voltage with en low and high | 17.8 to 18.1 min |
-| reg_loop | benches/reg_loop.sp | regulator loop opened at the OTA's feedback input, AC | pm_deg | unity_hz, vdd12_v, vdd12d_v | 2 to 7 s |
-| rep_loop | benches/rep_loop.sp | replica loop opened between the OTA output and the replica load, AC | pm_deg | vbp_v, OTA pair, diode and tail margins (vds less vdsat) | 1 to 9 s |
-| stage | benches/stage.sp | stage 1 at code 31, ring closed at DC and opened for AC | gain | gain_2ghz, ring_cm_v | 1 to 3 s |
-| ring | benches/ring.sp (signoff/kostep_ring.toml) | the extracted `kostep_ring` (fingers merged) from a 1.2 V rail with the bias, DAC and buffer schematics and the 30 fF load, codes 0 and 31, 25 ns at 1 ps, measured at the summing node over the last 15 ns | frej_db | fout_ghz, drift_pct, dac_code | 1.8 to 2.4 min |
+| start | benches/start.sp | the trim search, then 515 ns from en rising at 5 ns at the code it keeps, 2 ps; the final frequency is taken over the run's last 40 ns | settle_ns, fout_ghz, div_ratio, drift_pct of the last 40 ns (own row) | start_code, vdd12, vx, vbp and vtail settle times, largest hv gate voltage with en low and high | 17.3 to 17.7 min |
+| out | benches/out.sp | `kostep` at codes 0 and 31 (and 30 mismatch samples at code 16, tt), 40 ns at 2 ps, measured over the last 15 ns | frej_db, h2rej_db, swing_mvpp, idd_ma, drift_pct, ring_swing_mvpp (own rows) | fout_ghz, div_ratio | 1.2 to 2.0 min |
+| trim | benches/trim.sp | binary search over code (20 ns runs at 2 ps, each code measured over ten periods from 10 ns, the found and next codes judged from the search's own runs), then codes 0 and 31 in 24 ns runs, each measured over its last 10 ns | err_pct, swing_flat_db, drift_pct (own row) | trim_code, fout_code0_ghz, fout_code31_ghz | 5.7 to 6.0 min |
+| ripple | benches/ripple.sp | `kostep` at codes 0 and 31, 30 ns at the corner's rail, then a 100 mV, 10 MHz square with 1 ns edges to 140 ns, 2 ps | dev_pct, drift_pct of the reference window (own row) | vdd12_peak_mv | 5.0 to 5.3 min (at 130 ns) |
+| reg_loop | benches/reg_loop.sp | regulator loop opened at the OTA's feedback input, AC | pm_deg | unity_hz, vdd12_v, vdd12d_v | 2 to 8 s |
+| rep_loop | benches/rep_loop.sp | replica loop opened between the OTA output and the replica load, AC | pm_deg | vbp_v, OTA pair, diode and tail margins (vds less vdsat) | 2 to 3 s |
+| stage | benches/stage.sp | stage 1 at code 31, ring closed at DC and opened for AC | gain | gain_2ghz, ring_cm_v | 3 to 4 s |
+| model | kostep/model_bench.py with benches/model_dac.sp, model_tran.sp and model_cal_tb.sv | DC runs of the DAC with its bias for the tail current of all 32 codes and the fine current's weight, four 24 ns transients of `kostep` at 2 ps side by side (codes 0 and 31, code 16 at the corner's rail and 0.3 V towards 3.3 V), then `kostep_model` with `kostep_cal` in Icarus | cal_err_pct, step_pct, agree_pct, drift_pct (own row) | fmin_ghz, fmax_ghz, range_ratio, cal_code, alpha, g_fine, k_supply_per_v | 77 to 90 s a corner |
+| logic | benches/logic.sh with logic_bench.sv, logic_case.sv and logic_reset.sv | 21 self-checking cases of `kostep_cal` around `kostep_model` in Icarus, and the reset test | failures, unknown_outputs | cases, samples | 8 s |
+| flow | flow/run.py with flow/config.mk and flow/kostep_cal.sdc | the OpenROAD flow scripts on `kostep_cal`, timed at the slow and fast corners with a 5% derate | slack_slow_ns, slack_fast_ns, violations | drc_errors, antenna_nets, flow_wall_s | 122 s |
+| ring | benches/ring.sp (signoff/kostep_ring.toml) | the extracted `kostep_ring` (fingers merged) from a 1.2 V rail with the bias, DAC and buffer schematics and the 30 fF load, codes 0 and 31, 25 ns at 1 ps, measured at the summing node over the last 15 ns | frej_db | fout_ghz, drift_pct, dac_code | 1.2 to 1.6 min |
 
-Wall times are of single runs in the clean-clone run of `bash .ci/run` at commit 0bb0684, with up to eight runs
-at once, except the start bench's, which is from its runs alone after the change to 2 ps throughout. That CI run
-took 73 minutes on eight cores, over the 30 minutes aimed at, because one mismatch sample and the planted
-combiner fault's ss_cold run each ran into the 30-minute limit (below). A mismatch sample whose operating point fails falls back on ngspice's transient
-operating point, which can run until the bench's 30-minute limit, and then sets the wall time.
+Wall times are of single runs in the clean-clone run of `bash .ci/run` at commit 4650488, with up to eight runs
+at once (the model bench runs four ngspice of its own). That run took 34.7 minutes on eight cores: 30.3 minutes
+for the rows, in which the three start runs began only ten minutes in, and 4.1 minutes for the faults. The start
+bench is now listed first so that its runs begin at once.
 
 ## Crossings
 
