@@ -13,11 +13,16 @@ CORNERS = ["tt", "ss_cold", "ff_hot"]
 NETLISTS = {"schematic": "schematic", "layout": "extracted ring", "extracted": "extracted ring"}
 HEADER = ["Row", "Limit", "tt", "ss_cold", "ff_hot", "Unit", "Netlist"]
 
-# figures of these benches come from the model or the logic, whatever netlist signoff names for the run
+# these figures come from the model or the logic, whatever netlist signoff names for the run
 SOURCES = {
-    "model": "model, with parameters from the extracted kostep_ring and schematic blocks",
-    "logic": "model and RTL in Icarus",
-    "flow": "OpenROAD flow on the RTL",
+    "model.cal_err_pct": "model with the real FSM, parameters from the extracted kostep_ring with schematic blocks",
+    "model.step_pct": "model, with the DAC's simulated tail currents",
+    "model.agree_pct": "model against the extracted kostep_ring with schematic blocks",
+    "logic.failures": "model and RTL in Icarus",
+    "logic.unknown_outputs": "RTL in Icarus",
+    "flow.slack_slow_ns": "OpenROAD flow on the RTL",
+    "flow.slack_fast_ns": "OpenROAD flow on the RTL",
+    "flow.violations": "OpenROAD flow on the RTL",
 }
 
 
@@ -46,7 +51,7 @@ def table(config_path, values_path):
     # signoff calls a run "schematic" while any block is; name the drawn blocks that ran extracted
     drawn = drawn_cells(config_path)
     spec = rows_of(config_path)
-    benches = {row["name"]: row["figure"].split(".")[0] for row in spec}
+    figures = {row["name"]: row["figure"] for row in spec}
     found = defaultdict(lambda: defaultdict(list))
     netlists = defaultdict(set)
     with open(values_path) as handle:
@@ -54,8 +59,8 @@ def table(config_path, values_path):
             corner = entry["where"].split()[0]
             found[entry["row"]][corner].append(float(entry["value"]))
             netlist = NETLISTS.get(entry["netlist"], entry["netlist"])
-            if benches.get(entry["row"]) in SOURCES:
-                netlist = SOURCES[benches[entry["row"]]]
+            if figures.get(entry["row"]) in SOURCES:
+                netlist = SOURCES[figures[entry["row"]]]
             elif netlist == "schematic" and drawn:
                 netlist = "extracted " + ", ".join(drawn) + " with schematic blocks"
             netlists[entry["row"]].add(netlist)

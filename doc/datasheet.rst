@@ -1,0 +1,453 @@
+KOSTEP datasheet
+================
+
+KOSTEP is a self-calibrating triple-push ring VCO that gives 6.0 GHz for the serial readout lane of a CMOS image
+sensor, in IHP SG13G2. A three-stage differential ring runs at 2.0 GHz. Three of its phases, 120 degrees apart,
+drive equal taps summed at one node, so the fundamental and second harmonic of the ring cancel there and its third
+harmonic adds. A 5-bit tail-current code sets the frequency, and the calibration logic ``kostep_cal`` finds the
+code at power-up by counting the ring divided by 24 against a 100 MHz reference. The 1.2 V side runs from an
+on-chip regulator on the shared 3.0 to 3.6 V rail.
+
+.. code-block:: text
+
+     vref ---> [ldo] --- vdd12 (ring side) -----------+   vdd12d (buffer, divider)
+     en -----> [ldo]        |                         |
+     vdd33 --> [ldo]        |                         |
+     iref ---> [bias] --> [dac] --> vtail --> [stage] x3 --> [combiner] --> [buffer] --> out (30 fF)
+     ifine --> [bias]        ^                  ^   |   phases p1 p2 p3
+     code[4:0] --------------+      [replica] --+   |
+                                     vbp            +--> [div8] --> clk_div --> [kostep_cal] --> code[4:0]
+                                                                   clk_ref, rst_n, start --^     done, error
+
+Ports
+-----
+
+.. list-table:: ``kostep``
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Description
+   * - vdd33
+     - supply
+     - 3.0 to 3.6 V
+     - shared rail
+   * - vss
+     - ground
+     - 0 V
+     -
+   * - en
+     - input
+     - 1.2 V CMOS
+     - starts the regulator and the core
+   * - vref
+     - input
+     - 1.2 V
+     - reference for the regulator and the replica
+   * - iref
+     - input
+     - 20 uA into the pin
+     - bias current for every mirror
+   * - ifine
+     - input
+     - 0 to 20 uA into the pin, 10 uA at mid-range
+     - fine tuning current
+   * - code[4:0]
+     - input
+     - 1.2 V CMOS
+     - coarse tail-current code, from ``kostep_cal``
+   * - out
+     - output
+     - 6.0 GHz into 30 fF
+     - triple-push output
+   * - clk_div
+     - output
+     - 1.2 V CMOS
+     - ring phase 1 divided by 8, 250 MHz at 6.0 GHz
+
+.. list-table:: ``kostep_cal`` (1.2 V logic supply)
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - clk_ref
+     - input
+     - 100 MHz reference
+   * - rst_n
+     - input
+     - asynchronous reset, active low
+   * - start
+     - input
+     - a rising edge starts a calibration
+   * - clk_div
+     - input
+     - divided ring clock, asynchronous to clk_ref
+   * - code[4:0]
+     - output
+     - the code, 16 after reset
+   * - done
+     - output
+     - high once the code is final
+   * - error
+     - output
+     - high if the divided clock was not seen, with the code at 16
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - vdd33
+     - 3.0 to 3.6 V, with up to 100 mV of 10 MHz ripple
+   * - temperature
+     - -20 to 85 C
+   * - vref, iref
+     - 1.2 V, 20 uA
+   * - ifine
+     - 0 to 20 uA, 10 uA during calibration
+   * - out load
+     - 30 fF
+   * - clk_ref
+     - 100 MHz
+
+Calibration
+-----------
+
+After reset the code is 16. A rising edge on start begins a calibration, whatever the order of en and start. The
+logic first waits until it has seen the divided clock run: clk_div is divided by 16 in its own domain, and four
+toggles of that bit must pass the synchroniser within 1024 reference cycles of start, or the calibration ends with
+done and error high and the code at 16. It then waits 64 reference cycles for the core to settle and searches the
+code from its MSB down. Each trial waits 16 cycles after the code change and counts rising edges of clk_div in a
+window of 160 reference cycles (400 counts at 6.0 GHz, 0.25% a count). A count above 400 clears the bit. After bit
+0 the found code and the next one are counted again, and the one whose count is nearer 400 is kept (the found
+code on a tie). At code 31 there is no next code. The window is opened and closed in the clk_ref domain, passed
+to the clk_div domain through two flops and back again, and the count is read once the returned close has come
+back. If it does not come back within 32 cycles, the calibration ends with error. A start edge during a
+calibration is ignored, and one after done starts a new calibration from code 16.
+
+.. list-table:: Calibration timing with the divided clock running at start (logic bench, tt)
+   :header-rows: 1
+
+   * - Step
+     - clk_ref cycles
+   * - clock seen, then settle
+     - about 80
+   * - each trial (code wait, window, close)
+     - about 180
+   * - whole calibration, seven trials
+     - 1326 to 1339
+   * - whole calibration ending at code 31, five trials
+     - 980 to 987
+   * - no divided clock, to error
+     - 1028
+
+Electrical characteristics
+--------------------------
+
+The table gives every row of the specification, and the project's own rows (budgets and bench validity), with
+the worst figure at each corner over the codes that the row names, from the clean-clone run of ``bash .ci/run``
+at commit b0440eb, which runs ``signoff run signoff/kostep.toml`` and ``signoff run signoff/kostep_ring.toml``.
+It was printed by ``python3 tools/results_table.py --rst`` from the values of that run. Corners: tt at 3.3 V and
+27 C; ss_cold at 3.0 V, -20 C, slow MOS, worst-case resistors and capacitors; ff_hot at 3.6 V, 85 C, fast MOS,
+best-case passives. The mismatch rows are the worst of 30 samples at tt code 16. The last column says where each
+figure comes from: the whole circuit with the drawn and extracted core ``kostep_ring`` and the other blocks as
+schematics, the extracted core alone, the model, or the logic. Rows marked (stretch) are printed and gate nothing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+     - Netlist
+   * - trim_error
+     - at most 1
+     - 0.4782
+     - 0.09976
+     - 0.04534
+     - %
+     - extracted kostep_ring with schematic blocks
+   * - fundamental_rejection
+     - at least 12
+     - 7.571
+     - 15.14
+     - -5.775
+     - dB
+     - extracted kostep_ring with schematic blocks
+   * - fundamental_rejection_mismatch
+     - at least 12
+     - -23.62
+     - 
+     - 
+     - dB
+     - extracted kostep_ring with schematic blocks
+   * - second_harmonic_rejection
+     - at least 20
+     - 8.401
+     - 10.61
+     - 5.016
+     - dB
+     - extracted kostep_ring with schematic blocks
+   * - second_harmonic_rejection_mismatch
+     - at least 20
+     - -6.81
+     - 
+     - 
+     - dB
+     - extracted kostep_ring with schematic blocks
+   * - swing
+     - at least 150
+     - 10.97
+     - 38.29
+     - 1.321
+     - mV
+     - extracted kostep_ring with schematic blocks
+   * - supply_ripple
+     - at most 0.5
+     - 0.2106
+     - 0.2198
+     - 0.2099
+     - %
+     - extracted kostep_ring with schematic blocks
+   * - calibrated_error
+     - at most 1.5
+     - 0.1675
+     - 0.4452
+     - 0.2772
+     - %
+     - model with the real FSM, parameters from the extracted kostep_ring with schematic blocks
+   * - supply_current
+     - at most 15
+     - 12.01
+     - 
+     - 
+     - mA
+     - extracted kostep_ring with schematic blocks
+   * - regulator_phase_margin
+     - at least 45
+     - 75.05
+     - 75.94
+     - 74.12
+     - deg
+     - extracted kostep_ring with schematic blocks
+   * - startup
+     - at most 500
+     - 226
+     - 300.7
+     - 249.9
+     - ns
+     - extracted kostep_ring with schematic blocks
+   * - model_agreement
+     - at most 2
+     - 0.3436
+     - 0.41
+     - 0.3274
+     - %
+     - model against the extracted kostep_ring with schematic blocks
+   * - code_step
+     - at most 2
+     - 1.586
+     - 1.606
+     - 1.56
+     - %
+     - model, with the DAC's simulated tail currents
+   * - stage_gain
+     - at least 2.5
+     - 
+     - 6.036
+     - 
+     - V/V
+     - extracted kostep_ring with schematic blocks
+   * - replica_phase_margin
+     - at least 45
+     - 71.15
+     - 71.49
+     - 69.79
+     - deg
+     - extracted kostep_ring with schematic blocks
+   * - main_typical
+     - 5.94 to 6.06
+     - 6.026
+     - 
+     - 
+     - GHz
+     - extracted kostep_ring with schematic blocks
+   * - main_corners
+     - 23.9 to 24.1
+     - 24
+     - 24
+     - 24
+     - x
+     - extracted kostep_ring with schematic blocks
+   * - logic_bench
+     - at most 0
+     - 0
+     - 
+     - 
+     - 
+     - model and RTL in Icarus
+   * - logic_reset
+     - at most 0
+     - 0
+     - 
+     - 
+     - 
+     - RTL in Icarus
+   * - flow_slack_slow
+     - at least 0
+     - 0.3305
+     - 
+     - 
+     - ns
+     - OpenROAD flow on the RTL
+   * - flow_slack_fast
+     - at least 0
+     - 0.1079
+     - 
+     - 
+     - ns
+     - OpenROAD flow on the RTL
+   * - flow_violations
+     - at most 0
+     - 0
+     - 
+     - 
+     - 
+     - OpenROAD flow on the RTL
+   * - fundamental_rejection_stretch (stretch)
+     - at least 20
+     - 7.571
+     - 15.14
+     - -5.775
+     - dB
+     - extracted kostep_ring with schematic blocks
+   * - swing_flatness (stretch)
+     - at most 2
+     - 3.774
+     - 4.445
+     - 5.826
+     - dB
+     - extracted kostep_ring with schematic blocks
+   * - stage_gain_budget (stretch)
+     - at least 4
+     - 3.684
+     - 6.036
+     - 2.555
+     - V/V
+     - extracted kostep_ring with schematic blocks
+   * - ring_swing_budget (stretch)
+     - at least 200
+     - 213.7
+     - 235.9
+     - 167.5
+     - mV
+     - extracted kostep_ring with schematic blocks
+   * - swing_budget (stretch)
+     - at least 200
+     - 10.97
+     - 38.29
+     - 1.321
+     - mV
+     - extracted kostep_ring with schematic blocks
+   * - supply_current_budget (stretch)
+     - at most 13.5
+     - 12.01
+     - 
+     - 
+     - mA
+     - extracted kostep_ring with schematic blocks
+   * - out_drift
+     - at most 0.05
+     - 0.0237
+     - 0.03013
+     - 0.008431
+     - %
+     - extracted kostep_ring with schematic blocks
+   * - trim_drift
+     - at most 0.05
+     - 0.01004
+     - 0.01075
+     - 0.009446
+     - %
+     - extracted kostep_ring with schematic blocks
+   * - ripple_drift
+     - at most 0.05
+     - 0.02144
+     - 0.02437
+     - 0.01131
+     - %
+     - extracted kostep_ring with schematic blocks
+   * - start_drift
+     - at most 0.05
+     - 0.002465
+     - 0.01295
+     - 0.0002501
+     - %
+     - extracted kostep_ring with schematic blocks
+   * - model_drift
+     - at most 0.05
+     - 0.0124
+     - 0.01665
+     - 0.009446
+     - %
+     - extracted kostep_ring with schematic blocks
+   * - ring_fundamental_rejection
+     - at least 12
+     - 39.48
+     - 20.02
+     - 14.69
+     - dB
+     - extracted ring
+
+The output swing, both rejection rows and their mismatch rows are not met, and the rejection of the fundamental is
+met only at ss_cold. The triple push works as a frequency source: the drawn core's own summing node rejects the
+fundamental by 14.7 to 39.5 dB, but its third harmonic is so small (0.2 to 1.2 mV) that the fundamental and second
+harmonic left by the buffer set the output. These rows stand unmet in ``signoff/pending`` with their figures, and
+the design notes give the attempts made and the cause. Every other row is met at every corner where it is judged.
+
+Further figures of the same run: codes 0 and 31 give 4.59 and 6.62 GHz at tt, 4.50 and 6.52 at ss_cold and 4.79
+and 6.87 at ff_hot, a range of 1.43 to 1.45 to 1. The calibration (model with the real FSM) ends at codes 21, 22
+and 17. From enable, the output settles at 6.026, 5.992 and 6.001 GHz, the supply current at tt code 31 is 12.0 mA,
+and the ring nodes swing at least 167 mVpp.
+
+Curves
+------
+
+The curves were drawn by ``make datasheet`` (``tools/datasheet_plots.py``) from the run folders of the same CI
+run as the table above (commit b0440eb).
+
+.. figure:: datasheet_frequency.png
+
+   Output frequency against code at the three corners with the fine current at mid-range: the model's equation
+   with the parameters that the model bench measured at each corner (lines), and the transient runs of the whole
+   circuit with the extracted core at codes 0, 16 and 31 (circles). Code 16 is not a fitting point.
+
+.. figure:: datasheet_output.png
+
+   The output at code 16, tt, over its last nanosecond, and the amplitude of each harmonic of the ring over the
+   last 10 ns (model bench transient, extracted core). The third harmonic is the 6 GHz output.
+
+.. figure:: datasheet_start.png
+
+   Output frequency, taken from each ring period, against time from en rising at tt, at the code that the trim
+   search keeps (start bench, extracted core). The dashed lines are 1% from the final frequency, the dotted line
+   the start-up limit of 500 ns.
+
+.. figure:: kostep_ring.png
+
+   The drawn core ``kostep_ring``: the replica, three stages and a dummy stage in a row, and the combiner's six
+   slices.
+
+Noise
+-----
+
+No noise figure is quoted. ngspice has no periodic noise analysis, and the output's phase noise has not been
+estimated from ``.noise``.

@@ -24,76 +24,70 @@ reference, and a real-number model, `kostep_model`, gives the frequency against 
 ## Results
 
 The table was printed by `python3 tools/results_table.py signoff/kostep.toml VALUES signoff/kostep_ring.toml
-VALUES` from the values of `bash .ci/run` on a clean clone at commit 0bb0684, which runs `signoff run` on both
-configurations. Each figure is the worst over the codes that the row names at that corner, and the mismatch rows
-are the worst of 30 samples at tt. Every row of the whole circuit ran on the extracted `kostep_ring` (its parallel
-fingers merged) with the regulator, bias, DAC, buffer and divider as schematics, and the drawn core's own row on
-the extracted cell alone. "no value" marks a row whose bench is not built yet (model, logic and flow), or whose
-runs gave no value (below). Corners: tt at 3.3 V and 27 C; ss_cold at 3.0 V, -20 C, slow MOS, worst-case
-resistors and capacitors; ff_hot at 3.6 V, 85 C, fast MOS, best-case passives.
+VALUES` from the values of `bash .ci/run` on a clean clone at commit b0440eb (empty HOME, exit 0), which runs
+`signoff run` on both configurations: `kostep` ends in SIGNOFF OPEN and `kostep_ring` in SIGNOFF PASS. Each
+figure is the worst over the codes that the row names at that corner, and the mismatch rows are the worst of 30
+samples at tt. Every transistor row of the whole circuit ran on the extracted `kostep_ring` (its parallel fingers
+merged) with the regulator, bias, DAC, buffer and divider as schematics, and the drawn core's own row on the
+extracted cell alone. The model rows come from the model with parameters that its bench measured on the same
+circuit at that corner, the logic rows from Icarus and the flow rows from the OpenROAD flow. Corners: tt at 3.3 V
+and 27 C; ss_cold at 3.0 V, -20 C, slow MOS, worst-case resistors and capacitors; ff_hot at 3.6 V, 85 C, fast
+MOS, best-case passives.
 
 | Row | Limit | tt | ss_cold | ff_hot | Unit | Netlist |
 |---|---|---|---|---|---|---|
-| trim_error | at most 1 | 0.4927 | 0.06263 | 0.04481 | % | extracted kostep_ring with schematic blocks |
-| fundamental_rejection | at least 12 | 7.338 | 14.38 | -5.418 | dB | extracted kostep_ring with schematic blocks |
-| fundamental_rejection_mismatch | at least 12 | no value |  |  | dB | not run |
-| second_harmonic_rejection | at least 20 | 8.342 | 10.43 | 4.474 | dB | extracted kostep_ring with schematic blocks |
-| second_harmonic_rejection_mismatch | at least 20 | no value |  |  | dB | not run |
-| swing | at least 150 | 11.17 | 38.29 | 1.415 | mV | extracted kostep_ring with schematic blocks |
-| supply_ripple | at most 0.5 | 0.2376 | 0.2759 | 0.2149 | % | extracted kostep_ring with schematic blocks |
-| calibrated_error | at most 1.5 | no value | no value | no value | % | not run |
-| supply_current | at most 15 | 11.94 |  |  | mA | extracted kostep_ring with schematic blocks |
-| regulator_phase_margin | at least 45 | 75.11 | 76 | 74.18 | deg | extracted kostep_ring with schematic blocks |
-| startup | at most 500 | no value | no value | no value | ns | not run |
-| model_agreement | at most 2 | no value | no value | no value | % | not run |
-| code_step | at most 2 | no value | no value | no value | % | not run |
+| trim_error | at most 1 | 0.4782 | 0.09976 | 0.04534 | % | extracted kostep_ring with schematic blocks |
+| fundamental_rejection | at least 12 | 7.571 | 15.14 | -5.775 | dB | extracted kostep_ring with schematic blocks |
+| fundamental_rejection_mismatch | at least 12 | -23.62 |  |  | dB | extracted kostep_ring with schematic blocks |
+| second_harmonic_rejection | at least 20 | 8.401 | 10.61 | 5.016 | dB | extracted kostep_ring with schematic blocks |
+| second_harmonic_rejection_mismatch | at least 20 | -6.81 |  |  | dB | extracted kostep_ring with schematic blocks |
+| swing | at least 150 | 10.97 | 38.29 | 1.321 | mV | extracted kostep_ring with schematic blocks |
+| supply_ripple | at most 0.5 | 0.2106 | 0.2198 | 0.2099 | % | extracted kostep_ring with schematic blocks |
+| calibrated_error | at most 1.5 | 0.1675 | 0.4452 | 0.2772 | % | model with the real FSM, parameters from the extracted kostep_ring with schematic blocks |
+| supply_current | at most 15 | 12.01 |  |  | mA | extracted kostep_ring with schematic blocks |
+| regulator_phase_margin | at least 45 | 75.05 | 75.94 | 74.12 | deg | extracted kostep_ring with schematic blocks |
+| startup | at most 500 | 226 | 300.7 | 249.9 | ns | extracted kostep_ring with schematic blocks |
+| model_agreement | at most 2 | 0.3436 | 0.41 | 0.3274 | % | model against the extracted kostep_ring with schematic blocks |
+| code_step | at most 2 | 1.586 | 1.606 | 1.56 | % | model, with the DAC's simulated tail currents |
 | stage_gain | at least 2.5 |  | 6.036 |  | V/V | extracted kostep_ring with schematic blocks |
-| replica_phase_margin | at least 45 | 71.14 | 71.45 | 69.78 | deg | extracted kostep_ring with schematic blocks |
+| replica_phase_margin | at least 45 | 71.15 | 71.49 | 69.79 | deg | extracted kostep_ring with schematic blocks |
 | main_typical | 5.94 to 6.06 | 6.026 |  |  | GHz | extracted kostep_ring with schematic blocks |
-| main_corners | 23.9 to 24.1 | no value | no value | no value | x | not run |
-| logic_bench | at most 0 | no value |  |  |  | not run |
-| logic_reset | at most 0 | no value |  |  |  | not run |
-| flow_slack_slow | at least 0 | no value |  |  | ns | not run |
-| flow_slack_fast | at least 0 | no value |  |  | ns | not run |
-| flow_violations | at most 0 | no value |  |  |  | not run |
-| fundamental_rejection_stretch (stretch) | at least 20 | 7.338 | 14.38 | -5.418 | dB | extracted kostep_ring with schematic blocks |
-| swing_flatness (stretch) | at most 2 | 3.778 | 4.593 | 5.77 | dB | extracted kostep_ring with schematic blocks |
+| main_corners | 23.9 to 24.1 | 24 | 24 | 24 | x | extracted kostep_ring with schematic blocks |
+| logic_bench | at most 0 | 0 |  |  |  | model and RTL in Icarus |
+| logic_reset | at most 0 | 0 |  |  |  | RTL in Icarus |
+| flow_slack_slow | at least 0 | 0.3305 |  |  | ns | OpenROAD flow on the RTL |
+| flow_slack_fast | at least 0 | 0.1079 |  |  | ns | OpenROAD flow on the RTL |
+| flow_violations | at most 0 | 0 |  |  |  | OpenROAD flow on the RTL |
+| fundamental_rejection_stretch (stretch) | at least 20 | 7.571 | 15.14 | -5.775 | dB | extracted kostep_ring with schematic blocks |
+| swing_flatness (stretch) | at most 2 | 3.774 | 4.445 | 5.826 | dB | extracted kostep_ring with schematic blocks |
 | stage_gain_budget (stretch) | at least 4 | 3.684 | 6.036 | 2.555 | V/V | extracted kostep_ring with schematic blocks |
-| ring_swing_budget (stretch) | at least 200 | 213.8 | 235.9 | 167.5 | mV | extracted kostep_ring with schematic blocks |
-| swing_budget (stretch) | at least 200 | 11.17 | 38.29 | 1.415 | mV | extracted kostep_ring with schematic blocks |
-| supply_current_budget (stretch) | at most 13.5 | 11.94 |  |  | mA | extracted kostep_ring with schematic blocks |
-| out_drift | at most 0.05 | 0.02544 | 0.04104 | 0.008216 | % | extracted kostep_ring with schematic blocks |
-| trim_drift | at most 0.05 | 0.01569 | 0.02494 | 0.007524 | % | extracted kostep_ring with schematic blocks |
-| ripple_drift | at most 0.05 | 0.00754 | 0.04434 | 0.03531 | % | extracted kostep_ring with schematic blocks |
-| start_drift | at most 0.05 | no value | no value | no value | % | not run |
+| ring_swing_budget (stretch) | at least 200 | 213.7 | 235.9 | 167.5 | mV | extracted kostep_ring with schematic blocks |
+| swing_budget (stretch) | at least 200 | 10.97 | 38.29 | 1.321 | mV | extracted kostep_ring with schematic blocks |
+| supply_current_budget (stretch) | at most 13.5 | 12.01 |  |  | mA | extracted kostep_ring with schematic blocks |
+| out_drift | at most 0.05 | 0.0237 | 0.03013 | 0.008431 | % | extracted kostep_ring with schematic blocks |
+| trim_drift | at most 0.05 | 0.01004 | 0.01075 | 0.009446 | % | extracted kostep_ring with schematic blocks |
+| ripple_drift | at most 0.05 | 0.02144 | 0.02437 | 0.01131 | % | extracted kostep_ring with schematic blocks |
+| start_drift | at most 0.05 | 0.002465 | 0.01295 | 0.0002501 | % | extracted kostep_ring with schematic blocks |
+| model_drift | at most 0.05 | 0.0124 | 0.01665 | 0.009446 | % | extracted kostep_ring with schematic blocks |
 | ring_fundamental_rejection | at least 12 | 39.48 | 20.02 | 14.69 | dB | extracted ring |
 
-In that run the start bench at ff_hot stopped at 122 ns with a timestep too small, in a stretch that it stepped
-coarsely while the regulator rose, so startup, main_corners and start_drift have no value there, and signoff
-reported an error. The start run is now stepped at 2 ps throughout (commit a88016b). Run alone after that
-change (`signoff sim signoff/kostep.toml start --corner C --samples 0`), it gives these figures, and the whole of
-CI was not run again. Startup takes 226, 301 and 250 ns (tt, ss_cold, ff_hot), the output from enable is 6.026, 5.992 and 6.001
-GHz at codes 21, 22 and 17, the divide ratio 24.001, 24.004 and 24.000, and start_drift at most 0.013%, so
-startup, main_typical and main_corners are met at every corner. In the same CI run, 3 of the 30 mismatch samples (4, 12 and 26) failed their
-operating point and gave no value, and the other 27 give at worst -23.4 dB of fundamental and -6.5 dB of second
-harmonic rejection.
+Every row is run and gives a value, the 30 mismatch samples included. All rows are met except the output swing,
+both rejection rows and their mismatch rows (the fundamental's rejection is met at ss_cold only), and the planted
+combiner fault, which cannot be caught while fundamental_rejection fails. The planted layout, DAC-bit and logic
+faults are caught. The calibration (model with the real FSM) lands within 0.45% of 6.0 GHz at every corner, the
+model agrees with the extracted core within 0.41% at code 16, and the largest code step is 1.61%. The trim search
+ends at codes 21, 22 and 17 (tt, ss_cold, ff_hot), codes 0 and 31 give 4.59 and 6.62 GHz at tt, the stage gain is
+3.7, 6.0 and 2.6, the smallest ring-node swing 214, 236 and 167 mVpp, and the supply current at tt code 31 is 12.0
+mA.
 
-Design figures of that run: the trim search ends at code 21 at tt and 22 at ss_cold, codes 0 and 31 give 4.59 and
-6.62 GHz at tt and 4.50 and 6.52 at ss_cold at the output, the stage gain is 3.7, 6.0 and 2.6 (tt, ss_cold,
-ff_hot), the smallest ring-node swing is 214, 236 and 167 mVpp, and the supply current at tt code 31 is 11.9 mA.
-The drawn core's summing node gives 14.7 to 39.5 dB of fundamental rejection, and `signoff run
-signoff/kostep_ring.toml` ends in SIGNOFF PASS (DRC, LVS, extraction, its ring row and the layout fault).
-
-The ring, regulator, bias and replica do their job on the extracted core at every corner: the core starts from
-enable, the trim search finds a code inside the range, the output settles at 6.0 GHz within the start-up limit
-with the divider at exactly one twenty-fourth of it, the loops are stable, and the supply ripple moves the
-frequency by under 0.3%. The ring was sized again against the extracted load (design notes, Extracted ring slower
-than the schematic), and the schematics now carry the extracted parasitics as their wire estimate. The triple push
-itself falls short: with the resized ring's node waveform, a tap's third harmonic largely cancels against the
-ring's own, so the summing node carries only 0.2 to 1.2 mV of third harmonic, and the output swing and both
-rejection rows are missed at every corner (design notes, Third harmonic cancelled in the taps with the resized
-ring, and Attempts at the output swing and the mismatch rows). Every unmet row stands with its reason in
-`signoff/pending`.
+The ring, regulator, bias, replica, divider and calibration do their job on the extracted core at every corner:
+the core starts from enable and settles at 6.0 GHz within the start-up limit with the divider at exactly one
+twenty-fourth of it, the loops are stable, and the supply ripple moves the frequency by at most 0.22%. The triple
+push itself falls short: with the ring's node waveform, a tap's third harmonic largely cancels against the ring's
+own, so the summing node carries only 0.2 to 1.2 mV of third harmonic, and the output swing and the rejection rows
+are missed (design notes, Third harmonic cancelled in the taps with the resized ring, and Attempts at the output
+swing and the mismatch rows). The plan's next lever, a gain stage in place of each follower, changes the
+architecture. Every unmet row stands with its reason in `signoff/pending`.
 
 ## Blocks
 
@@ -201,9 +195,11 @@ operating point with the ring kicked 20 mV off balance.
 | ring | benches/ring.sp (signoff/kostep_ring.toml) | the extracted `kostep_ring` (fingers merged) from a 1.2 V rail with the bias, DAC and buffer schematics and the 30 fF load, codes 0 and 31, 25 ns at 1 ps, measured at the summing node over the last 15 ns | frej_db | fout_ghz, drift_pct, dac_code | 1.2 to 1.6 min |
 
 Wall times are of single runs in the clean-clone run of `bash .ci/run` at commit 4650488, with up to eight runs
-at once (the model bench runs four ngspice of its own). That run took 34.7 minutes on eight cores: 30.3 minutes
-for the rows, in which the three start runs began only ten minutes in, and 4.1 minutes for the faults. The start
-bench is now listed first so that its runs begin at once.
+at once (the model bench runs four ngspice of its own), except the ripple bench's, which ran 130 ns then. The CI
+run at commit b0440eb took 35.9 minutes on eight cores, over the 30 minutes aimed at: 31.1 minutes for the rows
+and 4.5 for the faults. signoff starts the runs in the order of the specification's rows, so the three start runs
+(17.5 minutes each) begin only about ten minutes in, behind the trim, out and ripple runs; listing the start bench
+first in the configuration did not change that order.
 
 ## Crossings
 
