@@ -6,6 +6,7 @@ import numpy as np
 
 
 RING_NODES = ["p1", "n1", "p2", "n2", "p3", "n3"]
+START_COLUMNS = ["out", "ring", "clk_div", "en", "vdd12", "vx", "vbp", "vtail", "gate", "en_hv", "en_hv_b"]
 RIPPLE_START = 30e-9
 FINE_STEP = 2e-12
 SETTLE_MARGIN = 10e-9
@@ -216,8 +217,7 @@ def main(arguments):
             "drift_pct": frequency_drift_pct(time, columns["ring"], RIPPLE_START - 8e-9, RIPPLE_START),
         })
     elif kind == "start":
-        names = ["out", "ring", "clk_div", "en", "vdd12", "vx", "vbp", "vtail", "gate", "en_hv", "en_hv_b"]
-        time, columns = read_wrdata(path, names)
+        time, columns = read_wrdata(path, START_COLUMNS)
         enabled = rising_crossings(time, columns["en"], 0.6)
         if enabled.size != 1:
             raise MeasureError(f"en rose {enabled.size} times; the start-up run needs exactly one edge")

@@ -81,8 +81,7 @@ def output_at_mid_code(spec, target):
 
 
 def frequency_from_enable(spec, target):
-    names = ["out", "ring", "clk_div", "en", "vdd12", "vx", "vbp", "vtail", "gate", "en_hv", "en_hv_b"]
-    time, columns = measure.read_wrdata(need(spec / "start" / "tt" / "start_run.txt"), names)
+    time, columns = measure.read_wrdata(need(spec / "start" / "tt" / "start_run.txt"), measure.START_COLUMNS)
     enabled = measure.rising_crossings(time, columns["en"], 0.6)[0]
     middle, ring_hz = measure.period_frequencies(time, columns["ring"], 0.0)
     final = 3 * ring_hz[-20:].mean()
