@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 RING_LEAVES := kostep_stage kostep_replica kostep_combiner
 
-.PHONY: all netlist test signoff main crossings clean layout kit-rules picture merged
+.PHONY: all netlist test signoff main crossings clean layout kit-rules picture merged trial
 
 all: netlist
 
@@ -63,6 +63,13 @@ test: netlist kit-rules merged
 	signoff run signoff/kostep_ring.toml >build/signoff-ring.log 2>&1 & ring=$$!; \
 	signoff run signoff/kostep.toml; core=$$?; \
 	wait $$ring; status=$$?; cat build/signoff-ring.log; test $$core -eq 0 && test $$status -eq 0
+
+# the leaf schematics with their estimated wire loads in place of the drawn core, for trials before it is drawn
+trial: netlist
+	@mkdir -p build/trial
+	cat $(RING_LEAVES:%=build/netlist/%.spice) spice/kostep_ring.spice >build/trial/kostep_ring.spice
+	cp $(filter-out %/kostep_ring.spice,$(NETLISTS)) build/trial/
+	sed 's#build/netlist/{cell}.spice#build/trial/{cell}.spice#' signoff/kostep.toml >build/trial.toml
 
 # the whole circuit from enable at typical, then its spectrum at mid code
 main: netlist

@@ -12,8 +12,8 @@ xreplica vdd12 vss vref vtail irep vbp fb vx kostep_replica
 xstage1 vdd12 vss p1 n1 p2 n2 vtail vbp kostep_stage
 xstage2 vdd12 vss p2 n2 p3 n3 vtail vbp kostep_stage
 xstage3 vdd12 vss p3 n3 n1x p1x vtail vbp kostep_stage
-xcombiner vdd12 vss p1x p3 n2 n1x n3 p2 itap sum kostep_combiner
-xbuffer vdd12d vss sum ibuf out kostep_buffer
+xcombiner vdd12 vss p1x p3 n2 n1x n3 p2 itap sum dummy tg1 dg1 tg2 dg2 tg3 dg3 kostep_combiner
+xbuffer vdd12d vss sum dummy ibuf out kostep_buffer
 xdivider vdd12d vss p1x n1x p2 n2 p3 n3 clk_div kostep_div8
 .ends kostep_core_open
 

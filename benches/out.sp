@@ -8,6 +8,7 @@ ren en_in en 1k
 
 .options method=gear reltol=1e-4
 .save v(out) v(clk_div) v(xk.xcore.p1) v(xk.xcore.n1) v(xk.xcore.p2) v(xk.xcore.n2) v(xk.xcore.p3) v(xk.xcore.n3) i(vsup)
+.save v(xk.xcore.sum) v(xk.xcore.dummy) v(xk.xcore.tg1) v(xk.xcore.dg1) v(xk.xcore.tg2) v(xk.xcore.dg2) v(xk.xcore.tg3) v(xk.xcore.dg3) v(xk.vdd12) v(xk.vdd12d)
 .tran 2p 40n
 
 .control
@@ -15,6 +16,6 @@ run
 meas tran idd avg i(vsup) from=25n to=40n
 let idd_ma = -idd*1e3
 print idd_ma
-wrdata out.txt v(out) v(clk_div) v(xk.xcore.p1)-v(xk.xcore.n1) v(xk.xcore.p1) v(xk.xcore.n1) v(xk.xcore.p2) v(xk.xcore.n2) v(xk.xcore.p3) v(xk.xcore.n3)
+wrdata out.txt v(out) v(clk_div) v(xk.xcore.p1)-v(xk.xcore.n1) v(xk.xcore.p1) v(xk.xcore.n1) v(xk.xcore.p2) v(xk.xcore.n2) v(xk.xcore.p3) v(xk.xcore.n3) v(xk.xcore.sum) v(xk.xcore.dummy) v(xk.xcore.tg1) v(xk.xcore.dg1) v(xk.xcore.tg2) v(xk.xcore.dg2) v(xk.xcore.tg3) v(xk.xcore.dg3) v(xk.vdd12) v(xk.vdd12d)
 .endc
 .end

@@ -11,8 +11,8 @@ rsup vsup_in vdd12 0.5
 xbias vdd12 0 irefpin ifinepin ildo idac ifn irep itap ibuf kostep_bias
 rildo vdd12 ildo 10k
 xdac vdd12 0 idac ifn c0 c1 c2 c3 c4 vtail kostep_dac
-xring vdd12 0 vrefpin vtail irep itap p1 n1 p2 n2 p3 n3 sum vbp vx kostep_ring
-xbuffer vdd12 0 sum ibuf out kostep_buffer
+xring vdd12 0 vrefpin vtail irep itap p1 n1 p2 n2 p3 n3 sum dummy vbp vx tg1 dg1 tg2 dg2 tg3 dg3 kostep_ring
+xbuffer vdd12 0 sum dummy ibuf out kostep_buffer
 cout out 0 30f
 
 * kick the ring off its balanced operating point

@@ -6,6 +6,8 @@ import numpy as np
 
 
 RING_NODES = ["p1", "n1", "p2", "n2", "p3", "n3"]
+PAIR_GATES = ["tg1", "dg1", "tg2", "dg2", "tg3", "dg3"]
+OUT_COLUMNS = ["out", "clk_div", "ring"] + RING_NODES + ["sum", "dummy"] + PAIR_GATES + ["vdd12", "vdd12d"]
 START_COLUMNS = ["out", "ring", "clk_div", "en", "vdd12", "vx", "vbp", "vtail", "gate", "en_hv", "en_hv_b"]
 RIPPLE_START = 30e-9
 FINE_STEP = 2e-12
@@ -149,6 +151,62 @@ def smallest_swing_mvpp(nodes):
     return 1e3 * min(float(np.max(node) - np.min(node)) for node in nodes)
 
 
+def high_spans(time, value, start, stop):
+    """Rising and falling zero crossings of value between start and stop, paired as whole high spans."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    keep = (time >= start) & (time <= stop)
+    rising = rising_crossings(time[keep], value[keep], 0.0)
+    falling = rising_crossings(time[keep], -value[keep], 0.0)
+    if rising.size < 3 or falling.size < 3:
+        raise MeasureError(f"{rising.size} rising and {falling.size} falling crossings; a duty needs three of each")
+    falling = falling[falling > rising[0]]
+    count = min(rising.size - 1, falling.size)
+    if count < 2 or np.any(falling[:count] >= rising[1:count + 1]):
+        raise MeasureError("the crossings do not alternate")
+    return rising[:count + 1], falling[:count]
+
+
+def duty_pct(time, value, start, stop):
+    """Share of each whole period that value spends above zero, averaged, in percent."""
+    rising, falling = high_spans(time, value, start, stop)
+    return 100 * float(np.mean((falling - rising[:-1]) / np.diff(rising)))
+
+
+def centre_phase_deg(time, value, hz, start, stop):
+    """Phase at hz of the midpoints of value's high spans, as a circular mean, in degrees."""
+    rising, falling = high_spans(time, value, start, stop)
+    centres = 0.5 * (rising[:-1] + falling)
+    return float(np.degrees(np.angle(np.mean(np.exp(2j * np.pi * hz * centres)))))
+
+
+def spacing_error_deg(phases):
+    """Largest distance from an even spacing of the phases around the circle, in degrees."""
+    if len(phases) < 2:
+        raise MeasureError("a spacing needs two phases or more")
+    ordered = np.sort(np.mod(phases, 360.0))
+    gaps = np.diff(np.append(ordered, ordered[0] + 360.0))
+    return float(np.max(np.abs(gaps - 360.0 / len(phases))))
+
+
+def pair_figures(time, ring, sum_node, out, gates, span):
+    """The summing node's harmonics, the buffer's gain at each, and the duty and phase spacing at the pairs' gates.
+
+    gates holds each pair's tap gate minus its dummy gate.
+    """
+    start = time[-1] - span
+    keep = time >= start
+    at_sum, ring_hz = harmonics(time[keep], sum_node[keep], ring[keep])
+    at_out, _ = harmonics(time[keep], out[keep], ring[keep])
+    figures = {f"sum_h{order}_mvpp": 2e3 * at_sum[order] for order in (1, 2, 3)}
+    for order in (1, 2, 3):
+        figures[f"buffer_gain_h{order}"] = at_out[order] / at_sum[order]
+    duties = [duty_pct(time, gate, start, time[-1]) for gate in gates]
+    figures["gate_duty_min_pct"], figures["gate_duty_max_pct"] = min(duties), max(duties)
+    phases = [centre_phase_deg(time, gate, ring_hz, start, time[-1]) for gate in gates]
+    figures["tap_spacing_error_deg"] = spacing_error_deg(phases)
+    return figures
+
+
 def window_figures(time, out, ring, span):
     """Output figures over the record's last span, with the ring's frequency drift across that window."""
     start = time[-1] - span
@@ -196,13 +254,16 @@ def main(arguments):
         raise MeasureError("usage: measure.py out|ring|ripple|start|trim FILE|FOLDER")
     kind, path = arguments[0], arguments[1]
     if kind == "out":
-        time, columns = read_wrdata(path, ["out", "clk_div", "ring"] + RING_NODES)
+        time, columns = read_wrdata(path, OUT_COLUMNS)
         figures = window_figures(time, columns["out"], columns["ring"], 15e-9)
         divided = time >= time[-1] - 20e-9
         figures["div_ratio"] = 3 * frequency(time[divided], columns["ring"][divided], 0.0) / frequency(
             time[divided], columns["clk_div"][divided], 0.6)
         keep = time >= time[-1] - 15e-9
         figures["ring_swing_mvpp"] = smallest_swing_mvpp([columns[name][keep] for name in RING_NODES])
+        gates = [columns[f"tg{pair}"] - columns[f"dg{pair}"] for pair in (1, 2, 3)]
+        figures.update(pair_figures(time, columns["ring"], columns["sum"], columns["out"], gates, 15e-9))
+        figures["vdd12d_offset_mv"] = 1e3 * float(np.mean(columns["vdd12d"][keep] - columns["vdd12"][keep]))
         _print(figures)
     elif kind == "ring":
         time, columns = read_wrdata(path, ["sum", "ring"])

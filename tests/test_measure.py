@@ -238,3 +238,63 @@ def test_start_settle_time_next_to_a_coarse_stretch_fails(tmp_path, capsys):
     write_start_record(record, 105e-9, 150e-9)
     with pytest.raises(measure.MeasureError):
         measure.main(["start", str(record)])
+
+
+def square(duty, shift_deg=0.0, periods=12, points=400, hz=RING_HZ):
+    """A square wave between -1 and 1 at hz, high for duty of each period, its high span centred at shift_deg."""
+    time = np.linspace(0, periods / hz, periods * points)
+    phase = np.mod(hz * time - shift_deg / 360.0 + 0.5 * duty, 1.0)
+    return time, np.where(phase < duty, 1.0, -1.0)
+
+
+def test_duty_of_known_squares_in_either_order():
+    for duty in (0.42, 0.55):
+        time, value = square(duty)
+        assert measure.duty_pct(time, value, 0, time[-1]) == pytest.approx(100 * duty, abs=0.1)
+
+
+def test_duty_is_not_the_low_share():
+    time, value = square(0.3)
+    assert measure.duty_pct(time, -value, 0, time[-1]) == pytest.approx(70.0, abs=0.1)
+
+
+def test_centre_phase_follows_the_shift_and_its_sign():
+    for shift in (35.0, -80.0):
+        time, value = square(0.5, shift)
+        assert measure.centre_phase_deg(time, value, RING_HZ, 0, time[-1]) == pytest.approx(shift, abs=0.2)
+
+
+def test_centre_phase_ignores_the_duty():
+    time, value = square(0.4, 50.0)
+    assert measure.centre_phase_deg(time, value, RING_HZ, 0, time[-1]) == pytest.approx(50.0, abs=0.2)
+
+
+def test_spacing_error_picks_the_worst_gap_in_any_order():
+    assert measure.spacing_error_deg([0.0, 120.0, 240.0]) == pytest.approx(0.0, abs=1e-9)
+    assert measure.spacing_error_deg([0.0, 125.0, 240.0]) == pytest.approx(5.0, abs=1e-9)
+    assert measure.spacing_error_deg([240.0, -235.0, 0.0]) == pytest.approx(5.0, abs=1e-9)
+
+
+def test_one_phase_turned_half_a_turn_leaves_a_gap_of_240_degrees():
+    assert measure.spacing_error_deg([0.0, 120.0 + 180.0, 240.0]) == pytest.approx(120.0, abs=1e-9)
+
+
+def test_duty_of_a_signal_that_never_crosses_fails():
+    time, value = square(0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.duty_pct(time, value + 3.0, 0, time[-1])
+
+
+def test_pair_figures_read_the_summing_node_and_the_buffer_gain():
+    time, sum_node, ring = tones([0.002, 0.001, 0.010], periods=24)
+    out = 5 * (sum_node - 0.3) + 0.6
+    out += 0.02 * np.sin(2 * np.pi * 3 * RING_HZ * time)
+    gates = [square(0.5, shift, periods=24, points=200)[1] for shift in (0.0, 120.0, 240.0)]
+    figures = measure.pair_figures(time, ring, sum_node, out, gates, 10e-9)
+    assert figures["sum_h1_mvpp"] == pytest.approx(4.0, rel=1e-2)
+    assert figures["sum_h2_mvpp"] == pytest.approx(2.0, rel=1e-2)
+    assert figures["sum_h3_mvpp"] == pytest.approx(20.0, rel=1e-2)
+    assert figures["buffer_gain_h1"] == pytest.approx(5.0, rel=1e-2)
+    assert figures["buffer_gain_h3"] == pytest.approx(7.0, rel=1e-2)
+    assert figures["tap_spacing_error_deg"] == pytest.approx(0.0, abs=1.0)
+    assert figures["gate_duty_min_pct"] == pytest.approx(50.0, abs=0.5)

@@ -20,7 +20,7 @@ def test_core_schematics_match_their_generator(tmp_path):
         assert (tmp_path / f"kostep_{cell}.sch").read_text() == (ROOT / "xschem" / f"kostep_{cell}.sch").read_text()
 
 
-def test_combiner_and_buffer_schematics_match_their_generator(tmp_path):
-    subprocess.run([sys.executable, "combiner.py", str(tmp_path)], cwd=ROOT / "xschem" / "gen", check=True)
-    for cell in ("combiner", "buffer"):
-        assert (tmp_path / f"kostep_{cell}.sch").read_text() == (ROOT / "xschem" / f"kostep_{cell}.sch").read_text()
+@pytest.mark.parametrize("cell", ["combiner", "buffer"])
+def test_signal_path_schematic_matches_its_generator(cell, tmp_path):
+    subprocess.run([sys.executable, f"{cell}.py", str(tmp_path)], cwd=ROOT / "xschem" / "gen", check=True)
+    assert (tmp_path / f"kostep_{cell}.sch").read_text() == (ROOT / "xschem" / f"kostep_{cell}.sch").read_text()

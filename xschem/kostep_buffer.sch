@@ -4,12 +4,13 @@ K {}
 V {}
 S {}
 E {}
-T {typed out by xschem/gen/combiner.py, so edit the script and run it again} -400 -1100 0 0 0.2 0.2 {}
+T {typed out by xschem/gen/buffer.py, so edit the script and run it again} -400 -1100 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -1000 0 0 {name=p1 lab=vdd12d}
 C {devices/iopin.sym} -400 -970 0 0 {name=p2 lab=vss}
-C {devices/ipin.sym} -400 -940 0 0 {name=p3 lab=in}
-C {devices/ipin.sym} -400 -910 0 0 {name=p4 lab=ibuf}
-C {devices/opin.sym} -400 -880 0 0 {name=p5 lab=out}
+C {devices/ipin.sym} -400 -940 0 0 {name=p3 lab=sum}
+C {devices/ipin.sym} -400 -910 0 0 {name=p4 lab=dummy}
+C {devices/ipin.sym} -400 -880 0 0 {name=p5 lab=ibuf}
+C {devices/opin.sym} -400 -850 0 0 {name=p6 lab=out}
 T {bias} 0 -1100 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -1000 0 0 {name=M1 l=0.13u w=0.39u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -1030 0 1 {name=l1 lab=ibuf}
@@ -51,7 +52,7 @@ T {five common-source stages coupled through high-pass networks} 0 -700 0 0 0.3 
 T {each gate resistor returns to its own filtered bias, so that the stages cannot loop through ibuf} 0 -660 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -560 0 0 {name=C11 model=cap_cmim w=15u l=15u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -590 0 1 {name=l21 lab=gate1}
-C {devices/lab_pin.sym} 0 -530 0 1 {name=l22 lab=in}
+C {devices/lab_pin.sym} 0 -530 0 1 {name=l22 lab=sum}
 T {0.34 pF and 5 kohm: 1.9 ns, so that a step at the summing node is gone before the ring settles} 30 -570 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 200 -560 0 0 {name=R11 w=0.5u l=1.9u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 200 -590 0 1 {name=l23 lab=gate1}

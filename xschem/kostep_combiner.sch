@@ -15,6 +15,13 @@ C {devices/ipin.sym} -400 -820 0 0 {name=p7 lab=d2}
 C {devices/ipin.sym} -400 -790 0 0 {name=p8 lab=d3}
 C {devices/ipin.sym} -400 -760 0 0 {name=p9 lab=itap}
 C {devices/opin.sym} -400 -730 0 0 {name=p10 lab=sum}
+C {devices/opin.sym} -400 -700 0 0 {name=p11 lab=dummy}
+C {devices/opin.sym} -400 -670 0 0 {name=p12 lab=tg1}
+C {devices/opin.sym} -400 -640 0 0 {name=p13 lab=dg1}
+C {devices/opin.sym} -400 -610 0 0 {name=p14 lab=tg2}
+C {devices/opin.sym} -400 -580 0 0 {name=p15 lab=dg2}
+C {devices/opin.sym} -400 -550 0 0 {name=p16 lab=tg3}
+C {devices/opin.sym} -400 -520 0 0 {name=p17 lab=dg3}
 T {bias} 0 -1100 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -1000 0 0 {name=M1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -1030 0 1 {name=l1 lab=itap}
@@ -184,96 +191,96 @@ C {devices/lab_pin.sym} 3300 -410 0 1 {name=l106 lab=vss}
 T {wire} 3320 -450 0 0 0.15 0.15 {}
 T {taps on t1 t2 t3, dummy taps on d1 d2 d3} 0 -200 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -100 0 0 {name=C10 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 -130 0 1 {name=l107 lab=g1}
+C {devices/lab_pin.sym} 0 -130 0 1 {name=l107 lab=tg1}
 C {devices/lab_pin.sym} 0 -70 0 1 {name=l108 lab=f1}
 T {0.6 pF: the gate gets 88% of the follower swing} 30 -110 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 200 -100 0 0 {name=R10 w=0.5u l=0.9u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 200 -130 0 1 {name=l109 lab=g1}
+C {devices/lab_pin.sym} 200 -130 0 1 {name=l109 lab=tg1}
 C {devices/lab_pin.sym} 200 -70 0 1 {name=l110 lab=vbt}
 T {about 3 kohm: 2 ns, so that the offset the ring's start leaves on each gate is gone within 10 ns} 230 -110 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M30 l=0.2u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 70 0 1 {name=l111 lab=tapdrain}
-C {devices/lab_pin.sym} -20 100 0 0 {name=l112 lab=g1}
+C {devices/lab_pin.sym} -20 100 0 0 {name=l112 lab=tg1}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l113 lab=vss}
 C {devices/lab_pin.sym} 20 100 0 1 {name=l114 lab=vss}
 T {w=40u: wider taps give more third harmonic but lose it in the drain capacitance} 60 80 0 0 0.15 0.15 {}
 C {devices/capa.sym} 300 100 0 0 {name=C70 value=19f}
-C {devices/lab_pin.sym} 300 70 0 1 {name=l115 lab=g1}
+C {devices/lab_pin.sym} 300 70 0 1 {name=l115 lab=tg1}
 C {devices/lab_pin.sym} 300 130 0 1 {name=l116 lab=vss}
 T {wire} 320 90 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 600 -100 0 0 {name=C11 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 600 -130 0 1 {name=l117 lab=g2}
+C {devices/lab_pin.sym} 600 -130 0 1 {name=l117 lab=tg2}
 C {devices/lab_pin.sym} 600 -70 0 1 {name=l118 lab=f2}
 C {sg13g2_pr/rhigh.sym} 800 -100 0 0 {name=R11 w=0.5u l=0.9u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 800 -130 0 1 {name=l119 lab=g2}
+C {devices/lab_pin.sym} 800 -130 0 1 {name=l119 lab=tg2}
 C {devices/lab_pin.sym} 800 -70 0 1 {name=l120 lab=vbt}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=M31 l=0.2u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 70 0 1 {name=l121 lab=tapdrain}
-C {devices/lab_pin.sym} 580 100 0 0 {name=l122 lab=g2}
+C {devices/lab_pin.sym} 580 100 0 0 {name=l122 lab=tg2}
 C {devices/lab_pin.sym} 620 130 0 1 {name=l123 lab=vss}
 C {devices/lab_pin.sym} 620 100 0 1 {name=l124 lab=vss}
 C {devices/capa.sym} 900 100 0 0 {name=C71 value=19f}
-C {devices/lab_pin.sym} 900 70 0 1 {name=l125 lab=g2}
+C {devices/lab_pin.sym} 900 70 0 1 {name=l125 lab=tg2}
 C {devices/lab_pin.sym} 900 130 0 1 {name=l126 lab=vss}
 T {wire} 920 90 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 -100 0 0 {name=C12 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 -130 0 1 {name=l127 lab=g3}
+C {devices/lab_pin.sym} 1200 -130 0 1 {name=l127 lab=tg3}
 C {devices/lab_pin.sym} 1200 -70 0 1 {name=l128 lab=f3}
 C {sg13g2_pr/rhigh.sym} 1400 -100 0 0 {name=R12 w=0.5u l=0.9u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1400 -130 0 1 {name=l129 lab=g3}
+C {devices/lab_pin.sym} 1400 -130 0 1 {name=l129 lab=tg3}
 C {devices/lab_pin.sym} 1400 -70 0 1 {name=l130 lab=vbt}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=M32 l=0.2u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 70 0 1 {name=l131 lab=tapdrain}
-C {devices/lab_pin.sym} 1180 100 0 0 {name=l132 lab=g3}
+C {devices/lab_pin.sym} 1180 100 0 0 {name=l132 lab=tg3}
 C {devices/lab_pin.sym} 1220 130 0 1 {name=l133 lab=vss}
 C {devices/lab_pin.sym} 1220 100 0 1 {name=l134 lab=vss}
 C {devices/capa.sym} 1500 100 0 0 {name=C72 value=19f}
-C {devices/lab_pin.sym} 1500 70 0 1 {name=l135 lab=g3}
+C {devices/lab_pin.sym} 1500 70 0 1 {name=l135 lab=tg3}
 C {devices/lab_pin.sym} 1500 130 0 1 {name=l136 lab=vss}
 T {wire} 1520 90 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 -100 0 0 {name=C13 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1800 -130 0 1 {name=l137 lab=g4}
+C {devices/lab_pin.sym} 1800 -130 0 1 {name=l137 lab=dg1}
 C {devices/lab_pin.sym} 1800 -70 0 1 {name=l138 lab=f4}
 C {sg13g2_pr/rhigh.sym} 2000 -100 0 0 {name=R13 w=0.5u l=0.9u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 2000 -130 0 1 {name=l139 lab=g4}
+C {devices/lab_pin.sym} 2000 -130 0 1 {name=l139 lab=dg1}
 C {devices/lab_pin.sym} 2000 -70 0 1 {name=l140 lab=vbt}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 100 0 0 {name=M33 l=0.2u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 70 0 1 {name=l141 lab=dummydrain}
-C {devices/lab_pin.sym} 1780 100 0 0 {name=l142 lab=g4}
+C {devices/lab_pin.sym} 1780 100 0 0 {name=l142 lab=dg1}
 C {devices/lab_pin.sym} 1820 130 0 1 {name=l143 lab=vss}
 C {devices/lab_pin.sym} 1820 100 0 1 {name=l144 lab=vss}
 C {devices/capa.sym} 2100 100 0 0 {name=C73 value=19f}
-C {devices/lab_pin.sym} 2100 70 0 1 {name=l145 lab=g4}
+C {devices/lab_pin.sym} 2100 70 0 1 {name=l145 lab=dg1}
 C {devices/lab_pin.sym} 2100 130 0 1 {name=l146 lab=vss}
 T {wire} 2120 90 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 2400 -100 0 0 {name=C14 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2400 -130 0 1 {name=l147 lab=g5}
+C {devices/lab_pin.sym} 2400 -130 0 1 {name=l147 lab=dg2}
 C {devices/lab_pin.sym} 2400 -70 0 1 {name=l148 lab=f5}
 C {sg13g2_pr/rhigh.sym} 2600 -100 0 0 {name=R14 w=0.5u l=0.9u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 2600 -130 0 1 {name=l149 lab=g5}
+C {devices/lab_pin.sym} 2600 -130 0 1 {name=l149 lab=dg2}
 C {devices/lab_pin.sym} 2600 -70 0 1 {name=l150 lab=vbt}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 100 0 0 {name=M34 l=0.2u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2420 70 0 1 {name=l151 lab=dummydrain}
-C {devices/lab_pin.sym} 2380 100 0 0 {name=l152 lab=g5}
+C {devices/lab_pin.sym} 2380 100 0 0 {name=l152 lab=dg2}
 C {devices/lab_pin.sym} 2420 130 0 1 {name=l153 lab=vss}
 C {devices/lab_pin.sym} 2420 100 0 1 {name=l154 lab=vss}
 C {devices/capa.sym} 2700 100 0 0 {name=C74 value=19f}
-C {devices/lab_pin.sym} 2700 70 0 1 {name=l155 lab=g5}
+C {devices/lab_pin.sym} 2700 70 0 1 {name=l155 lab=dg2}
 C {devices/lab_pin.sym} 2700 130 0 1 {name=l156 lab=vss}
 T {wire} 2720 90 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 3000 -100 0 0 {name=C15 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3000 -130 0 1 {name=l157 lab=g6}
+C {devices/lab_pin.sym} 3000 -130 0 1 {name=l157 lab=dg3}
 C {devices/lab_pin.sym} 3000 -70 0 1 {name=l158 lab=f6}
 C {sg13g2_pr/rhigh.sym} 3200 -100 0 0 {name=R15 w=0.5u l=0.9u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 3200 -130 0 1 {name=l159 lab=g6}
+C {devices/lab_pin.sym} 3200 -130 0 1 {name=l159 lab=dg3}
 C {devices/lab_pin.sym} 3200 -70 0 1 {name=l160 lab=vbt}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 100 0 0 {name=M35 l=0.2u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3020 70 0 1 {name=l161 lab=dummydrain}
-C {devices/lab_pin.sym} 2980 100 0 0 {name=l162 lab=g6}
+C {devices/lab_pin.sym} 2980 100 0 0 {name=l162 lab=dg3}
 C {devices/lab_pin.sym} 3020 130 0 1 {name=l163 lab=vss}
 C {devices/lab_pin.sym} 3020 100 0 1 {name=l164 lab=vss}
 C {devices/capa.sym} 3300 100 0 0 {name=C75 value=19f}
-C {devices/lab_pin.sym} 3300 70 0 1 {name=l165 lab=g6}
+C {devices/lab_pin.sym} 3300 70 0 1 {name=l165 lab=dg3}
 C {devices/lab_pin.sym} 3300 130 0 1 {name=l166 lab=vss}
 T {wire} 3320 90 0 0 0.15 0.15 {}
 T {summing cascode and load} 0 400 0 0 0.3 0.3 {}
