@@ -18,10 +18,11 @@ ibuf vdd12d ibuf 20u
 vin drive 0 dc 0 ac 1
 einv drive_b 0 drive 0 -1
 rsum drive sum_dc 300
+csum sum_dc 0 40f
 vsum sum_dc sum 0
-csum sum 0 40f
-rdummy drive_b dummy 300
-cdummy dummy 0 40f
+rdummy drive_b dummy_dc 300
+cdummy dummy_dc 0 40f
+vdummy dummy_dc dummy 0
 vcm common 0 1.0
 rcm_sum sum common 100k
 rcm_dummy dummy common 100k
@@ -40,7 +41,8 @@ meas ac gain_2g find gain at=2e9
 meas ac gain_4g find gain at=4e9
 meas ac gain_6g find gain at=6e9
 ac lin 1 6e9 6e9
-let cin_sum_ff = imag(i(vsum))/(2*pi*6e9)*1e15
-print cin_sum_ff
+let cin_sum_ff = imag(i(vsum)/v(sum))/(2*pi*6e9)*1e15
+let cin_dummy_ff = imag(i(vdummy)/v(dummy))/(2*pi*6e9)*1e15
+print cin_sum_ff cin_dummy_ff
 .endc
 .end

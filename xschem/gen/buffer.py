@@ -6,62 +6,94 @@ from schlib import Schematic
 
 OUT = sys.argv[1] if len(sys.argv) > 1 else os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 
-BUFFER_STAGES = [
-    # width, fingers, load length, supply, note
-    ("8u", 2, "4.65u", "vfilter", "narrow, to keep capacitance off the summing node"),
-    ("14.4u", 4, "3.08u", "vfilter", "widths and loads from a search for gain at 6 GHz within the current budget"),
-    ("14.4u", 4, "2.69u", "vfilter", None),
-    ("14u", 4, "2.82u", "vdd12d", None),
-    ("15u", 4, "2.31u", "vdd12d", None),
+COMMON_SOURCE_STAGES = [
+    # stage, input, drain, width, fingers, coupling side, gate resistor length, load width, load length, note
+    (2, "drain1a", "drain2", "8.12u", 4, "10.92u", "14.7u", "1u", "2.51u",
+     "about as wide as the first stage, so its Miller input does not bottleneck the pair"),
+    (3, "drain2", "drain3", "8.49u", 4, "11.16u", "7.36u", "1u", "2.35u",
+     None),
+    (4, "drain3", "out", "12.04u", 6, "13.29u", "15.27u", "2u", "2.73u", "wider to drive the 30 fF input of the next stage"),
 ]
 
 
 def ports(sheet, names):
-    sheet.text("typed out by xschem/gen/buffer.py, so edit the script and run it again", -400, -1100)
+    sheet.text("typed out by xschem/gen/buffer.py, so edit the script and run it again", -400, -1300)
     for index, (kind, name) in enumerate(names):
-        sheet.port(kind, name, -400, -1000 + 30 * index)
+        sheet.port(kind, name, -400, -1200 + 30 * index)
 
 
 def buffer():
     s = Schematic()
     ports(s, [("iopin", "vdd12d"), ("iopin", "vss"), ("ipin", "sum"), ("ipin", "dummy"), ("ipin", "ibuf"), ("opin", "out")])
 
-    s.text("bias", 0, -1100, 0.3)
-    s.mos("lv_nmos", "M1", 0, -1000, {"D": "ibuf", "G": "ibuf", "S": "vss", "B": "vss"}, "0.39u", "0.13u", 1,
-          "51 uA/um in every stage, fast enough for gain at 6 GHz")
-    s.mim("C1", 400, -1000, "ibuf", "vss", "26u", "26u")
-    s.wire("C30", 800, -1000, "ibuf", "3f")
+    s.text("constant-gm reference", 0, -1300, 0.3)
+    s.text("every stage runs near 90 uA/um, where gm over Cgg is still rising, so its gain tracks rppd over corners",
+           0, -1260)
+    s.mos("lv_pmos", "M1", 0, -1200, {"S": "vdd12d", "G": "pbias", "D": "nbias", "B": "vdd12d"}, "4u", "0.5u", 2)
+    s.mos("lv_pmos", "M2", 400, -1200, {"S": "vdd12d", "G": "pbias", "D": "pbias", "B": "vdd12d"}, "4u", "0.5u", 2)
+    s.mos("lv_nmos", "M3", 0, -1050, {"D": "nbias", "G": "nbias", "S": "vss", "B": "vss"}, "0.64u", "0.13u", 1,
+          "60 uA at 93 uA/um, the density of every common-source stage")
+    s.mos("lv_nmos", "M4", 400, -1050, {"D": "pbias", "G": "nbias", "S": "reference", "B": "vss"}, "2.57u", "0.13u", 1,
+          "K = 4")
+    s.resistor("rppd", "R1", 600, -1050, "reference", "vss", "0.5u", "4.61u", "2.5 kohm, same material as the loads")
+    s.mim("C1", 800, -1050, "nbias", "vss", "10u", "10u")
+    s.wire("C90", 1000, -1050, "nbias", "3f")
+    s.wire("C91", 1200, -1050, "pbias", "3f")
+    s.wire("C92", 1400, -1050, "reference", "1f")
 
-    s.text("supply filter for the first three stages", 0, -850, 0.3)
-    s.text("divider current on vdd12d would reach out through the gain of the later stages", 0, -810)
-    s.resistor("rppd", "R1", 800, -850, "vdd12d", "vfilter", "10u", "1u", "26 ohm, a 40 mV drop")
-    for index in range(4):
-        s.mim("C%d" % (2 + index), 1200 + 400 * index, -850, "vfilter", "vss", "40u", "40u",
-              "9.6 pF in all, a corner near 640 MHz" if index == 0 else None)
-    s.wire("C31", 2800, -850, "vfilter", "5f")
+    s.text("start-up from ibuf", 1600, -1300, 0.3)
+    s.text("ibuf lifts its diode and M7 pulls pbias down until nbias lets M6 take the whole of ibuf", 1600, -1260)
+    s.mos("lv_nmos", "M5", 1600, -1200, {"D": "ibuf", "G": "ibuf", "S": "vss", "B": "vss"}, "0.3u", "1u", 1,
+          "weak clamp, so M6 wins once the reference runs")
+    s.mos("lv_nmos", "M6", 2000, -1200, {"D": "ibuf", "G": "nbias", "S": "vss", "B": "vss"}, "4u", "0.13u", 2,
+          "sinks several times ibuf at the reference's gate voltage")
+    s.mos("lv_nmos", "M7", 2400, -1200, {"D": "pbias", "G": "ibuf", "S": "vss", "B": "vss"}, "0.5u", "0.5u", 1)
+    s.wire("C93", 2600, -1200, "ibuf", "2f")
 
-    s.text("five common-source stages coupled through high-pass networks", 0, -700, 0.3)
-    s.text("each gate resistor returns to its own filtered bias, so that the stages cannot loop through ibuf",
-           0, -660)
-    previous = "sum"
-    for index, (width, fingers, load_length, supply, note) in enumerate(BUFFER_STAGES):
-        stage = index + 1
-        x = 800 * index
-        gate, bias = "gate%d" % stage, "bias%d" % stage
-        drain = "out" if stage == len(BUFFER_STAGES) else "drain%d" % stage
-        s.mim("C%d" % (10 + stage), x, -560, gate, previous, "15u", "15u",
-              "0.34 pF and 5 kohm: 1.9 ns, so that a step at the summing node is gone before the ring settles"
-              if stage == 1 else None)
-        s.resistor("rhigh", "R%d" % (10 + stage), x + 200, -560, gate, bias, "0.5u", "1.9u")
-        s.resistor("rhigh", "R%d" % (20 + stage), x + 200, -400, bias, "ibuf", "0.5u", "8u",
-                   "26 kohm with 0.6 pF: 16 ns" if stage == 1 else None)
-        s.mim("C%d" % (20 + stage), x + 400, -400, bias, "vss", "20u", "20u")
-        s.mos("lv_nmos", "M%d" % (10 + stage), x, -240, {"D": drain, "G": gate, "S": "vss", "B": "vss"},
+    s.text("first stage bias", 0, -900, 0.3)
+    s.mos("lv_pmos", "M8", 0, -850, {"S": "vdd12d", "G": "pbias", "D": "tail", "B": "vdd12d"}, "4u", "0.5u", 2)
+    s.mos("lv_nmos", "M9", 0, -700, {"D": "tail", "G": "tail", "S": "vss", "B": "vss"}, "1u", "0.5u", 1)
+    s.mos("lv_pmos", "M10", 400, -850, {"S": "vdd12d", "G": "pbias", "D": "bias1", "B": "vdd12d"}, "4u", "0.5u", 2)
+    s.mos("lv_nmos", "M11", 400, -700, {"D": "bias1", "G": "bias1", "S": "replica", "B": "vss"}, "0.39u", "0.13u", 1,
+          "the pair's density")
+    s.resistor("rppd", "R2", 600, -700, "replica", "vss", "0.5u", "11.79u",
+               "6.3 kohm, 0.38 V, keeping the tails above saturation")
+    s.mim("C2", 800, -700, "bias1", "vss", "10u", "10u")
+    s.wire("C94", 1000, -700, "tail", "3f")
+    s.wire("C95", 1200, -700, "bias1", "3f")
+    s.wire("C96", 1400, -700, "replica", "1f")
+
+    s.text("differential first stage", 0, -550, 0.3)
+    s.text("the source network leaves the pair about 2.8 times more gain at 6 GHz than at low frequency", 0, -510)
+    for side, gate, drain, other, source, node, x in (("a", "gate1a", "drain1a", "drain1b", "source1a", "sum", 0),
+                                                     ("b", "gate1b", "drain1b", "drain1a", "source1b", "dummy", 1200)):
+        s.mim("C1%s" % side, x, -450, gate, node, "9u", "9u", "120 fF in series with the gate, holding the input under 15 fF")
+        s.resistor("rhigh", "R1%s" % side, x + 200, -450, gate, "bias1", "0.5u", "15u")
+        s.mos("lv_nmos", "M1%s" % side, x, -300, {"D": drain, "G": gate, "S": source, "B": "vss"}, "7.59u", "0.13u", 4,
+              "input under 15 fF with neutralisation")
+        s.mos("lv_nmos", "M2%s" % side, x, -150, {"D": source, "G": "tail", "S": "vss", "B": "vss"}, "19.35u", "0.5u", 8,
+              "19 copies of the reference current")
+        s.mim("C3%s" % side, x + 400, -300, gate, other, "1.41u", "1.41u", "3 fF across, cancelling the pair's Cgd")
+        s.resistor("rppd", "R3%s" % side, x + 600, -300, "vdd12d", drain, "1u", "1.62u")
+        s.wire("C4%s" % side, x + 800, -450, gate, "2f")
+        s.wire("C5%s" % side, x + 800, -300, drain, "4f")
+        s.wire("C6%s" % side, x + 800, -150, source, "3f")
+    s.mim("C5", 2200, -300, "drain1b", "vss", "3.75u", "3.75u",
+          "stands in for the second stage on drain1a, so the neutralisation and the inputs stay equal")
+    s.resistor("rppd", "R4", 2400, -150, "source1a", "source1b", "1u", "3.34u", "0.94 kohm")
+    s.mim("C4", 2600, -150, "source1a", "source1b", "11.1u", "11.1u", "185 fF, zero near 1 GHz")
+
+    s.text("common-source stages from the reference through high-pass couplings", 0, 0, 0.3)
+    for stage, previous, drain, width, fingers, coupling, gate_length, load_width, load_length, note in COMMON_SOURCE_STAGES:
+        x = 800 * (stage - 2)
+        gate = "gate%d" % stage
+        s.mim("C%d" % (10 + stage), x, 100, gate, previous, coupling, coupling)
+        s.resistor("rhigh", "R%d" % (10 + stage), x + 200, 100, gate, "nbias", "0.5u", gate_length)
+        s.mos("lv_nmos", "M%d" % (10 + stage), x, 250, {"D": drain, "G": gate, "S": "vss", "B": "vss"},
               width, "0.13u", fingers, note)
-        s.resistor("rppd", "R%d" % (30 + stage), x + 400, -240, supply, drain, "2u", load_length)
-        s.wire("C%d" % (40 + stage), x + 200, -100, gate, "2f")
-        s.wire("C%d" % (50 + stage), x + 400, -100, drain, "4f")
-        previous = drain
+        s.resistor("rppd", "R%d" % (20 + stage), x + 400, 250, "vdd12d", drain, load_width, load_length)
+        s.wire("C%d" % (40 + stage), x + 200, 400, gate, "3f")
+        s.wire("C%d" % (50 + stage), x + 400, 400, drain, "5f" if drain == "out" else "4f")
     s.write(os.path.join(OUT, "kostep_buffer.sch"))
 
 
