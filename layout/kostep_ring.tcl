@@ -3,8 +3,8 @@
 # and nmos bulks the substrate
 
 # ring stage rows, each split at the middle gap where the ring ports rise; the right halves are
-# drawn sideways so that both outputs see the same wiring; fn and fp are the combiner's followers,
-# drawn here to keep their gate wires short, and the dummy stage's pair is shorted out of LVS
+# drawn sideways so that both outputs see the same wiring, and the dummy stage's pair is shorted
+# out of LVS
 set stage_lower {
     {m1 nmos 24 0.13 6 {outn inp tail}}
     {m6 nmos 20 0.13 4 {outn outp cross}}
@@ -15,10 +15,8 @@ set stage_lower_right {
 }
 set stage_upper {
     {m3 pmos 16.2 0.13 12 {outn vbp vdd12}}
-    {fn nmos 12 0.13 6 {vdd12 outn fn}}
 }
 set stage_upper_right {
-    {fp nmos 12 0.13 6 {vdd12 outp fp}}
     {m4 pmos 16.2 0.13 12 {outp vbp vdd12}}
 }
 
@@ -50,55 +48,59 @@ set replica_devices {
     {c2 cmim 36.5 36.5 1 {vbp vdd12}}
 }
 
-# combiner: the cascode with its load, the three taps with their coupling caps and gate
-# resistors, and the same for the three dummies; the followers sit in the stages
-set combiner_devices {
-    {r21 rppd 2 6.15 1 {vdd12 sum}}
-    {m40 nmos 20 0.13 4 {sum vcas tapdrain}}
-    {c10 cmim 20 20 1 {g1 f1}}
-    {m30 nmos 40 0.2 8 {tapdrain g1 vss}}
-    {r10 rhigh 0.5 0.9 1 {g1 vbt}}
-    {c11 cmim 20 20 1 {g2 f2}}
-    {m31 nmos 40 0.2 8 {tapdrain g2 vss}}
-    {r11 rhigh 0.5 0.9 1 {g2 vbt}}
-    {c12 cmim 20 20 1 {g3 f3}}
-    {m32 nmos 40 0.2 8 {tapdrain g3 vss}}
-    {r12 rhigh 0.5 0.9 1 {g3 vbt}}
-    {r23 rppd 2 6.15 1 {vdd12 dummy}}
-    {m41 nmos 20 0.13 4 {dummy vcas dummydrain}}
-    {c13 cmim 20 20 1 {g4 f4}}
-    {m33 nmos 40 0.2 8 {dummydrain g4 vss}}
-    {r13 rhigh 0.5 0.9 1 {g4 vbt}}
-    {c14 cmim 20 20 1 {g5 f5}}
-    {m34 nmos 40 0.2 8 {dummydrain g5 vss}}
-    {r14 rhigh 0.5 0.9 1 {g5 vbt}}
-    {c15 cmim 20 20 1 {g6 f6}}
-    {m35 nmos 40 0.2 8 {dummydrain g6 vss}}
-    {r15 rhigh 0.5 0.9 1 {g6 vbt}}
+# combiner slice, drawn once and placed under each stage; t and d are the stage outputs on the
+# tap and the dummy side, and the couplings come first, tap side left
+set slice_couplings {
+    {c10 cmim 8.2 8.2 1 {t it}}
+    {c11 cmim 8.2 8.2 1 {d id}}
+}
+set slice_upper_left {
+    {r20 rhigh 0.5 6.1 1 {it bias}}
+    {r21 rhigh 0.5 6.1 1 {id bias}}
+}
+set slice_upper_right {
+    {r10 rhigh 0.5 12 1 {vdd12 bias}}
+    {r11 rhigh 0.5 25 1 {bias vss}}
+    {r30 rppd 1 4.4 1 {vdd12 tg}}
+    {r31 rppd 1 4.4 1 {vdd12 dg}}
+}
+set slice_preamp {
+    {m10 nmos 12 0.2 4 {dg it ptail}}
+    {m11 nmos 12 0.2 4 {tg id ptail}}
+}
+set slice_pair {
+    {m30 nmos 20 0.13 8 {sum tg tail}}
+    {m31 nmos 20 0.13 8 {dummy dg tail}}
 }
 
-# follower sinks, the tap replica and the bias
-set combiner_upper {
-    {m20 nmos 15 0.5 15 {f1 itap vss}}
-    {m21 nmos 15 0.5 15 {f2 itap vss}}
-    {m22 nmos 15 0.5 15 {f3 itap vss}}
-    {m23 nmos 15 0.5 15 {f4 itap vss}}
-    {m24 nmos 15 0.5 15 {f5 itap vss}}
-    {m25 nmos 15 0.5 15 {f6 itap vss}}
-    {m1 nmos 1 0.5 1 {itap itap vss}}
-    {m2 nmos 1 0.5 1 {pdiode itap vss}}
-    {m3 pmos 2 0.5 1 {pdiode pdiode vdd12}}
-    {m4 pmos 2 0.5 1 {vbt pdiode vdd12}}
-    {r1 rhigh 0.5 1.54 1 {vdd12 vcas}}
-    {r2 rhigh 0.5 7.7 1 {vcas vss}}
-    {c1 cmim 26 26 1 {vbt vss}}
-    {c2 cmim 26 26 1 {vcas vss}}
+# tails of unit devices on itap: name, drain, units, units a device, side of the drain wires
+set tail_unit {4 1}
+set slice_tails {
+    {m20 ptail 30 10 left}
+    {m40 tail 18 9 right}
 }
-lappend combiner_upper {m5 nmos 40 0.2 8 {vbt vbt vss}}
+
+# trunk bands of the slice, and the nets that run its whole width to the next slice
+set upper_band {tg dg id it bias vdd12 vss}
+set lower_band {vss itap ptail tail}
+set slice_shared {vss vdd12 itap}
+
+# combiner parts outside the slices: the loads of the summing and dummy nodes, and the diode
+set combiner_loads {
+    {r1 rppd 6 3.43 1 {vdd12 sum}}
+    {r2 rppd 6 3.43 1 {vdd12 dummy}}
+}
+set combiner_diode {m1 nmos 4 1 1 {itap itap vss}}
+
+# each slice under the stage that drives it, with that stage's outputs on the tap and dummy side
+set slices {
+    slice1 {stage3 outn outp}
+    slice2 {stage2 outp outn}
+    slice3 {stage1 outn outp}
+}
 
 # grid and pitches in um
 set device_gap 2.5
-set slice_gap 4.0
 set stage_gap 1.5
 set trunk_pitch 1.0
 set slot_pitch 0.8
@@ -342,168 +344,6 @@ proc draw_leaf {cell_name devices} {
     return [list $trunks $right [expr {$base + $index * $trunk_pitch}]]
 }
 
-# the combiner: one slice a follower (its sink, coupling cap, tap and gate resistor) and, where
-# the order names a hub net, the cascode on that net with its load; the bias follows; every slice
-# is drawn alike, and the hub nets get wires of one length from each tap to their cascode; one
-# band of trunks, each from its first to its last pin, where a net of more than one slice or
-# group runs the whole width so that every slice sees the same trunks under its own gate and
-# follower trunks, which come last; returns the ports as net x y, the width, the height and the
-# lowest point
-proc draw_combiner {cell_name devices order} {
-    global device_gap slice_gap trunk_pitch track_pitch occupied risers
-    load $cell_name
-    set occupied {}
-    set risers {}
-
-    # groups of devices: a slice, a cascode with its load, and the bias
-    set groups {}
-    set locals {}
-    set hubs {}
-    foreach name $order {
-        set group {}
-        foreach device $devices {
-            lassign [lindex $device 5] first second third
-            if {[lindex $device 1] eq "nmos" && $third eq $name} {set group [list $device]}
-        }
-        if {[llength $group]} {
-            lappend hubs $name
-            set load [lindex $group 0 5 0]
-            foreach device $devices {
-                if {[lindex $device 1] ne "nmos" && [lindex $device 5 1] eq $load} {set group [linsert $group 0 $device]}
-            }
-        } else {
-            foreach device $devices {
-                lassign [lindex $device 5] first second third
-                if {[lindex $device 1] eq "nmos" && $first eq $name} {set sink $device}
-                if {[lindex $device 1] eq "cmim" && $second eq $name} {set cap $device; set gate $first}
-            }
-            set group [list $sink $cap]
-            foreach device $devices {
-                lassign [lindex $device 5] first second
-                if {[lindex $device 1] eq "nmos" && $second eq $gate} {lappend group $device}
-            }
-            foreach device $devices {
-                if {[lindex $device 1] eq "rhigh" && [lindex $device 5 0] eq $gate} {lappend group $device}
-            }
-            lappend locals $gate $name
-        }
-        lappend groups $group
-    }
-    set grouped [lmap device [concat {*}$groups] {lindex $device 0}]
-    lappend groups [lmap device $devices {if {[lindex $device 0] in $grouped} continue; set device}]
-
-    # one row, a gap between groups
-    set x 0.5
-    set row_top 0
-    set pins {}
-    set owners {}
-    set hub_pins {}
-    foreach group $groups {
-        foreach device $group {
-            lassign [place_device $cell_name $device $x 0] width height device_pins
-            set x [expr {$x + $width + $device_gap}]
-            set row_top [expr {max($row_top, $height)}]
-            lappend pins {*}$device_pins
-            foreach {net px py} $device_pins {dict lappend owners $net $group}
-            if {[lindex $device 5 2] in $hubs} {dict set hub_pins [lindex $device 5 2] [lrange $device_pins 1 2]}
-        }
-        set x [expr {$x + $slice_gap}]
-    }
-    set right [expr {$x - $slice_gap - $device_gap}]
-
-    # hub wires under the row, far enough down that no slice's cap or gate wiring sees them
-    set floor -9.0
-    set bottom 0
-    foreach hub $hubs {
-        set ends {}
-        foreach {net px py} $pins {
-            if {$net eq $hub} {lappend ends [list $px $py]}
-        }
-        lassign [dict get $hub_pins $hub] hub_x hub_y
-        set wires {}
-        foreach end $ends {
-            lassign $end px py
-            if {$px == $hub_x && $py == $hub_y} {continue}
-            lappend wires "$hub at [format %.2f $px] um" $px $py $hub_x $hub_y
-        }
-        set farthest [equal_wires $wires $floor 0 0.8 -1]
-        set bottom [expr {min($bottom, $farthest - 0.2)}]
-        set floor [expr {$farthest - $track_pitch}]
-    }
-    set base [expr {$row_top + 2.0}]
-
-    # ports of the shared nets at the right edge, one column a net
-    set ports {}
-    set column [expr {$right + 1.0}]
-    foreach net {itap vdd12 vss} {
-        dict set ports $net [list $column 0]
-        set column [expr {$column + 1.0}]
-    }
-    set right [expr {$column + 0.5}]
-
-    # trunk spans
-    set spans {}
-    foreach {net px py} [concat $pins [concat {*}[lmap {net point} $ports {list $net [lindex $point 0] 0}]]] {
-        if {$net in $hubs} {continue}
-        if {![dict exists $spans $net]} {dict set spans $net [list $px $px]}
-        lassign [dict get $spans $net] low high
-        dict set spans $net [list [expr {min($low, $px)}] [expr {max($high, $px)}]]
-    }
-    dict for {net span} $spans {
-        if {[llength [lsort -unique [dict get $owners $net]]] > 1 || [dict exists $ports $net]} {
-            dict set spans $net [list 0.5 [lindex $span 1]]
-        }
-    }
-
-    # a follower lands halfway between its sink and its cap, the summing node at the cascode
-    foreach {gate follower} $locals {
-        lassign [dict get $spans $follower] low high
-        dict set ports $follower [list [snap [expr {($low + $high) / 2}]] 0]
-    }
-    dict set ports sum [list [lindex [dict get $spans sum] 1] 0]
-
-    # levels: the other nets packed from the bottom, then the slices' own nets together on the
-    # level over every net that runs under any slice, so that they are the top trunks there
-    set levels {}
-    set local_level 0
-    foreach net [dict keys $spans] {
-        if {$net in $locals} {continue}
-        lassign [dict get $spans $net] low high
-        set level 0
-        while 1 {
-            set clear 1
-            foreach {other other_level} $levels {
-                lassign [dict get $spans $other] other_low other_high
-                if {$other_level == $level && $low < $other_high + 3.0 && $high > $other_low - 3.0} {set clear 0}
-            }
-            if {$clear} {break}
-            incr level
-        }
-        lappend levels $net $level
-        foreach local $locals {
-            lassign [dict get $spans $local] local_low local_high
-            if {$low < $local_high + 3.0 && $high > $local_low - 3.0} {set local_level [expr {max($local_level, $level + 1)}]}
-        }
-    }
-    foreach net $locals {lappend levels $net $local_level}
-
-    # trunks and drops
-    set top $base
-    foreach {net level} $levels {
-        set y [expr {$base + $level * $trunk_pitch}]
-        set top [expr {max($top, $y + 1.0)}]
-        lassign [dict get $spans $net] low high
-        rect metal3 [expr {$low - 0.2}] [expr {$y - 0.2}] [expr {$high + 0.2}] [expr {$y + 0.2}]
-        if {[dict exists $ports $net]} {dict set ports $net [list [lindex [dict get $ports $net] 0] $y]}
-        foreach {pin_net px py} $pins {
-            if {$pin_net ne $net} {continue}
-            riser $net $px $py $y
-            square via3 $px $y
-        }
-    }
-    return [list $ports $right $top $bottom]
-}
-
 # wire of metal4 risers from the given points to one metal5 track; every track of the cell
 # is kept in occupied so that a track laid over another one is refused
 proc track {points height {name ""}} {
@@ -552,7 +392,8 @@ proc free_level {points start} {
 # the length of the longest run at the lowest level; the whole set is raised further until every
 # track keeps the clearance from every other one it runs beside; a direction of -1 hangs the
 # tracks below the points instead, from lowest down; a weight under 1 counts a micron of run as
-# less than a micron of riser; returns the farthest level used
+# less than a micron of riser; wires named by the same first word are one net and may touch;
+# returns the farthest level used
 proc equal_wires {wires lowest label {clearance 0.8} {direction 1} {weight 1.0}} {
     global occupied track_pitch
     set longest -1e9
@@ -563,13 +404,14 @@ proc equal_wires {wires lowest label {clearance 0.8} {direction 1} {weight 1.0}}
         set length [expr {$longest + 2 * $direction * $lowest}]
         set runs {}
         foreach {name x1 y1 x2 y2} $wires {
-            lappend runs [snap [expr {$direction * ($length + $direction * ($y1 + $y2) - $weight * abs($x2 - $x1)) / 2}]] \
+            lappend runs $name [snap [expr {$direction * ($length + $direction * ($y1 + $y2) - $weight * abs($x2 - $x1)) / 2}]] \
                 [expr {min($x1, $x2) - 0.2}] [expr {max($x1, $x2) + 0.2}]
         }
         set clear 1
-        foreach {level low high} $runs {
-            foreach {other other_low other_high} $runs {
-                if {$other == $level && $other_low == $low} {continue}
+        foreach {name level low high} $runs {
+            foreach {other_name other other_low other_high} $runs {
+                if {$other_name eq $name} {continue}
+                if {[lindex $name 0] eq [lindex $other_name 0]} {continue}
                 if {abs($other - $level) < $clearance && $low < $other_high && $high > $other_low} {
                     error "wires at $level and $other um come closer than $clearance um at any height"
                 }
@@ -582,7 +424,7 @@ proc equal_wires {wires lowest label {clearance 0.8} {direction 1} {weight 1.0}}
         set lowest [expr {$lowest + $direction * $track_pitch}]
     }
     set farthest $lowest
-    foreach {name x1 y1 x2 y2} $wires {level low high} $runs {
+    foreach {name x1 y1 x2 y2} $wires {- level low high} $runs {
         track [list $x1 $y1 $x2 $y2] $level [expr {$label ? $name : ""}]
         puts [format "%s wire: %.3f um" $name [expr {abs(2 * $level - $y1 - $y2) + abs($x2 - $x1)}]]
         if {$direction * $level > $direction * $farthest} {set farthest $level}
@@ -604,14 +446,15 @@ proc riser {net x y1 y2} {
     rect metal4 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
 }
 
-# device widths, from a scratch cell that is never placed
+# device widths and heights, from a scratch cell that is never placed
 proc measure {devices} {
-    global measured
+    global measured measured_height
     load kostep_scratch
     set x 0
     foreach device $devices {
-        lassign [place_device kostep_scratch $device $x 0] width
+        lassign [place_device kostep_scratch $device $x 0] width height
         dict set measured [lindex $device 0] $width
+        dict set measured_height [lindex $device 0] $height
         set x [expr {$x + $width + 10}]
     }
 }
@@ -626,10 +469,8 @@ proc row_width {devices gap} {
 }
 
 # a ring stage, from the bottom: tail units in columns, the tail trunks, the nmos row, the signal
-# trunks and the pmos row with the followers; bias and supply ports rise at the left edge and the
-# ring ports in the gap in the middle of both rows, so that no signal trunk runs further than its
-# own pins; a follower's port is its source pin on the outer side of its device, which keeps the
-# two follower outputs about 24 um apart
+# trunks and the pmos row; bias and supply ports rise at the left edge and the ring ports in the
+# gap in the middle of both rows, so that no signal trunk runs further than its own pins
 proc draw_stage {cell_name lower lower_right upper upper_right tails} {
     global stage_gap trunk_pitch slot_pitch risers measured
     set device_gap $stage_gap
@@ -700,7 +541,7 @@ proc draw_stage {cell_name lower lower_right upper upper_right tails} {
         set base [expr {$base + $trunk_pitch}]
     }
 
-    # pmos row and followers
+    # pmos row
     set signal_top $base
     set upper_y [expr {$base + 1.0}]
     set top $upper_y
@@ -755,30 +596,209 @@ proc draw_stage {cell_name lower lower_right upper upper_right tails} {
     return [list $ports [expr {$right + 1.0}] $top $signal_top]
 }
 
+
+# a combiner slice, from the bottom: tail columns either side of the middle, where the tap and
+# dummy drains drop out of the cell, the lower trunks, the pre-amplifier and the tap pair, the
+# upper trunks, and the couplings and resistors with their tops aligned; the couplings' top
+# plates lie half the pad pitch either side of the middle, and the shared nets run the whole
+# width; returns the pins that leave the cell as net x y, the trunk heights by band and net,
+# the width and the height
+proc draw_slice {cell_name couplings upper_left upper_right preamp pair tails pad_pitch} {
+    global stage_gap trunk_pitch measured measured_height upper_band lower_band slice_shared tail_unit risers
+    set gap $stage_gap
+    set exit_clearance 1.2
+    set margin 0.6
+
+    # tails as columns of stacked devices
+    set columns {}
+    foreach tail $tails {
+        lassign $tail name drain units per side
+        set column {}
+        set index 0
+        for {set left $units} {$left > 0} {incr left -$per} {
+            set fingers [expr {min($per, $left)}]
+            lappend column [list ${name}_$index nmos [expr {[lindex $tail_unit 0] * $fingers}] [lindex $tail_unit 1] \
+                $fingers [list $drain itap vss]]
+            incr index
+        }
+        lappend columns $side $column
+    }
+    set devices [concat $couplings $upper_left $upper_right $preamp $pair]
+    foreach {side column} $columns {lappend devices {*}$column}
+    measure $devices
+    load $cell_name
+    set risers {}
+
+    # couplings, top plate tab 1.5 um in from the right edge
+    set placed {}
+    set cap_edges {}
+    foreach device $couplings offset [list [expr {-$pad_pitch / 2.0}] [expr {$pad_pitch / 2.0}]] {
+        set x [expr {$offset + 1.5 - [dict get $measured [lindex $device 0]]}]
+        lappend placed upper $device $x
+        lappend cap_edges $x [expr {$x + [dict get $measured [lindex $device 0]]}]
+    }
+    if {[lindex $cap_edges 2] - [lindex $cap_edges 1] < 0.59} {error "pad pitch $pad_pitch um is too small for the couplings"}
+    set x [lindex $cap_edges 0]
+    foreach device [lreverse $upper_left] {
+        set x [expr {$x - $gap - [dict get $measured [lindex $device 0]]}]
+        lappend placed upper $device $x
+    }
+    set x [lindex $cap_edges 3]
+    foreach device $upper_right {
+        lappend placed upper $device [expr {$x + $gap}]
+        set x [expr {$x + $gap + [dict get $measured [lindex $device 0]]}]
+    }
+
+    # tap pair around the middle, drains at half either side, pre-amplifier to its left
+    lassign $pair tap_device dummy_device
+    set tap_width [dict get $measured [lindex $tap_device 0]]
+    set half [expr {([dict get $measured [lindex $dummy_device 0]] + $gap) / 2.0}]
+    lappend placed middle $tap_device [expr {-$half - $tap_width}]
+    lappend placed middle $dummy_device [expr {$half - [dict get $measured [lindex $dummy_device 0]]}]
+    set x [expr {-$half - $tap_width}]
+    foreach device [lreverse $preamp] {
+        set x [expr {$x - $gap - [dict get $measured [lindex $device 0]]}]
+        lappend placed middle $device $x
+    }
+
+    # tail columns clear of the drain wires
+    set left_x [expr {-$half - $exit_clearance}]
+    set right_x [expr {$half + $exit_clearance}]
+    set tails_top 0
+    foreach {side column} $columns {
+        set width [dict get $measured [lindex $column 0 0]]
+        if {$side eq "left"} {
+            set x [expr {$left_x - $width}]
+            set left_x [expr {$x - $gap}]
+        } else {
+            set x $right_x
+            set right_x [expr {$x + $width + $gap}]
+        }
+        set y 0
+        foreach device $column {
+            lappend placed tails $device $x
+            set y [expr {$y + [dict get $measured_height [lindex $device 0]] + 1.5}]
+        }
+        set tails_top [expr {max($tails_top, $y - 1.5)}]
+    }
+
+    # width from the farthest device
+    set extent 0
+    foreach {row device x} $placed {
+        set extent [expr {max($extent, -$x, $x + [dict get $measured [lindex $device 0]])}]
+    }
+    set width [snap [expr {2 * ($extent + $margin)}]]
+    set middle [expr {$width / 2}]
+
+    # heights of the bands and rows
+    set trunks {}
+    set y [expr {$tails_top + 1.0}]
+    foreach net $lower_band {
+        dict set trunks "lower $net" $y
+        set y [expr {$y + $trunk_pitch}]
+    }
+    set middle_y [expr {$y + 0.5}]
+    set middle_top $middle_y
+    foreach {row device x} $placed {
+        if {$row eq "middle"} {set middle_top [expr {max($middle_top, $middle_y + [dict get $measured_height [lindex $device 0]])}]}
+    }
+    set y [expr {$middle_top + 1.0}]
+    foreach net $upper_band {
+        dict set trunks "upper $net" $y
+        set y [expr {$y + $trunk_pitch}]
+    }
+    set upper_y [expr {$y + 0.5}]
+    set top $upper_y
+    foreach {row device x} $placed {
+        if {$row eq "upper"} {set top [expr {max($top, $upper_y + [dict get $measured_height [lindex $device 0]])}]}
+    }
+
+    # devices, each pin to its band or out of the cell
+    set pins {}
+    set ports {}
+    set column_y {}
+    foreach {row device x} $placed {
+        set name [lindex $device 0]
+        switch $row {
+            upper {set y [expr {$top - [dict get $measured_height $name]}]}
+            middle {set y $middle_y}
+            tails {
+                set key [snap $x]
+                set y [expr {[dict exists $column_y $key] ? [dict get $column_y $key] : 0}]
+                dict set column_y $key [expr {$y + [dict get $measured_height $name] + 1.5}]
+            }
+        }
+        lassign [place_device $cell_name $device [expr {$x + $middle}] $y] - - device_pins
+        foreach {net px py} $device_pins {
+            if {$row ne "tails" && "upper $net" in [dict keys $trunks]} {
+                lappend pins "upper $net" $px $py
+            } elseif {$row ne "upper" && "lower $net" in [dict keys $trunks]} {
+                lappend pins "lower $net" $px $py
+            } else {
+                dict set ports $net [list $px $py]
+                if {[lindex $device 1] eq "cmim"} {square metal4 $px $py 0.2}
+            }
+        }
+    }
+
+    # trunks from their first to their last pin, shared nets across the cell
+    dict for {key y} $trunks {
+        set xs [lmap {pin px py} $pins {if {$pin ne $key} continue; set px}]
+        if {[lindex $key 1] in $slice_shared} {
+            set low 0.2
+            set high [expr {$width - 0.2}]
+        } else {
+            set low [tcl::mathfunc::min {*}$xs]
+            set high [tcl::mathfunc::max {*}$xs]
+        }
+        rect metal3 [expr {$low - 0.2}] [expr {$y - 0.2}] [expr {$high + 0.2}] [expr {$y + 0.2}]
+        puts [format "slice %s trunk: %.3f um" $key [expr {$high - $low + 0.4}]]
+        dict set ports $key [list [expr {$low + 0.3}] $y]
+    }
+
+    # drops, one line for the pins of a net above each other
+    set drops {}
+    foreach {key px py} $pins {
+        set y [dict get $trunks $key]
+        set drop "$key [snap $px]"
+        if {![dict exists $drops $drop]} {dict set drops $drop [list $y $y]}
+        lassign [dict get $drops $drop] low high
+        dict set drops $drop [list [expr {min($low, $py)}] [expr {max($high, $py)}]]
+    }
+    dict for {drop span} $drops {
+        lassign $drop band net px
+        riser $net $px {*}$span
+        square via3 $px [dict get $trunks "$band $net"]
+    }
+    return [list $ports $width $top]
+}
+
 # leaf cells
 set stage [draw_stage kostep_stage $stage_lower $stage_lower_right $stage_upper $stage_upper_right $stage_tails]
 set leaf(kostep_stage) [list {} {*}[lrange $stage 1 2]]
 set leaf(kostep_replica) [draw_leaf kostep_replica $replica_devices]
 
-# followers by stage; the slices take the order that keeps the follower tracks 9 um apart
-# with the shortest wires, and each cascode sits among its own taps
-set followers {f3 {stage1 fn} f6 {stage1 fp} f5 {stage2 fn} f2 {stage2 fp} f1 {stage3 fn} f4 {stage3 fp}}
-set leaf(kostep_combiner) [draw_combiner kostep_combiner [concat $combiner_devices $combiner_upper] \
-    {f3 f1 tapdrain f2 f5 f6 dummydrain f4}]
+# the couplings' top plates are as far apart as the stage's output ports plus the height between
+# their trunks, so that the wire from the lower port jogs by exactly that height
+lassign [dict get [lindex $stage 0] outp] outp_x outp_y
+lassign [dict get [lindex $stage 0] outn] outn_x outn_y
+if {$outn_x <= $outp_x || $outn_y >= $outp_y} {error "the slice expects outn right of and below outp"}
+set pad_pitch [expr {$outn_x - $outp_x + $outp_y - $outn_y}]
+lassign [draw_slice kostep_slice $slice_couplings $slice_upper_left $slice_upper_right $slice_preamp $slice_pair \
+    $slice_tails $pad_pitch] slice_ports slice_width slice_height
 
-# row: replica, three stages, dummy stage, combiner; the combiner is lifted by the depth of its
-# hub wires, which brings its follower ports closer to the follower tracks
+# row: replica, three stages, dummy stage; the stage pitch leaves room for a slice under each
 load kostep_ring
 set occupied {}
+set risers {}
+set stage_spacing [expr {max(0.5, $slice_width + 1.0 - [lindex $leaf(kostep_stage) 1])}]
 set x 0
 set places {}
-set lift(kostep_combiner) [snap [expr {-[lindex $leaf(kostep_combiner) 3]}]]
-foreach {instance cell_name gap} {replica kostep_replica 2.0 stage1 kostep_stage 0.5 stage2 kostep_stage 0.5 \
-        stage3 kostep_stage 0.5 dummy kostep_stage 5.0 combiner kostep_combiner 0} {
-    set y [expr {[info exists lift($cell_name)] ? $lift($cell_name) : 0}]
-    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+foreach {instance cell_name gap} [list replica kostep_replica 2.0 stage1 kostep_stage $stage_spacing \
+        stage2 kostep_stage $stage_spacing stage3 kostep_stage $stage_spacing dummy kostep_stage 0] {
+    box values [snap $x]um 0um [snap $x]um 0um
     getcell $cell_name child 0 0
-    dict set places $instance [list $x $y $cell_name]
+    dict set places $instance [list $x 0 $cell_name]
     set x [expr {$x + [lindex $leaf($cell_name) 1] + $gap}]
 }
 set stage_pitch [expr {[lindex [dict get $places stage2] 0] - [lindex [dict get $places stage1] 0]}]
@@ -789,8 +809,6 @@ proc port_point {instance net} {
     lassign [dict get $places $instance] x y0 cell_name
     if {$cell_name eq "kostep_stage"} {
         lassign [dict get [lindex $stage 0] $net] port_x y
-    } elseif {$cell_name eq "kostep_combiner"} {
-        lassign [dict get [lindex $leaf($cell_name) 0] $net] port_x y
     } else {
         lassign [dict get [lindex $leaf($cell_name) 0] $net] y port_x
     }
@@ -815,12 +833,12 @@ foreach {instance place} $places {
 }
 set stages {stage1 stage2 stage3}
 set shared [list \
-    vdd12 [list {replica vdd12} {combiner vdd12} {*}[lmap s $stages {list $s vdd12}]] \
+    vdd12 [list {replica vdd12} {*}[lmap s $stages {list $s vdd12}]] \
     vtail [list {replica vtail} {*}[lmap s $stages {list $s vtail}]] \
     vbp [list {replica vbp} {replica fb} {*}[lmap s $stages {list $s vbp}]] \
-    vref {{replica vref}} irep {{replica irep}} vx {{replica vx}} itap {{combiner itap}}]
-set vss_points [list {replica vss} {combiner vss} {*}[lmap s $stages {list $s vss}]]
-foreach net {vss vtail tail cross vdd12 vbp inp outn fn fp outp inn} {lappend vss_points [list dummy $net]}
+    vref {{replica vref}} irep {{replica irep}} vx {{replica vx}}]
+set vss_points [list {replica vss} {*}[lmap s $stages {list $s vss}]]
+foreach net {vss vtail tail cross vdd12 vbp inp outn outp inn} {lappend vss_points [list dummy $net]}
 lappend shared vss $vss_points
 set levels {}
 foreach {net members} $shared {
@@ -830,36 +848,153 @@ foreach {net members} $shared {
     track $points [dict get $levels $net] $net
 }
 
-# a vss shield at the least spacing beside each follower riser, on the side of its stage's ring
-# risers, from the top of the stage, where the follower's own gate riser stops, to the last ring
-# track; no follower then sees the ring risers, whose lengths differ from stage to stage, and the
-# ring risers see about as much as before; it lands on the vss track
-dict for {net ends} $followers {
-    lassign [port_point {*}$ends] x y
-    lassign [dict get $places [lindex $ends 0]] stage_x
-    set middle [expr {$stage_x + [lindex $leaf(kostep_stage) 1] / 2}]
-    set shield_x [expr {$x + ($middle > $x ? 0.8 : -0.8)}]
-    set shield_top [expr {max($ring_top + 1.0, [dict get $levels vss] + 0.15)}]
-    rect metal4 [expr {$shield_x - 0.15}] [expr {[lindex $leaf(kostep_stage) 2] + 0.3}] [expr {$shield_x + 0.15}] $shield_top
-    square via4 $shield_x [dict get $levels vss]
+# slices under their stages, drawn sideways where the tap side is outn; the middle sits half a
+# pad pitch right of outp, or further right where the supply spines at the stage's left edge
+# need the room
+lassign [dict get [lindex $stage 0] vss] vss_slot
+lassign [dict get [lindex $stage 0] vdd12] vdd12_slot
+set spine_width 0.8
+set slice_middle [expr {max($outp_x + $pad_pitch / 2.0, max($vss_slot, $vdd12_slot) + $spine_width / 2 + 1.0 + $slice_width / 2)}]
+set slice_y [snap [expr {-2.0 - $slice_height}]]
+set slice_places {}
+foreach {instance members} $slices {
+    lassign $members stage_name tap_port
+    set x [snap [expr {[lindex [dict get $places $stage_name] 0] + $slice_middle - $slice_width / 2}]]
+    box values ${x}um ${slice_y}um ${x}um ${slice_y}um
+    getcell kostep_slice child 0 0
+    identify $instance
+    set mirrored [expr {$tap_port ne "outp"}]
+    if {$mirrored} {sideways}
+    select clear
+    dict set slice_places $instance [list $x $slice_y $mirrored]
 }
 
-# the summing node is labelled on its own trunk, clear of every follower wire
-lassign [port_point combiner sum] x y
-rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] $x [expr {$y + 0.2}]
-box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
-label sum c metal3
+proc slice_point {instance net} {
+    global slice_places slice_ports slice_width
+    lassign [dict get $slice_places $instance] x0 y0 mirrored
+    lassign [dict get $slice_ports $net] x y
+    if {$mirrored} {set x [expr {$slice_width - $x}]}
+    return [list [expr {$x0 + $x}] [expr {$y0 + $y}]]
+}
+
+# drive wires on metal5, down from a via just under each output port to the top plate; the one
+# from the lower port jogs so that both are of one length
+foreach {instance members} $slices {
+    lassign $members stage_name tap_port dummy_port
+    foreach {net port} [list t $tap_port d $dummy_port] {
+        lassign [port_point $stage_name $port] x1 y1
+        lassign [slice_point $instance $net] x2 y2
+        rect metal4 [expr {$x1 - 0.15}] [expr {$y1 - 0.75}] [expr {$x1 + 0.15}] $y1
+        set y1 [expr {$y1 - 0.6}]
+        square via4 $x1 $y1
+        rect metal5 [expr {$x1 - 0.2}] [expr {$y2 - 0.2}] [expr {$x1 + 0.2}] [expr {$y1 + 0.2}]
+        rect metal5 [expr {min($x1, $x2) - 0.2}] [expr {$y2 - 0.2}] [expr {max($x1, $x2) + 0.2}] [expr {$y2 + 0.2}]
+        puts [format "%s %s drive wire: %.3f um" $instance $net [expr {$y1 - $y2 + abs($x2 - $x1)}]]
+    }
+}
+
+# slices side by side, their shared trunks joined
+set order [lsort -real -index 1 [lmap {instance place} $slice_places {list $instance [lindex $place 0]}]]
+set trunk_keys [lmap key [dict keys $slice_ports] {if {[lindex $key 1] ni $slice_shared} continue; set key}]
+foreach left [lrange $order 0 end-1] right [lrange $order 1 end] {
+    set x1 [expr {[lindex $left 1] + $slice_width}]
+    set x2 [lindex $right 1]
+    foreach key $trunk_keys {
+        set y [expr {$slice_y + [lindex [dict get $slice_ports $key] 1]}]
+        rect metal3 [expr {$x1 - 0.2}] [expr {$y - 0.2}] [expr {$x2 + 0.2}] [expr {$y + 0.2}]
+    }
+}
+
+# supply spines from stage 1's vss and vdd12 ports down its left edge, which no device reaches
+set first [lindex $order 0 1]
+set last [expr {[lindex $order end 1] + $slice_width}]
+lassign [port_point stage1 vss] vss_x vss_top
+lassign [port_point stage1 vdd12] vdd12_x vdd12_top
+set load_track [expr {$slice_y - 1.5}]
+foreach key $trunk_keys {
+    set net [lindex $key 1]
+    if {$net ni {vss vdd12}} continue
+    set y [expr {$slice_y + [lindex [dict get $slice_ports $key] 1]}]
+    set spine_x [set ${net}_x]
+    rect metal3 [expr {$spine_x - 0.2}] [expr {$y - 0.2}] [expr {$first + 0.2}] [expr {$y + 0.2}]
+    square via3 $spine_x $y
+    dict lappend spine_ends $net $y
+}
+set half_spine [expr {$spine_width / 2}]
+rect metal4 [expr {$vss_x - $half_spine}] [tcl::mathfunc::min {*}[dict get $spine_ends vss]] [expr {$vss_x + $half_spine}] $vss_top
+rect metal4 [expr {$vdd12_x - $half_spine}] $load_track [expr {$vdd12_x + $half_spine}] $vdd12_top
+
+# tail diode right of the last slice, under the itap and vss trunks carried on to it
+set itap_y [expr {$slice_y + [lindex [dict get $slice_ports "lower itap"] 1]}]
+set lower_vss_y [expr {$slice_y + [lindex [dict get $slice_ports "lower vss"] 1]}]
+set diode_x [expr {$last + 1.5}]
+measure [list $combiner_diode]
+load kostep_ring
+set diode_y [expr {min($itap_y, $lower_vss_y) - 1.0 - [dict get $measured_height [lindex $combiner_diode 0]]}]
+lassign [place_device kostep_ring $combiner_diode $diode_x $diode_y] diode_width - diode_pins
+set end [expr {$diode_x + $diode_width + 0.5}]
+foreach y [list $itap_y $lower_vss_y] {
+    rect metal3 [expr {$last - 0.2}] [expr {$y - 0.2}] $end [expr {$y + 0.2}]
+}
+foreach {net px py} $diode_pins {
+    set y [expr {$net eq "itap" ? $itap_y : $lower_vss_y}]
+    riser $net $px $py $y
+    square via3 $px $y
+}
+rect metal3 [expr {$end - 0.4}] [expr {$itap_y - 0.2}] $end [expr {$itap_y + 0.2}]
+box values [snap [expr {$end - 0.2}]]um [snap $itap_y]um [snap [expr {$end - 0.2}]]um [snap $itap_y]um
+label itap c metal3
 port make
 
-# follower outputs to their coupling caps over the shared tracks, in wires of one capacitance;
-# every track is kept 9 um from any other, outside the 8 um reach of Magic's coupling
-# extraction; the kit's extraction rules give a lone metal5 run 57.9 aF/um and a metal4 riser
-# 60.9 aF/um, so a micron of run counts as 0.951 of a riser
-set wires {}
-dict for {net ends} $followers {
-    lappend wires $net {*}[port_point {*}$ends] {*}[port_point combiner $net]
+# summing and dummy loads under the middle slice, clear of its drain wires; the summing load sits
+# 2 um higher so that no summing wire runs at the height of a dummy wire beside it
+lassign [lindex $order 1] middle_slice middle_x
+set center [expr {$middle_x + $slice_width / 2}]
+lassign [slice_point $middle_slice sum] sum_x
+set offset [expr {abs($sum_x - $center) + 1.7}]
+measure $combiner_loads
+load kostep_ring
+set load_pins {}
+set supply_points [list $vdd12_x [tcl::mathfunc::min {*}[dict get $spine_ends vdd12]]]
+foreach device $combiner_loads x [list [expr {$center - $offset - [dict get $measured r1]}] [expr {$center + $offset}]] \
+        flip {0 1} lift {2.0 0} {
+    set y [expr {$load_track - 1.5 - 2.0 - [dict get $measured_height [lindex $device 0]] + $lift}]
+    lassign [place_device kostep_ring $device $x $y $flip] - - pins
+    foreach {net px py} $pins {
+        if {$net eq "vdd12"} {lappend supply_points $px $py} else {dict set load_pins $net [list $px $py]}
+    }
 }
-equal_wires $wires [expr {max($height, $ring_top + 5.0)}] 0 9.0 1 0.951
+track $supply_points $load_track
+
+# tap and dummy drains to their loads in wires of one length and layer, hung under the loads
+set wires {}
+set lowest 0
+foreach {instance members} $slices {
+    foreach net {sum dummy} {
+        lassign [dict get $load_pins $net] x2 y2
+        lappend wires "$net $instance" {*}[slice_point $instance $net] $x2 $y2
+        set lowest [expr {min($lowest, $y2 - 1.5)}]
+    }
+}
+equal_wires $wires $lowest 0 0.8 -1
+foreach net {sum dummy} {
+    lassign [dict get $load_pins $net] x y
+    box values [snap $x]um [snap [expr {$y - 0.5}]]um [snap $x]um [snap [expr {$y - 0.5}]]um
+    label $net c metal4
+    port make
+}
+
+# the pair gates are ports for the benches' probes
+foreach {instance members} $slices {
+    set index [string range $instance end end]
+    foreach net {tg dg} {
+        lassign [slice_point $instance "upper $net"] x y
+        square metal3 $x $y 0.2
+        box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+        label $net$index c metal3
+        port make
+    }
+}
 
 save kostep_ring
 gds write kostep_ring.gds
