@@ -74,6 +74,7 @@ set slice_pair {
 }
 
 # tails of unit devices on itap: name, drain, units, units a device, side of the drain wires
+# they stand on
 set tail_unit {4 1}
 set slice_tails {
     {m20 ptail 30 10 left}
@@ -598,12 +599,11 @@ proc draw_stage {cell_name lower lower_right upper upper_right tails} {
 
 
 # a combiner slice, from the bottom: tail columns either side of the middle, where the tap and
-# dummy drains drop out of the cell, the lower trunks, the pre-amplifier and the tap pair, the
-# upper trunks, and the couplings and resistors with their tops aligned; the couplings' top
-# plates lie half the pad pitch either side of the middle, and the shared nets run the whole
-# width; returns the pins that leave the cell as net x y, the trunk heights by band and net,
-# the width and the height
-proc draw_slice {cell_name couplings upper_left upper_right preamp pair tails pad_pitch} {
+# dummy drains leave the cell, the lower trunks, the pre-amplifier and tap pair, the upper
+# trunks, and the couplings and resistors aligned at the top; the couplings' top plates lie
+# symmetrically about the middle, so a slice drawn sideways offers them at the same places;
+# returns the pins and trunk ends as net x y, the width and the height
+proc draw_slice {cell_name couplings upper_left upper_right preamp pair tails} {
     global stage_gap trunk_pitch measured measured_height upper_band lower_band slice_shared tail_unit risers
     set gap $stage_gap
     set exit_clearance 1.2
@@ -629,7 +629,8 @@ proc draw_slice {cell_name couplings upper_left upper_right preamp pair tails pa
     load $cell_name
     set risers {}
 
-    # couplings, top plate tab 1.5 um in from the right edge
+    # couplings 0.6 um apart, top plate tab 1.5 um in from the right edge
+    set pad_pitch [expr {[dict get $measured [lindex $couplings 1 0]] + 0.6}]
     set placed {}
     set cap_edges {}
     foreach device $couplings offset [list [expr {-$pad_pitch / 2.0}] [expr {$pad_pitch / 2.0}]] {
@@ -637,7 +638,6 @@ proc draw_slice {cell_name couplings upper_left upper_right preamp pair tails pa
         lappend placed upper $device $x
         lappend cap_edges $x [expr {$x + [dict get $measured [lindex $device 0]]}]
     }
-    if {[lindex $cap_edges 2] - [lindex $cap_edges 1] < 0.59} {error "pad pitch $pad_pitch um is too small for the couplings"}
     set x [lindex $cap_edges 0]
     foreach device [lreverse $upper_left] {
         set x [expr {$x - $gap - [dict get $measured [lindex $device 0]]}]
@@ -776,16 +776,11 @@ proc draw_slice {cell_name couplings upper_left upper_right preamp pair tails pa
 # leaf cells
 set stage [draw_stage kostep_stage $stage_lower $stage_lower_right $stage_upper $stage_upper_right $stage_tails]
 set leaf(kostep_stage) [list {} {*}[lrange $stage 1 2]]
+set stage_risers $risers
 set leaf(kostep_replica) [draw_leaf kostep_replica $replica_devices]
 
-# the couplings' top plates are as far apart as the stage's output ports plus the height between
-# their trunks, so that the wire from the lower port jogs by exactly that height
-lassign [dict get [lindex $stage 0] outp] outp_x outp_y
-lassign [dict get [lindex $stage 0] outn] outn_x outn_y
-if {$outn_x <= $outp_x || $outn_y >= $outp_y} {error "the slice expects outn right of and below outp"}
-set pad_pitch [expr {$outn_x - $outp_x + $outp_y - $outn_y}]
 lassign [draw_slice kostep_slice $slice_couplings $slice_upper_left $slice_upper_right $slice_preamp $slice_pair \
-    $slice_tails $pad_pitch] slice_ports slice_width slice_height
+    $slice_tails] slice_ports slice_width slice_height
 
 # row: replica, three stages, dummy stage; the stage pitch leaves room for a slice under each
 load kostep_ring
@@ -823,7 +818,7 @@ foreach {net ends} {p2 {stage1 outp stage2 inp} n2 {stage1 outn stage2 inn} p3 {
     lassign $ends from from_port to to_port
     lappend wires $net {*}[port_point $from $from_port] {*}[port_point $to $to_port]
 }
-set ring_top [equal_wires $wires [expr {[lindex $stage 3] + 1.0}] 1]
+equal_wires $wires [expr {[lindex $stage 3] + 1.0}] 1
 
 # shared nets over every cell
 set height 0
@@ -848,13 +843,49 @@ foreach {net members} $shared {
     track $points [dict get $levels $net] $net
 }
 
-# slices under their stages, drawn sideways where the tap side is outn; the middle sits half a
-# pad pitch right of outp, or further right where the supply spines at the stage's left edge
-# need the room
+# first x at or right of x that keeps 1.5 um from every metal4 line of the stage under top
+proc clear_x {x top} {
+    global stage_risers
+    set moved 1
+    while {$moved} {
+        set moved 0
+        foreach {net other low high} $stage_risers {
+            if {$low < $top && abs($other - $x) < 1.5} {
+                set x [expr {$other + 1.5}]
+                set moved 1
+            }
+        }
+    }
+    return [snap $x]
+}
+
+# drive wires drop from a via 0.6 um under each output port, run down at a place clear of the
+# stage's tail columns and end on the top plate below, outp's on the left one; the slice middle
+# is the first one right of the supply spines at which both wires are of one length
+set spine_width 1.2
+set via_drop 0.6
 lassign [dict get [lindex $stage 0] vss] vss_slot
 lassign [dict get [lindex $stage 0] vdd12] vdd12_slot
-set spine_width 0.8
-set slice_middle [expr {max($outp_x + $pad_pitch / 2.0, max($vss_slot, $vdd12_slot) + $spine_width / 2 + 1.0 + $slice_width / 2)}]
+set pad_half [expr {([lindex [dict get $slice_ports d] 0] - [lindex [dict get $slice_ports t] 0]) / 2}]
+set drops {}
+foreach port {outp outn} {
+    lassign [dict get [lindex $stage 0] $port] x y
+    dict set drops $port [list $x [expr {$y - $via_drop}] [clear_x $x $y]]
+}
+set slice_middle [expr {max($vss_slot, $vdd12_slot) + $spine_width / 2 + 1.0 + $slice_width / 2}]
+for {set step 0} {1} {incr step} {
+    if {$step > 4000} {error "no slice middle gives drive wires of one length"}
+    set lengths {}
+    foreach port {outp outn} pad [list [expr {$slice_middle - $pad_half}] [expr {$slice_middle + $pad_half}]] {
+        lassign [dict get $drops $port] x y run
+        lappend lengths [expr {abs($run - $x) + $y + abs($pad - $run)}]
+    }
+    if {abs([lindex $lengths 0] - [lindex $lengths 1]) < 0.003} break
+    set slice_middle [expr {$slice_middle + 0.005}]
+}
+set slice_middle [snap $slice_middle]
+
+# slices under their stages, drawn sideways where the tap side is outn
 set slice_y [snap [expr {-2.0 - $slice_height}]]
 set slice_places {}
 foreach {instance members} $slices {
@@ -877,19 +908,20 @@ proc slice_point {instance net} {
     return [list [expr {$x0 + $x}] [expr {$y0 + $y}]]
 }
 
-# drive wires on metal5, down from a via just under each output port to the top plate; the one
-# from the lower port jogs so that both are of one length
+# drive wires on metal5
 foreach {instance members} $slices {
     lassign $members stage_name tap_port dummy_port
     foreach {net port} [list t $tap_port d $dummy_port] {
         lassign [port_point $stage_name $port] x1 y1
         lassign [slice_point $instance $net] x2 y2
-        rect metal4 [expr {$x1 - 0.15}] [expr {$y1 - 0.75}] [expr {$x1 + 0.15}] $y1
-        set y1 [expr {$y1 - 0.6}]
+        set run [expr {[lindex [dict get $places $stage_name] 0] + [lindex [dict get $drops $port] 2]}]
+        rect metal4 [expr {$x1 - 0.15}] [expr {$y1 - $via_drop - 0.15}] [expr {$x1 + 0.15}] $y1
+        set y1 [expr {$y1 - $via_drop}]
         square via4 $x1 $y1
-        rect metal5 [expr {$x1 - 0.2}] [expr {$y2 - 0.2}] [expr {$x1 + 0.2}] [expr {$y1 + 0.2}]
-        rect metal5 [expr {min($x1, $x2) - 0.2}] [expr {$y2 - 0.2}] [expr {max($x1, $x2) + 0.2}] [expr {$y2 + 0.2}]
-        puts [format "%s %s drive wire: %.3f um" $instance $net [expr {$y1 - $y2 + abs($x2 - $x1)}]]
+        rect metal5 [expr {min($x1, $run) - 0.2}] [expr {$y1 - 0.2}] [expr {max($x1, $run) + 0.2}] [expr {$y1 + 0.2}]
+        rect metal5 [expr {$run - 0.2}] [expr {$y2 - 0.2}] [expr {$run + 0.2}] [expr {$y1 + 0.2}]
+        rect metal5 [expr {min($run, $x2) - 0.2}] [expr {$y2 - 0.2}] [expr {max($run, $x2) + 0.2}] [expr {$y2 + 0.2}]
+        puts [format "%s %s drive wire: %.3f um" $instance $net [expr {abs($run - $x1) + $y1 - $y2 + abs($x2 - $run)}]]
     }
 }
 
@@ -956,7 +988,7 @@ measure $combiner_loads
 load kostep_ring
 set load_pins {}
 set supply_points [list $vdd12_x [tcl::mathfunc::min {*}[dict get $spine_ends vdd12]]]
-foreach device $combiner_loads x [list [expr {$center - $offset - [dict get $measured r1]}] [expr {$center + $offset}]] \
+foreach device $combiner_loads x [list [expr {$center - $offset - [dict get $measured [lindex $combiner_loads 0 0]]}] [expr {$center + $offset}]] \
         flip {0 1} lift {2.0 0} {
     set y [expr {$load_track - 1.5 - 2.0 - [dict get $measured_height [lindex $device 0]] + $lift}]
     lassign [place_device kostep_ring $device $x $y $flip] - - pins
@@ -986,7 +1018,7 @@ foreach net {sum dummy} {
 
 # the pair gates are ports for the benches' probes
 foreach {instance members} $slices {
-    set index [string range $instance end end]
+    set index [string trimleft $instance slice]
     foreach net {tg dg} {
         lassign [slice_point $instance "upper $net"] x y
         square metal3 $x $y 0.2
