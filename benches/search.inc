@@ -1,5 +1,5 @@
 * binary search over code, msb first: a ring above 6.0 GHz clears the bit
-* the ring runs fast while its swing still grows, so each code is measured over ten periods from 10 ns
+* each code is measured over ten periods from search_from, which the deck sets past the ring's growth
 * each run is kept, so that the found and next codes are judged and written from the search's own runs
 set found = 0
 set bit = 16
@@ -10,8 +10,8 @@ while $bit >= 1
   reset
   run
   let ring = v(xk.xcore.p1)-v(xk.xcore.n1)
-  meas tran search_ta when ring=0 rise=1 from=10n
-  meas tran search_tb when ring=0 rise=11 from=10n
+  meas tran search_ta when ring=0 rise=1 from=$search_from
+  meas tran search_tb when ring=0 rise=11 from=$search_from
   let search_miss = abs(30/(search_tb-search_ta)-6e9)
   if 30/(search_tb-search_ta) <= 6e9
     set found = $trial
@@ -31,8 +31,8 @@ if $?found_plot eq 0
   reset
   run
   let ring = v(xk.xcore.p1)-v(xk.xcore.n1)
-  meas tran search_ta when ring=0 rise=1 from=10n
-  meas tran search_tb when ring=0 rise=11 from=10n
+  meas tran search_ta when ring=0 rise=1 from=$search_from
+  meas tran search_tb when ring=0 rise=11 from=$search_from
   let search_miss = abs(30/(search_tb-search_ta)-6e9)
   set found_plot = $curplot
   set found_miss = $&search_miss

@@ -23,6 +23,9 @@ vdriven driven 0 dc 0 ac -0.5
 cdrivep p1 drivep 1T
 cdriven n1 driven 1T
 
+* a guess at the rails and the bias, without which the operating point fails at some corners
+.nodeset v(vdd12)=1.19 v(vdd12d)=1.2 v(xcore.vbp)=0.3 v(xcore.vtail)=0.5
+
 .control
 op
 let ring_cm_v = (v(p1x)+v(n1x))/2

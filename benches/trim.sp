@@ -11,6 +11,7 @@ ren en_in en 1k
 .tran 2p 24n
 
 .control
+set search_from = 10n
 .include search.inc
 echo trim_code = $code
 

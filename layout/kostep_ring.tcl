@@ -51,8 +51,8 @@ set replica_devices {
 # combiner slice, drawn once and placed under each stage; t and d are the stage outputs on the
 # tap and the dummy side, and the couplings come first, tap side left
 set slice_couplings {
-    {c10 cmim 8.2 8.2 1 {t it}}
-    {c11 cmim 8.2 8.2 1 {d id}}
+    {c10 cmim 8.2 16.1 1 {t it}}
+    {c11 cmim 8.2 16.1 1 {d id}}
 }
 set slice_upper_left {
     {r20 rhigh 0.5 6.1 1 {it bias}}
@@ -61,8 +61,8 @@ set slice_upper_left {
 set slice_upper_right {
     {r10 rhigh 0.5 12 1 {vdd12 bias}}
     {r11 rhigh 0.5 25 1 {bias vss}}
-    {r30 rppd 1 4.4 1 {vdd12 tg}}
-    {r31 rppd 1 4.4 1 {vdd12 dg}}
+    {r30 rppd 1 4.2 1 {vdd12 tg}}
+    {r31 rppd 1 4.2 1 {vdd12 dg}}
 }
 set slice_preamp {
     {m10 nmos 12 0.2 4 {dg it ptail}}
@@ -77,8 +77,8 @@ set slice_pair {
 # they stand on
 set tail_unit {4 1}
 set slice_tails {
-    {m20 ptail 30 10 left}
-    {m40 tail 18 9 right}
+    {m20 ptail 40 10 left}
+    {m40 tail 27 9 right}
 }
 
 # trunk bands of the slice, and the nets that run its whole width to the next slice
@@ -88,8 +88,8 @@ set slice_shared {vss vdd12 itap}
 
 # combiner parts outside the slices: the loads of the summing and dummy nodes, and the diode
 set combiner_loads {
-    {r1 rppd 6 3.43 1 {vdd12 sum}}
-    {r2 rppd 6 3.43 1 {vdd12 dummy}}
+    {r1 rppd 6 6.6 1 {vdd12 sum}}
+    {r2 rppd 6 6.6 1 {vdd12 dummy}}
 }
 set combiner_diode {m1 nmos 4 1 1 {itap itap vss}}
 

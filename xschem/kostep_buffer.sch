@@ -143,7 +143,7 @@ C {sg13g2_pr/cap_cmim.sym} 400 -300 0 0 {name=C3a model=cap_cmim w=1.41u l=1.41u
 C {devices/lab_pin.sym} 400 -330 0 1 {name=l79 lab=gate1a}
 C {devices/lab_pin.sym} 400 -270 0 1 {name=l80 lab=drain1b}
 T {3 fF across, cancelling the pair's Cgd} 430 -310 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 600 -300 0 0 {name=R3a w=1u l=1.62u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 -300 0 0 {name=R3a w=1u l=2.11u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 600 -330 0 1 {name=l81 lab=vdd12d}
 C {devices/lab_pin.sym} 600 -270 0 1 {name=l82 lab=drain1a}
 C {devices/capa.sym} 800 -450 0 0 {name=C4a value=2f}
@@ -181,7 +181,7 @@ C {sg13g2_pr/cap_cmim.sym} 1600 -300 0 0 {name=C3b model=cap_cmim w=1.41u l=1.41
 C {devices/lab_pin.sym} 1600 -330 0 1 {name=l101 lab=gate1b}
 C {devices/lab_pin.sym} 1600 -270 0 1 {name=l102 lab=drain1a}
 T {3 fF across, cancelling the pair's Cgd} 1630 -310 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1800 -300 0 0 {name=R3b w=1u l=1.62u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 -300 0 0 {name=R3b w=1u l=2.11u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1800 -330 0 1 {name=l103 lab=vdd12d}
 C {devices/lab_pin.sym} 1800 -270 0 1 {name=l104 lab=drain1b}
 C {devices/capa.sym} 2000 -450 0 0 {name=C4b value=2f}
@@ -221,7 +221,7 @@ C {devices/lab_pin.sym} -20 250 0 0 {name=l122 lab=gate2}
 C {devices/lab_pin.sym} 20 280 0 1 {name=l123 lab=vss}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l124 lab=vss}
 T {about as wide as the first stage, so its Miller input does not bottleneck the pair} 60 230 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 400 250 0 0 {name=R22 w=1u l=2.51u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 250 0 0 {name=R22 w=1u l=3.26u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 400 220 0 1 {name=l125 lab=vdd12d}
 C {devices/lab_pin.sym} 400 280 0 1 {name=l126 lab=drain2}
 C {devices/capa.sym} 200 400 0 0 {name=C42 value=3f}
@@ -243,7 +243,7 @@ C {devices/lab_pin.sym} 820 220 0 1 {name=l135 lab=drain3}
 C {devices/lab_pin.sym} 780 250 0 0 {name=l136 lab=gate3}
 C {devices/lab_pin.sym} 820 280 0 1 {name=l137 lab=vss}
 C {devices/lab_pin.sym} 820 250 0 1 {name=l138 lab=vss}
-C {sg13g2_pr/rppd.sym} 1200 250 0 0 {name=R23 w=1u l=2.35u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 250 0 0 {name=R23 w=1u l=3.06u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1200 220 0 1 {name=l139 lab=vdd12d}
 C {devices/lab_pin.sym} 1200 280 0 1 {name=l140 lab=drain3}
 C {devices/capa.sym} 1000 400 0 0 {name=C43 value=3f}
@@ -266,7 +266,7 @@ C {devices/lab_pin.sym} 1580 250 0 0 {name=l150 lab=gate4}
 C {devices/lab_pin.sym} 1620 280 0 1 {name=l151 lab=vss}
 C {devices/lab_pin.sym} 1620 250 0 1 {name=l152 lab=vss}
 T {wider to drive the 30 fF input of the next stage} 1660 230 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2000 250 0 0 {name=R24 w=2u l=2.73u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2000 250 0 0 {name=R24 w=2u l=3.55u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2000 220 0 1 {name=l153 lab=vdd12d}
 C {devices/lab_pin.sym} 2000 280 0 1 {name=l154 lab=out}
 C {devices/capa.sym} 1800 400 0 0 {name=C44 value=3f}

@@ -41,11 +41,11 @@ T {bias near 0.8 V, 10 uA} 30 -610 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 0 -480 0 0 {name=R11 w=0.5u l=25u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 -510 0 1 {name=l9 lab=bias1}
 C {devices/lab_pin.sym} 0 -450 0 1 {name=l10 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 400 -600 0 0 {name=C10 model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 -600 0 0 {name=C10 model=cap_cmim w=8.2u l=16.1u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -630 0 1 {name=l11 lab=t1}
 C {devices/lab_pin.sym} 400 -570 0 1 {name=l12 lab=it1}
 T {200 fF: five times the pre-amplifier's input, which then sees 0.84 of the ring swing} 430 -610 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 400 -480 0 0 {name=C11 model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 -480 0 0 {name=C11 model=cap_cmim w=8.2u l=16.1u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -510 0 1 {name=l13 lab=d1}
 C {devices/lab_pin.sym} 400 -450 0 1 {name=l14 lab=id1}
 C {sg13g2_pr/rhigh.sym} 800 -600 0 0 {name=R20 w=0.5u l=6.1u model=rhigh body=vss spiceprefix=X b=0 m=1}
@@ -56,11 +56,11 @@ C {sg13g2_pr/rhigh.sym} 800 -480 0 0 {name=R21 w=0.5u l=6.1u model=rhigh body=vs
 C {devices/lab_pin.sym} 800 -510 0 1 {name=l17 lab=id1}
 C {devices/lab_pin.sym} 800 -450 0 1 {name=l18 lab=bias1}
 T {pre-amplifier} 0 -300 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=R30 w=1u l=5.55u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=R30 w=1u l=4.2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 -230 0 1 {name=l19 lab=vdd12}
 C {devices/lab_pin.sym} 0 -170 0 1 {name=l20 lab=tg1}
-T {1.5 kohm: the gain that ff_hot needs, 900 mV swing at 600 uA} 30 -210 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 400 -200 0 0 {name=R31 w=1u l=5.55u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {1.1 kohm: 900 mV swing at 800 uA, with its pole high enough to keep the drive square} 30 -210 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 400 -200 0 0 {name=R31 w=1u l=4.2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 400 -230 0 1 {name=l21 lab=vdd12}
 C {devices/lab_pin.sym} 400 -170 0 1 {name=l22 lab=dg1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -60 0 0 {name=M10 l=0.2u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -74,12 +74,12 @@ C {devices/lab_pin.sym} 420 -90 0 1 {name=l27 lab=tg1}
 C {devices/lab_pin.sym} 380 -60 0 0 {name=l28 lab=id1}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l29 lab=ptail1}
 C {devices/lab_pin.sym} 420 -60 0 1 {name=l30 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 80 0 0 {name=M20 l=1u w=120u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 80 0 0 {name=M20 l=1u w=160u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 50 0 1 {name=l31 lab=ptail1}
 C {devices/lab_pin.sym} -20 80 0 0 {name=l32 lab=itap}
 C {devices/lab_pin.sym} 20 110 0 1 {name=l33 lab=vss}
 C {devices/lab_pin.sym} 20 80 0 1 {name=l34 lab=vss}
-T {600 uA, thirty units} 60 60 0 0 0.15 0.15 {}
+T {800 uA, forty units} 60 60 0 0 0.15 0.15 {}
 T {tap pair} 1200 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -60 0 0 {name=M30 l=0.13u w=20u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -90 0 1 {name=l35 lab=sum}
@@ -92,12 +92,12 @@ C {devices/lab_pin.sym} 1620 -90 0 1 {name=l39 lab=dummy}
 C {devices/lab_pin.sym} 1580 -60 0 0 {name=l40 lab=dg1}
 C {devices/lab_pin.sym} 1620 -30 0 1 {name=l41 lab=tail1}
 C {devices/lab_pin.sym} 1620 -60 0 1 {name=l42 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 80 0 0 {name=M40 l=1u w=72u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 80 0 0 {name=M40 l=1u w=108u ng=27 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 50 0 1 {name=l43 lab=tail1}
 C {devices/lab_pin.sym} 1180 80 0 0 {name=l44 lab=itap}
 C {devices/lab_pin.sym} 1220 110 0 1 {name=l45 lab=vss}
 C {devices/lab_pin.sym} 1220 80 0 1 {name=l46 lab=vss}
-T {360 uA, eighteen units} 1260 60 0 0 0.15 0.15 {}
+T {540 uA, twenty-seven units} 1260 60 0 0 0.15 0.15 {}
 C {devices/capa.sym} 0 300 0 0 {name=C50 value=2f}
 C {devices/lab_pin.sym} 0 270 0 1 {name=l47 lab=t1}
 C {devices/lab_pin.sym} 0 330 0 1 {name=l48 lab=vss}
@@ -137,10 +137,10 @@ C {devices/lab_pin.sym} 2400 -570 0 1 {name=l64 lab=bias2}
 C {sg13g2_pr/rhigh.sym} 2400 -480 0 0 {name=R13 w=0.5u l=25u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2400 -510 0 1 {name=l65 lab=bias2}
 C {devices/lab_pin.sym} 2400 -450 0 1 {name=l66 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2800 -600 0 0 {name=C12 model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2800 -600 0 0 {name=C12 model=cap_cmim w=8.2u l=16.1u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2800 -630 0 1 {name=l67 lab=t2}
 C {devices/lab_pin.sym} 2800 -570 0 1 {name=l68 lab=it2}
-C {sg13g2_pr/cap_cmim.sym} 2800 -480 0 0 {name=C13 model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2800 -480 0 0 {name=C13 model=cap_cmim w=8.2u l=16.1u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2800 -510 0 1 {name=l69 lab=d2}
 C {devices/lab_pin.sym} 2800 -450 0 1 {name=l70 lab=id2}
 C {sg13g2_pr/rhigh.sym} 3200 -600 0 0 {name=R22 w=0.5u l=6.1u model=rhigh body=vss spiceprefix=X b=0 m=1}
@@ -150,10 +150,10 @@ C {sg13g2_pr/rhigh.sym} 3200 -480 0 0 {name=R23 w=0.5u l=6.1u model=rhigh body=v
 C {devices/lab_pin.sym} 3200 -510 0 1 {name=l73 lab=id2}
 C {devices/lab_pin.sym} 3200 -450 0 1 {name=l74 lab=bias2}
 T {pre-amplifier} 2400 -300 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 2400 -200 0 0 {name=R32 w=1u l=5.55u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2400 -200 0 0 {name=R32 w=1u l=4.2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2400 -230 0 1 {name=l75 lab=vdd12}
 C {devices/lab_pin.sym} 2400 -170 0 1 {name=l76 lab=tg2}
-C {sg13g2_pr/rppd.sym} 2800 -200 0 0 {name=R33 w=1u l=5.55u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2800 -200 0 0 {name=R33 w=1u l=4.2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2800 -230 0 1 {name=l77 lab=vdd12}
 C {devices/lab_pin.sym} 2800 -170 0 1 {name=l78 lab=dg2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -60 0 0 {name=M12 l=0.2u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -166,7 +166,7 @@ C {devices/lab_pin.sym} 2820 -90 0 1 {name=l83 lab=tg2}
 C {devices/lab_pin.sym} 2780 -60 0 0 {name=l84 lab=id2}
 C {devices/lab_pin.sym} 2820 -30 0 1 {name=l85 lab=ptail2}
 C {devices/lab_pin.sym} 2820 -60 0 1 {name=l86 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 80 0 0 {name=M21 l=1u w=120u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 80 0 0 {name=M21 l=1u w=160u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2420 50 0 1 {name=l87 lab=ptail2}
 C {devices/lab_pin.sym} 2380 80 0 0 {name=l88 lab=itap}
 C {devices/lab_pin.sym} 2420 110 0 1 {name=l89 lab=vss}
@@ -182,7 +182,7 @@ C {devices/lab_pin.sym} 4020 -90 0 1 {name=l95 lab=dummy}
 C {devices/lab_pin.sym} 3980 -60 0 0 {name=l96 lab=dg2}
 C {devices/lab_pin.sym} 4020 -30 0 1 {name=l97 lab=tail2}
 C {devices/lab_pin.sym} 4020 -60 0 1 {name=l98 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 80 0 0 {name=M41 l=1u w=72u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 80 0 0 {name=M41 l=1u w=108u ng=27 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3620 50 0 1 {name=l99 lab=tail2}
 C {devices/lab_pin.sym} 3580 80 0 0 {name=l100 lab=itap}
 C {devices/lab_pin.sym} 3620 110 0 1 {name=l101 lab=vss}
@@ -226,10 +226,10 @@ C {devices/lab_pin.sym} 4800 -570 0 1 {name=l120 lab=bias3}
 C {sg13g2_pr/rhigh.sym} 4800 -480 0 0 {name=R15 w=0.5u l=25u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 4800 -510 0 1 {name=l121 lab=bias3}
 C {devices/lab_pin.sym} 4800 -450 0 1 {name=l122 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 5200 -600 0 0 {name=C14 model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 5200 -600 0 0 {name=C14 model=cap_cmim w=8.2u l=16.1u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 5200 -630 0 1 {name=l123 lab=t3}
 C {devices/lab_pin.sym} 5200 -570 0 1 {name=l124 lab=it3}
-C {sg13g2_pr/cap_cmim.sym} 5200 -480 0 0 {name=C15 model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 5200 -480 0 0 {name=C15 model=cap_cmim w=8.2u l=16.1u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 5200 -510 0 1 {name=l125 lab=d3}
 C {devices/lab_pin.sym} 5200 -450 0 1 {name=l126 lab=id3}
 C {sg13g2_pr/rhigh.sym} 5600 -600 0 0 {name=R24 w=0.5u l=6.1u model=rhigh body=vss spiceprefix=X b=0 m=1}
@@ -239,10 +239,10 @@ C {sg13g2_pr/rhigh.sym} 5600 -480 0 0 {name=R25 w=0.5u l=6.1u model=rhigh body=v
 C {devices/lab_pin.sym} 5600 -510 0 1 {name=l129 lab=id3}
 C {devices/lab_pin.sym} 5600 -450 0 1 {name=l130 lab=bias3}
 T {pre-amplifier} 4800 -300 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 4800 -200 0 0 {name=R34 w=1u l=5.55u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 4800 -200 0 0 {name=R34 w=1u l=4.2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 4800 -230 0 1 {name=l131 lab=vdd12}
 C {devices/lab_pin.sym} 4800 -170 0 1 {name=l132 lab=tg3}
-C {sg13g2_pr/rppd.sym} 5200 -200 0 0 {name=R35 w=1u l=5.55u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 5200 -200 0 0 {name=R35 w=1u l=4.2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 5200 -230 0 1 {name=l133 lab=vdd12}
 C {devices/lab_pin.sym} 5200 -170 0 1 {name=l134 lab=dg3}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4800 -60 0 0 {name=M14 l=0.2u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -255,7 +255,7 @@ C {devices/lab_pin.sym} 5220 -90 0 1 {name=l139 lab=tg3}
 C {devices/lab_pin.sym} 5180 -60 0 0 {name=l140 lab=id3}
 C {devices/lab_pin.sym} 5220 -30 0 1 {name=l141 lab=ptail3}
 C {devices/lab_pin.sym} 5220 -60 0 1 {name=l142 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4800 80 0 0 {name=M22 l=1u w=120u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 80 0 0 {name=M22 l=1u w=160u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 4820 50 0 1 {name=l143 lab=ptail3}
 C {devices/lab_pin.sym} 4780 80 0 0 {name=l144 lab=itap}
 C {devices/lab_pin.sym} 4820 110 0 1 {name=l145 lab=vss}
@@ -271,7 +271,7 @@ C {devices/lab_pin.sym} 6420 -90 0 1 {name=l151 lab=dummy}
 C {devices/lab_pin.sym} 6380 -60 0 0 {name=l152 lab=dg3}
 C {devices/lab_pin.sym} 6420 -30 0 1 {name=l153 lab=tail3}
 C {devices/lab_pin.sym} 6420 -60 0 1 {name=l154 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6000 80 0 0 {name=M42 l=1u w=72u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6000 80 0 0 {name=M42 l=1u w=108u ng=27 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 6020 50 0 1 {name=l155 lab=tail3}
 C {devices/lab_pin.sym} 5980 80 0 0 {name=l156 lab=itap}
 C {devices/lab_pin.sym} 6020 110 0 1 {name=l157 lab=vss}
@@ -309,11 +309,11 @@ C {devices/lab_pin.sym} 5500 270 0 1 {name=l173 lab=tail3}
 C {devices/lab_pin.sym} 5500 330 0 1 {name=l174 lab=vss}
 T {wire} 5520 290 0 0 0.15 0.15 {}
 T {summing and dummy loads} 0 600 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 700 0 0 {name=R1 w=6u l=3.43u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 700 0 0 {name=R1 w=6u l=6.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 670 0 1 {name=l175 lab=vdd12}
 C {devices/lab_pin.sym} 0 730 0 1 {name=l176 lab=sum}
-T {155 ohm: pole of sum at 8.4 GHz with the buffer's 15 fF} 30 690 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 400 700 0 0 {name=R2 w=6u l=3.43u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {290 ohm: the swing at ff_hot, at the cost of a pole of sum near 6 GHz} 30 690 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 400 700 0 0 {name=R2 w=6u l=6.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 400 670 0 1 {name=l177 lab=vdd12}
 C {devices/lab_pin.sym} 400 730 0 1 {name=l178 lab=dummy}
 C {devices/capa.sym} 800 700 0 0 {name=C2 value=30f}

@@ -8,11 +8,11 @@ OUT = sys.argv[1] if len(sys.argv) > 1 else os.path.join(os.path.dirname(os.path
 
 COMMON_SOURCE_STAGES = [
     # stage, input, drain, width, fingers, coupling side, gate resistor length, load width, load length, note
-    (2, "drain1a", "drain2", "8.12u", 4, "10.92u", "14.7u", "1u", "2.51u",
+    (2, "drain1a", "drain2", "8.12u", 4, "10.92u", "14.7u", "1u", "3.26u",
      "about as wide as the first stage, so its Miller input does not bottleneck the pair"),
-    (3, "drain2", "drain3", "8.49u", 4, "11.16u", "7.36u", "1u", "2.35u",
+    (3, "drain2", "drain3", "8.49u", 4, "11.16u", "7.36u", "1u", "3.06u",
      None),
-    (4, "drain3", "out", "12.04u", 6, "13.29u", "15.27u", "2u", "2.73u", "wider to drive the 30 fF input of the next stage"),
+    (4, "drain3", "out", "12.04u", 6, "13.29u", "15.27u", "2u", "3.55u", "wider to drive the 30 fF input of the next stage"),
 ]
 
 
@@ -74,7 +74,7 @@ def buffer():
         s.mos("lv_nmos", "M2%s" % side, x, -150, {"D": source, "G": "tail", "S": "vss", "B": "vss"}, "19.35u", "0.5u", 8,
               "19 copies of the reference current")
         s.mim("C3%s" % side, x + 400, -300, gate, other, "1.41u", "1.41u", "3 fF across, cancelling the pair's Cgd")
-        s.resistor("rppd", "R3%s" % side, x + 600, -300, "vdd12d", drain, "1u", "1.62u")
+        s.resistor("rppd", "R3%s" % side, x + 600, -300, "vdd12d", drain, "1u", "2.11u")
         s.wire("C4%s" % side, x + 800, -450, gate, "2f")
         s.wire("C5%s" % side, x + 800, -300, drain, "4f")
         s.wire("C6%s" % side, x + 800, -150, source, "3f")

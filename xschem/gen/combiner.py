@@ -7,11 +7,11 @@ from schlib import Schematic
 OUT = sys.argv[1] if len(sys.argv) > 1 else os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 
 UNIT_W, UNIT_L = 4, "1u"
-PREAMP_UNITS, TAP_UNITS = 30, 18
+PREAMP_UNITS, TAP_UNITS = 40, 27
 PREAMP_W, PREAMP_L, PREAMP_NG = "12u", "0.2u", 4
 TAP_W, TAP_L, TAP_NG = "20u", "0.13u", 8
-LOAD_W, LOAD_L = "1u", "5.55u"
-SUM_W, SUM_L = "6u", "3.43u"
+LOAD_W, LOAD_L = "1u", "4.2u"
+SUM_W, SUM_L = "6u", "6.6u"
 
 
 def ports(sheet, names):
@@ -38,23 +38,23 @@ def pair_slice(sheet, index, tap, dummy):
                    "bias near 0.8 V, 10 uA" if first else None)
     sheet.resistor("rhigh", "R%d" % (11 + 2 * index), x, -480, bias, "vss", "0.5u", "25u")
 
-    sheet.mim("C%d" % (10 + 2 * index), x + 400, -600, tap, tap_input, "11.5u", "11.5u",
+    sheet.mim("C%d" % (10 + 2 * index), x + 400, -600, tap, tap_input, "8.2u", "16.1u",
               "200 fF: five times the pre-amplifier's input, which then sees 0.84 of the ring swing" if first else None)
-    sheet.mim("C%d" % (11 + 2 * index), x + 400, -480, dummy, dummy_input, "11.5u", "11.5u")
+    sheet.mim("C%d" % (11 + 2 * index), x + 400, -480, dummy, dummy_input, "8.2u", "16.1u")
     sheet.resistor("rhigh", "R%d" % (20 + 2 * index), x + 800, -600, tap_input, bias, "0.5u", "6.1u",
                    "20 kohm: 60 times the input's reactance at 2 GHz, settles with 5 ns" if first else None)
     sheet.resistor("rhigh", "R%d" % (21 + 2 * index), x + 800, -480, dummy_input, bias, "0.5u", "6.1u")
 
     sheet.text("pre-amplifier", x, -300, 0.3)
     sheet.resistor("rppd", "R%d" % (30 + 2 * index), x, -200, "vdd12", tap_gate, LOAD_W, LOAD_L,
-                   "1.5 kohm: the gain that ff_hot needs, 900 mV swing at 600 uA" if first else None)
+                   "1.1 kohm: 900 mV swing at 800 uA, with its pole high enough to keep the drive square" if first else None)
     sheet.resistor("rppd", "R%d" % (31 + 2 * index), x + 400, -200, "vdd12", dummy_gate, LOAD_W, LOAD_L)
     sheet.mos("lv_nmos", "M%d" % (10 + 2 * index), x, -60,
               {"D": dummy_gate, "G": tap_input, "S": preamp_tail, "B": "vss"}, PREAMP_W, PREAMP_L, PREAMP_NG,
               "2.4 um2: input offset sigma near 3.8 mV" if first else None)
     sheet.mos("lv_nmos", "M%d" % (11 + 2 * index), x + 400, -60,
               {"D": tap_gate, "G": dummy_input, "S": preamp_tail, "B": "vss"}, PREAMP_W, PREAMP_L, PREAMP_NG)
-    tail(sheet, "M%d" % (20 + index), x, 80, preamp_tail, PREAMP_UNITS, "600 uA, thirty units" if first else None)
+    tail(sheet, "M%d" % (20 + index), x, 80, preamp_tail, PREAMP_UNITS, "800 uA, forty units" if first else None)
 
     sheet.text("tap pair", x + 1200, -300, 0.3)
     sheet.mos("lv_nmos", "M%d" % (30 + 2 * index), x + 1200, -60,
@@ -62,7 +62,7 @@ def pair_slice(sheet, index, tap, dummy):
               "w=20u: switching range 200 to 240 mV; wider lowers the pole of sum" if first else None)
     sheet.mos("lv_nmos", "M%d" % (31 + 2 * index), x + 1600, -60,
               {"D": "dummy", "G": dummy_gate, "S": pair_tail, "B": "vss"}, TAP_W, TAP_L, TAP_NG)
-    tail(sheet, "M%d" % (40 + index), x + 1200, 80, pair_tail, TAP_UNITS, "360 uA, eighteen units" if first else None)
+    tail(sheet, "M%d" % (40 + index), x + 1200, 80, pair_tail, TAP_UNITS, "540 uA, twenty-seven units" if first else None)
 
     for offset, (net, value) in enumerate([(tap, "2f"), (dummy, "2f"), (tap_input, "4f"), (dummy_input, "4f"),
                                            (tap_gate, "10f"), (dummy_gate, "10f"), (preamp_tail, "5f"),
@@ -85,7 +85,7 @@ def combiner():
 
     s.text("summing and dummy loads", 0, 600, 0.3)
     s.resistor("rppd", "R1", 0, 700, "vdd12", "sum", SUM_W, SUM_L,
-               "155 ohm: pole of sum at 8.4 GHz with the buffer's 15 fF")
+               "290 ohm: the swing at ff_hot, at the cost of a pole of sum near 6 GHz")
     s.resistor("rppd", "R2", 400, 700, "vdd12", "dummy", SUM_W, SUM_L)
     s.wire("C2", 800, 700, "sum", "30f")
     s.wire("C3", 900, 700, "dummy", "30f")
