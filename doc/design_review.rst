@@ -5,7 +5,7 @@ The plan of KOSTEP was reviewed before any circuit was drawn. Each finding below
 worked through by hand against the plan, its severity, the change made to the design, and the run that covers
 it. A run named as ``signoff sim signoff/kostep.toml BENCH`` is one bench of ``signoff run
 signoff/kostep.toml``, which CI runs whole at the three corners. Findings 14 to 16 came from a second reading of
-the plan, and 17 to 21 from the review of the changed ring stage. Parts named as not built yet stand in ``signoff/pending``.
+the plan, 17 to 21 from the review of the changed ring stage, and 22 to 26 from the review of the tap pairs. Parts named as not built yet stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -149,7 +149,8 @@ the plan, and 17 to 21 from the review of the changed ring stage. Parts named as
        a threshold sigma of 3 mV the worst of 30 samples leaves 17 to 19 dB of second-harmonic rejection.
      - second_harmonic_rejection_mismatch fails
      - Taps sized for a threshold sigma of 1.8 mV or less, behind six matched source followers, with the
-       combiner and buffer making up the followers' loss.
+       combiner and buffer making up the followers' loss. Superseded by the tap pairs behind pre-amplifiers
+       (finding 23), whose fully switched pairs make no second harmonic of their own from a balanced drive.
      - out bench, 30-sample rows at code 16
    * - 20
      - With the cross pair the load drop also sets gm_x R, so the frequency moves about twice as much for an
@@ -166,3 +167,48 @@ the plan, and 17 to 21 from the review of the changed ring stage. Parts named as
      - Each short bench prints the drift of the per-period frequency across its window and settles for as long
        as keeps it under 0.05%. The start bench takes its reference from the end of its own run.
      - own rows out_drift, trim_drift, ripple_drift and start_drift at every corner
+   * - 22
+     - The plan's own trial gave a buffer gain of about 6 at 6 GHz at ff_hot code 31, where 150 mVpp from the
+       summing node's 20 mVpp needs 7.5 and the 200 mVpp margin 10, and shaping by lossy couplings keeps only
+       about half of the 6 GHz gain at ff_hot.
+     - swing fails at ff_hot
+     - The buffer has a differential first stage on the summing and dummy nodes with a degeneration resistor
+       and capacitor, and every stage is biased from a constant-gm reference on rppd. It gains 4.4 to 7.7 at 6
+       GHz over the corners in its own bench, and 4.6 to 6.2 in the out bench at ff_hot, with the gain at 6 GHz
+       0.61 to 0.76 of that at 2 GHz. The summing node was raised instead (pairs at 540 uA, 290 ohm loads).
+       The swing at ff_hot stays under 150 mVpp and is listed in ``signoff/pending``; the attempts are in the
+       design notes (Output swing at ff_hot, Buffer gain at 6 GHz).
+     - out bench, row swing at codes 0 and 31 at every corner, own rows swing_budget and summing_budget, and
+       the buffer_gain_h1 to h3 figures
+   * - 23
+     - A limiting pre-amplifier DC-coupled to the ring switches at the ring's own crossings, whose duty ran
+       46.4 to 53.3% over 12 samples, and a coupling after it removes only about a quarter of that error.
+     - second_harmonic_rejection_mismatch fails
+     - The couplings and their two equal 20 kohm bias resistors sit at each pre-amplifier's inputs, and the
+       pre-amplifier is DC-coupled to its pair. Its input pair of 2.4 um2 gives an estimated offset sigma of 3.8
+       mV. Twelve samples on the trial netlist gave gate duties of 48.4 to 51.7%.
+     - out bench, 30-sample row second_harmonic_rejection_mismatch at tt code 16, with gate_duty_min_pct and
+       gate_duty_max_pct printed for every run
+   * - 24
+     - A tap drawn at half width in a fully switched pair moves its duty by about 1.8% and no row, so the
+       planted tap-width fault would pass.
+     - the fault check fails
+     - The planted combiner fault is the second slice's two drive wires crossed, in the schematic and the layout
+       alike; the tap-width patch was removed.
+     - fault tests/faults/combiner_crossed_drive.patch, failing fundamental_rejection
+   * - 25
+     - The start runs and the other rows need at least 24 minutes on eight cores, and with the build and the
+       faults the run passes 30 minutes.
+     - CI over 30 minutes
+     - The start-up rows come first in the locked limits, the start bench's search runs 12 ns from the kick and
+       measures from 4 ns, and the out bench steps at 4 ps (within 0.6% of the 2 ps figures). The out bench
+       keeps 25 ns of settling for the pre-amplifiers' couplings, and the trim and model transients grew to 30
+       ns for their drift at ss_cold.
+     - the clean-clone run of ``.ci/run``, with its time and each bench's time in the README
+   * - 26
+     - With the larger buffer and the divider, vdd12d carries about 5.9 mA from a follower sized for 4.5 mA at
+       another length, so the two followers run at different densities and vdd12d can leave the 40 mV budget.
+     - vdd12d budget fails, buffer headroom at ss_cold
+     - The vdd12d follower has the in-loop follower's length (0.8 um) and its current density at mid code (860
+       um for 5.9 mA). Before the change vdd12d sat 44 to 49 mV above vdd12 at code 31.
+     - out bench, vdd12d_offset_mv at codes 0 and 31 at every corner

@@ -607,3 +607,253 @@ ripple now starts at 30 ns, so the reference is taken from 22 to 30 ns, and the 
 the three corners (`signoff sim signoff/kostep.toml ripple --corner C`), the drift is at most 0.024% and the
 ripple moves the frequency by at most 0.22%.
 
+
+Tap pairs: followers or pre-amplifiers
+--------------------------------------
+
+The tap pairs were first tried behind the followers of the single-tap combiner. With the followers' gain of about
+0.67 the pairs saw about 320 mVpp of differential drive, under three switching ranges, so each stage now drives its
+pair through a limiting pre-amplifier: an NMOS pair on its own tail with rppd loads, its inputs coupled from the
+stage by cap_cmim and biased from one rhigh divider through two equal 20 kohm rhigh, and its outputs DC-coupled to
+the tap pair's gates. The trials ran the out bench on the leaf schematics with their estimated wire loads (``make
+trial``, then ``signoff sim build/trial.toml out --corner C --at code=N --samples 0 --schematic``) on commit
+c505545 with the combiner of each row; the summing node's harmonics are peak-to-peak.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Combiner
+     - Corner, code
+     - Summing node h1, h2, h3, mVpp
+     - Gate duty, %
+     - Output frequency, GHz
+   * - single taps behind followers (before)
+     - tt 16
+     - 0.036, 0.022, 1.27
+     - 49.99 to 50.01
+     - 5.633
+   * - pre-amplifiers at 600 uA with 1.2 kohm loads, 100 fF couplings, pairs 20/0.13 um at 360 uA, 155 ohm loads
+     - tt 16
+     - 0.015, 0.021, 31.7
+     - 49.99 to 50.01
+     - 5.240
+   * - the same
+     - ff_hot 31
+     - 0.013, 0.013, 11.9
+     - 49.99 to 50.01
+     - 6.368
+   * - 200 fF couplings and 1.5 kohm loads
+     - tt 16
+     - 0.049, 0.128, 38.8
+     - 49.94 to 50.02
+     - 5.149
+   * - the same
+     - ff_hot 31
+     - 0.014, 0.015, 18.7
+     - 49.99 to 50.01
+     - 6.276
+   * - the same
+     - ss_cold 0
+     - 0.60, 1.35, 48.9
+     - 49.44 to 50.18
+     - 4.001
+
+Twelve mismatch samples of the 200 fF version at tt code 16 gave at least 21.7 dB of fundamental and 18.5 dB of
+second-harmonic rejection at the summing node (samples 7 and 10), with gate duties of 48.4 to 51.7% and phase
+spacing errors up to 2.0 degrees. The drive was taken as the smallest peak-to-peak difference of a pair's two
+gates over the window, and the switching range from a DC sweep of one pair on an ideal tail as the input at which
+one side carries 98% of the tail (222 mV at tt, 199 mV at ss_cold, 242 mV at ff_hot). The drive was 4.2 ranges at
+tt code 16, 5.6 at ss_cold code 0 and 3.4 at the weakest sample, but only 2.5 at ff_hot code 31, where the ring
+swings 162 to 175 mVpp a node and a single pre-amplifier gains about 2 at the ring frequency. The pre-amplifier's
+input pair of 2.4 um2 (an estimated offset sigma of 3.8 mV) and its couplings put about 35 fF on each ring node
+against 11 fF for a follower, which slowed the ring by 8.6%. A two-stage pre-amplifier of the same current, a
+cascoded input and 10 um taps were each worse.
+
+Output swing at ff_hot
+----------------------
+
+The swing row is met at tt and ss_cold but not at ff_hot, where the ring swings least, the pair is least switched
+and the buffer gains least. Attempts at ff_hot code 31, all with the pre-amplifier combiner above; variants were
+made by editing the netlists of commit 729b3a2 (trial netlist) or e96db2a (drawn core, extracted) in scratch
+copies and run with the out bench at 2 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Netlist
+     - Summing node h3, mVpp
+     - Swing, mVpp
+     - Supply current, mA
+   * - none (600 uA pre-amplifiers, 360 uA pairs, 155 ohm)
+     - trial
+     - 19.5
+     - 86
+     - 14.4
+   * - pre-amplifiers at 800 uA with 1.1 kohm loads
+     - trial
+     - 20.0
+     - 91
+     - 15.0
+   * - pairs at 540 uA
+     - trial
+     - 20.7
+     - 92
+     - 15.0
+   * - pairs 30 um wide
+     - trial
+     - 19.8
+     - 87
+     - 14.4
+   * - pre-amplifier input at L 0.13 um
+     - trial
+     - 21.9
+     - 95
+     - 14.4
+   * - summing loads of 200 ohm
+     - trial
+     - 23.4
+     - 103
+     - 14.4
+   * - 800 uA pre-amplifiers with 250 ohm loads
+     - trial
+     - 27.2
+     - 122
+     - 15.0
+   * - 800 uA pre-amplifiers with 200 ohm loads, buffer loads 20% higher
+     - trial
+     - 24.0
+     - 121
+     - 15.4
+   * - 800 uA pre-amplifiers, 540 uA pairs, 290 ohm, buffer loads 30% higher, DAC of 10 units
+     - trial
+     - 32.5
+     - 154
+     - 15.9
+   * - the same
+     - extracted
+     - 23.4
+     - 114
+     - 15.5
+   * - the same with the DAC of 9 units (kept)
+     - extracted
+     - 25.3
+     - 116
+     - 16.0
+   * - buffer loads 56% higher
+     - extracted
+     - 25.4
+     - 97
+     - 15.8
+   * - buffer degeneration capacitor doubled
+     - extracted
+     - 25.4
+     - 126
+     - 16.0
+   * - summing loads of 400 ohm
+     - extracted
+     - 27.8
+     - 128
+     - 16.0
+   * - the same with pairs at 720 uA
+     - extracted
+     - 28.1
+     - 130
+     - 16.6
+
+The drawn core loses about 28% of the summing node's third harmonic against the trial netlist, because the six
+drain wires and the slices' own wiring put about 45 fF on the summing node, and the buffer gains only 4.6 at 6 GHz
+at ff_hot. Every lever left costs supply current or moves the summing node's pole further under 6 GHz. The
+supply current at tt code 31, the row's only corner, is 14.85 mA against 15, so no lever that draws current fits,
+and the summing load of 400 ohm gives 6% for a pole near 4.4 GHz. The row stays open with its best figure.
+
+Buffer gain at 6 GHz
+--------------------
+
+Two new buffers were drawn to the plan's rules: a differential first stage on the summing and dummy nodes with a
+resistor and capacitor between its sources, common-source stages after it, and every stage biased from a
+constant-gm reference on rppd. A first cut at about 40 uA/um gained 4.8 at 6 GHz at tt and 4.1 at ff_hot, with
+the gain at 6 GHz 0.56 to 0.7 of that at 2 GHz. The kept cut runs every stage near 93 uA/um, where gm over Cgg is
+still rising, neutralises the first pair's Cgd and holds its inputs at 15 fF. In its own small-signal bench
+(``benches/buffer_ac.sp``, summing and dummy nodes driven in antiphase through 300 ohm and 40 fF) it gains 9.4,
+8.5 and 6.5 at 2, 4 and 6 GHz at tt, 12.7, 10.8 and 7.7 at ss_cold and 5.8, 5.5 and 4.4 at ff_hot, at 4.9 mA.
+The gain at 6 GHz stays 0.61 to 0.76 of that at 2 GHz. At about 90 uA/um a stage that drives an equal stage is
+limited by capacitance to a gain of about 2 at 6 GHz, each stage's pole sits near 5 to 6 GHz, and the zero of the
+first stage's degeneration cannot lift three such poles; five stages gave less, loads that rise with frequency
+gave at most 2.3, and stronger high-pass couplings peaked near 4 GHz. The plan's buffer targets (a gain at 6 GHz
+of twice that at 2 GHz, and 10 at ff_hot) are not met; the fundamental and second-harmonic rows hold at every
+corner because the summing node rejects both by 30 dB or more without mismatch.
+
+Couplings and the out bench's settling
+--------------------------------------
+
+With the out bench shortened to 30 ns (15 ns before its window), the pre-amplifiers' input couplings (20 kohm
+with about 240 fF, 4.8 ns) had not settled at ss_cold: the gate duty ran 47.9 to 50.7% and the second-harmonic
+rejection at out fell to 19.0 dB at ss_cold code 0, against 30.8 dB with 25 ns of settling (trial netlist). Bias
+resistors of 10 kohm settled it (40.9 dB) but loaded the ring enough to cut the swing at ff_hot code 31 from 150
+to 122 mVpp. The couplings keep 20 kohm and the out bench keeps 25 ns of settling.
+
+Trim and model windows drifting at ss_cold
+------------------------------------------
+
+With the pre-amplifiers, the trim bench's 24 ns runs drifted by 0.051 to 0.056% across their last 10 ns at
+ss_cold for codes near 31 (code 0: 0.008%), against the 0.05% of the own row, while the couplings and vx still
+settled. The trim runs and the model bench's transients now run 30 ns, and measure over the last 10 ns as
+before.
+
+Ring slowed by the pre-amplifiers
+---------------------------------
+
+The pre-amplifiers' inputs put about 35 fF on each ring node. On the trial netlist the ring ran 8.6% slower, and
+the drawn core with the DAC reference of 11 units gave only 5.93 GHz at tt code 31, under 6.0 GHz. The DAC
+reference is now 9 units, which raises every tail current by 22% and keeps the base and bit units, so the range
+ratio and the largest step are unchanged. The drawn core then gives 6.29 GHz at tt code 31 and 6.137 GHz at
+ss_cold code 31 (trim bench), and the supply current at tt code 31 rises to 14.85 mA.
+
+vdd12d above vdd12
+------------------
+
+With the buffer and divider drawing about 5.9 mA, the vdd12d follower of 340 um at L 0.45 um ran at a lower gate
+drive than the in-loop follower of 1100 um at L 0.8 um, and vdd12d sat 44 to 49 mV above vdd12 at code 31 (trial
+netlist), against the budget of 40 mV. The follower now has the in-loop follower's length and its current density
+at mid code (860 um at L 0.8 um). vdd12d then sits -21 to +19 mV from vdd12 over the corners and codes on the
+drawn core.
+
+Stage bench operating point at tt
+---------------------------------
+
+With the DAC reference of 10 units the stage bench's operating point failed at tt (gmin and source stepping, then
+"timestep too small"). The bench now sets the rails, vbp and vtail as nodesets, as the whole-circuit benches do.
+
+Drive wires of one length with square couplings
+-----------------------------------------------
+
+The layout places each slice where its two drive wires come out of one length. With couplings of 11.5 by 11.5 um
+no such place lies right of the supply spines, and the script stopped. The couplings are drawn 8.2 by 16.1 um,
+the same area, which brings their top plates close enough to the slice's middle.
+
+Planted combiner fault
+----------------------
+
+A fully switched pair steers its whole tail whatever its width, so the planted tap of another width moved no row
+and has been removed. The planted fault is now the second slice's two drive wires crossed, in the schematic and
+the layout alike (``tests/faults/combiner_crossed_drive.patch``). Its phase turns by 180 degrees. On the drawn
+core at tt code 31 it gave -12.8 dB of fundamental rejection at out, with 354 mVpp of fundamental at the summing
+node (commit e96db2a with the patch, ``signoff sim signoff/kostep.toml out --corner tt --at code=31 --samples 0``).
+
+Replica OTA at code 31
+----------------------
+
+The replica holds the load drop at 400 mV by pulling vbp lower as the tail current rises. At code 31, vbp is 0.17
+to 0.34 V over the corners with the DAC of 9 units (0.20 to 0.37 V with 11 units), under the 0.3 V that the plan
+gives at ss_cold, and the OTA's input pair is 0.07 to 0.10 V into triode there. The replica loop still has 84 to
+86 degrees of phase margin at code 31; the lower loop gain at code 31 is left as it is.
+
+Out bench at 4 ps
+-----------------
+
+At tt code 16 on the drawn core (commit e96db2a), the out bench at 4 ps gave 29.26 dB and
+43.11 dB of rejection, 556.9 mVpp of swing and 5.1007 GHz, against 29.33 dB, 43.17 dB, 560.4 mVpp and 5.1025 GHz at
+2 ps, in 44 s against 80 s. The out bench's 44 runs in CI (rows, 30 samples and the crossed-drive fault) made the
+largest share of CPU time, so it now steps at 4 ps. The trim, ripple and start benches, whose figures are
+frequencies to 0.05%, keep 2 ps.

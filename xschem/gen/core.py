@@ -164,12 +164,12 @@ def dac():
                               ("in", "code0"), ("in", "code1"), ("in", "code2"), ("in", "code3"),
                               ("in", "code4"), ("out", "vtail")])
     unit_w, unit_l, sw_w = 2, 2, 2
-    nref, nfine, nbase = 10, 12, 39
+    nref, nfine, nbase = 9, 12, 39
     sh.group(0, -760, "reference diode")
     sh.text(0, -730, "each source has a switch at the same current density to cancel the switch drop")
     pm(0, -640, sh, "M1", "sref", "vss", "vdd12", f"{nref * sw_w}u", "0.13u", nref)
     pm(0, -440, sh, "M2", "idac", "idac", "sref", f"{nref * unit_w}u", f"{unit_l}u", nref,
-       "10 units: 2 uA a unit from the 20 uA of idac, so that code 31 clears 6.0 GHz at ss_cold with the pre-amplifiers on the ring")
+       "9 units: 2.2 uA a unit from the 20 uA of idac, so that code 31 clears 6.0 GHz at ss_cold with the pre-amplifiers on the drawn ring")
     sh.group(400, -760, "fine diode")
     pm(400, -640, sh, "M3", "sfine", "vss", "vdd12", f"{nfine * sw_w}u", "0.13u", nfine)
     pm(400, -440, sh, "M4", "ifn", "ifn", "sfine", f"{nfine * unit_w}u", f"{unit_l}u", nfine,

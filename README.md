@@ -2,11 +2,12 @@
 
 KOSTEP is a self-calibrating triple-push ring VCO that gives 6.0 GHz for the serial readout lane of a CMOS image
 sensor, in IHP SG13G2. A three-stage differential ring runs at 2.0 GHz. Each stage has an NMOS input pair and,
-beside it, a cross-coupled NMOS pair on a tail of its own, under PMOS triode loads. Each of the six ring nodes
-drives a small source follower, and the followers on one side of each stage drive NMOS taps through cap_cmim. The
-three taps, 120 degrees apart, share one rppd load through a cascode, so the fundamental and second harmonic
-cancel at that summing node and the third harmonic adds. The other three followers drive identical dummy taps. A
-replica half-stage holds the load drop at 400 mV while a 5-bit DAC moves the tail current. Everything on the 1.2 V
+beside it, a cross-coupled NMOS pair on a tail of its own, under PMOS triode loads. Each stage drives, through
+two cap_cmim couplings, a limiting pre-amplifier, which switches a differential tap pair on a tail of its own.
+The tap halves of the three pairs, 120 degrees apart, share one rppd summing load and the dummy halves a matched
+load, so each phase puts a nearly square current into the summing node, the fundamental and second harmonic
+cancel there and the third harmonic adds. A buffer with a differential first stage on the summing and dummy nodes
+drives the 30 fF next stage. A replica half-stage holds the load drop at 400 mV while a 5-bit DAC moves the tail current. Everything on the 1.2 V
 side runs from an on-chip source-follower regulator, because the 3.0 to 3.6 V rail is shared with readout logic.
 At power-up the calibration logic `kostep_cal` sets the code by counting the ring divided by 24 against a 100 MHz
 reference, and a real-number model, `kostep_model`, gives the frequency against code, fine current and supply.
@@ -98,8 +99,8 @@ architecture. Every unmet row stands with its reason in `signoff/pending`.
 | `kostep_dac` | xschem/kostep_dac.sch | base current, five binary-weighted bits and the fine current into the tail-bias diode |
 | `kostep_stage` | xschem/kostep_stage.sch | NMOS input pair and cross-coupled pair, each on its own tail of unit devices on vtail, PMOS triode loads on vbp |
 | `kostep_replica` | xschem/kostep_replica.sch | half stage with an input and a cross device, each on its own tail unit, and the OTA that sets vbp for a 400 mV load drop |
-| `kostep_combiner` | xschem/kostep_combiner.sch | six source followers, three coupled taps into a cascode and a shared rppd load, three dummy taps with a matched load |
-| `kostep_buffer` | xschem/kostep_buffer.sch | five common-source stages coupled through high-pass networks into the 30 fF next stage |
+| `kostep_combiner` | xschem/kostep_combiner.sch | for each stage a pre-amplifier with cap_cmim couplings and equal bias resistors at its inputs, DC-coupled to a differential tap pair; tails of unit devices from one mirror; rppd summing and dummy loads |
+| `kostep_buffer` | xschem/kostep_buffer.sch | neutralised differential first stage on the summing and dummy nodes with a degeneration resistor and capacitor, three common-source stages, all biased from a constant-gm reference on rppd, into the 30 fF next stage |
 | `kostep_div8` | xschem/kostep_div8.sch | differential-to-CMOS converter and three static master-slave divide-by-2 stages |
 | `kostep_ring` | spice/kostep_ring.spice, layout/kostep_ring.tcl | the drawn core: three stages, replica and combiner with both loops closed |
 | `kostep_core` | spice/kostep_core.spice | everything on vdd12 and vdd12d |
@@ -108,11 +109,13 @@ architecture. Every unmet row stands with its reason in `signoff/pending`.
 | `kostep_model` | model/kostep_model.sv | real-number SystemVerilog model of `kostep`, with parameter files for each corner in model/params |
 
 The leaf cells are xschem schematics, netlisted to `build/netlist/` by `make netlist`. They are typed out by the
-scripts in `xschem/gen/` (`ldo.py`, `div8.py`, `core.py` for the bias, DAC, stage and replica, `combiner.py` for the
-combiner and buffer), and a test checks that the committed schematics equal their output, so a change goes into
+scripts in `xschem/gen/` (`ldo.py`, `div8.py`, `core.py` for the bias, DAC, stage and replica, `combiner.py` and
+`buffer.py`), and a test checks that the committed schematics equal their output, so a change goes into
 the script. The levels above are hand-written SPICE. The regulator's feedback input and the replica's load gate
 are ports of their cells and are tied one level up, so that the loop benches can open them without a change to the
-product netlist. vbp and vx are ports of `kostep_ring` only so that the benches can probe them on the drawn cell.
+product netlist. vbp, vx and the six gates of the tap pairs are ports of `kostep_ring` only so that the benches can probe
+them on the drawn cell. `make trial` writes `build/trial.toml`, the configuration with the leaf schematics and
+their estimated wire loads in place of the drawn core, for trials before a change is drawn.
 
 `kostep_cal` waits for the divided clock, searches the code from its MSB with windows of 160 reference cycles
 and keeps the nearer of the found and the next code; the datasheet (`doc/datasheet.rst`) gives its sequence and
@@ -122,10 +125,11 @@ model-params` from the model bench, and say at which commit; the logic bench rea
 measures its own at every corner.
 
 `kostep_ring` is drawn by `layout/kostep_ring.tcl`, one Magic script built from a table of devices at its top:
-the replica, three identical stages and a dummy stage in a row, the followers inside the stages, six ring wires of
-equal length and layer (the closing wire included), and the combiner as six identical slices (follower sink,
-coupling capacitor, tap and gate resistor) with follower wires of equal capacitance, 9 um apart, and the tap drains
-hung under the row to the cascodes. `make layout` writes `build/layout/kostep_ring.gds`, and the LVS netlist is the
+the replica, three identical stages and a dummy stage in a row, six ring wires of equal length and layer (the
+closing wire included), and under each stage one identical pair slice (couplings, bias resistors, pre-amplifier,
+tap pair and their tails), placed where its two drive wires from the stage are of one length (99 um each). Only
+the tap and dummy drains leave the slices, in six wires of one length and layer (94 um each) to the summing and
+dummy loads under the middle slice. The cell spans 356 by 236 um (0.084 mm2). `make layout` writes `build/layout/kostep_ring.gds`, and the LVS netlist is the
 same schematics without their estimated wire loads. `make merged` extracts it with `signoff extract` and merges
 the parallel fingers of each transistor into one kit device (`tools/merge_fingers.py`), which both configurations
 simulate, about six times faster than Magic's netlist of single fingers. `make kit-rules` runs the project's own
