@@ -10,10 +10,12 @@ cdiv clk_div 0 10f
 .ic v(xk.xcore.p1)={en_static*ring_cm+kick} v(xk.xcore.n1)={en_static*ring_cm-kick}
 
 * the cross pairs and the divider's latches give Newton several solutions near the balanced ring, and without
-* a guess at the rails, the bias and the latches' state the operating point fails at some corners and samples
+* a guess at the rails, the bias, the buffer's reference and the latches' state the operating point fails at
+* some corners and samples
 .nodeset v(xk.xcore.p2)={en_static*ring_cm} v(xk.xcore.n2)={en_static*ring_cm} v(xk.xcore.p3)={en_static*ring_cm}
 + v(xk.xcore.n3)={en_static*ring_cm} v(xk.vdd12)={en_static*1.19} v(xk.vdd12d)={en_static*1.2}
-+ v(xk.xcore.vbp)={en_static*0.3} v(xk.xcore.vtail)={en_static*0.5}
++ v(xk.xcore.vbp)={en_static*0.3} v(xk.xcore.vtail)={en_static*0.5} v(xk.xcore.xbuffer.nbias)={en_static*0.75}
++ v(xk.xcore.xbuffer.pbias)={en_static*0.5}
 + v(xk.xcore.xdivider.q1)=0 v(xk.xcore.xdivider.q2)=0 v(xk.xcore.xdivider.q3)=0
 + v(xk.xcore.xdivider.q1_b)={en_static*1.2} v(xk.xcore.xdivider.q2_b)={en_static*1.2}
 + v(xk.xcore.xdivider.q3_b)={en_static*1.2}

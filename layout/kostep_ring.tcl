@@ -78,7 +78,7 @@ set slice_pair {
 set tail_unit {4 1}
 set slice_tails {
     {m20 ptail 40 10 left}
-    {m40 tail 27 9 right}
+    {m40 tail 36 9 right}
 }
 
 # trunk bands of the slice, and the nets that run its whole width to the next slice
@@ -88,8 +88,8 @@ set slice_shared {vss vdd12 itap}
 
 # combiner parts outside the slices: the loads of the summing and dummy nodes, and the diode
 set combiner_loads {
-    {r1 rppd 6 6.6 1 {vdd12 sum}}
-    {r2 rppd 6 6.6 1 {vdd12 dummy}}
+    {r1 rppd 6 7.8 1 {vdd12 sum}}
+    {r2 rppd 6 7.8 1 {vdd12 dummy}}
 }
 set combiner_diode {m1 nmos 4 1 1 {itap itap vss}}
 

@@ -12,7 +12,7 @@ C {devices/ipin.sym} -400 -1110 0 0 {name=p4 lab=dummy}
 C {devices/ipin.sym} -400 -1080 0 0 {name=p5 lab=ibuf}
 C {devices/opin.sym} -400 -1050 0 0 {name=p6 lab=out}
 T {constant-gm reference} 0 -1300 0 0 0.3 0.3 {}
-T {every stage runs near 90 uA/um, where gm over Cgg is still rising, so its gain tracks rppd over corners} 0 -1260 0 0 0.2 0.2 {}
+T {every stage runs at the reference's density, chosen for the most gain at 6 GHz at ff_hot within 3.6 mA} 0 -1260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -1200 0 0 {name=M1 l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -1230 0 1 {name=l1 lab=vdd12d}
 C {devices/lab_pin.sym} -20 -1200 0 0 {name=l2 lab=pbias}
@@ -28,17 +28,17 @@ C {devices/lab_pin.sym} 20 -1080 0 1 {name=l9 lab=nbias}
 C {devices/lab_pin.sym} -20 -1050 0 0 {name=l10 lab=nbias}
 C {devices/lab_pin.sym} 20 -1020 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 20 -1050 0 1 {name=l12 lab=vss}
-T {60 uA at 93 uA/um, the density of every common-source stage} 60 -1070 0 0 0.15 0.15 {}
+T {the density of every common-source stage} 60 -1070 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -1050 0 0 {name=M4 l=0.13u w=2.57u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -1080 0 1 {name=l13 lab=pbias}
 C {devices/lab_pin.sym} 380 -1050 0 0 {name=l14 lab=nbias}
 C {devices/lab_pin.sym} 420 -1020 0 1 {name=l15 lab=reference}
 C {devices/lab_pin.sym} 420 -1050 0 1 {name=l16 lab=vss}
 T {K = 4} 460 -1070 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 600 -1050 0 0 {name=R1 w=0.5u l=4.61u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 -1050 0 0 {name=R1 w=0.5u l=7.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 600 -1080 0 1 {name=l17 lab=reference}
 C {devices/lab_pin.sym} 600 -1020 0 1 {name=l18 lab=vss}
-T {2.5 kohm, same material as the loads} 630 -1060 0 0 0.15 0.15 {}
+T {4 kohm, same material as the loads} 630 -1060 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 800 -1050 0 0 {name=C1 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 -1080 0 1 {name=l19 lab=nbias}
 C {devices/lab_pin.sym} 800 -1020 0 1 {name=l20 lab=vss}
@@ -143,7 +143,7 @@ C {sg13g2_pr/cap_cmim.sym} 400 -300 0 0 {name=C3a model=cap_cmim w=1.41u l=1.41u
 C {devices/lab_pin.sym} 400 -330 0 1 {name=l79 lab=gate1a}
 C {devices/lab_pin.sym} 400 -270 0 1 {name=l80 lab=drain1b}
 T {3 fF across, cancelling the pair's Cgd} 430 -310 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 600 -300 0 0 {name=R3a w=1u l=2.11u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 -300 0 0 {name=R3a w=1u l=2.92u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 600 -330 0 1 {name=l81 lab=vdd12d}
 C {devices/lab_pin.sym} 600 -270 0 1 {name=l82 lab=drain1a}
 C {devices/capa.sym} 800 -450 0 0 {name=C4a value=2f}
@@ -181,7 +181,7 @@ C {sg13g2_pr/cap_cmim.sym} 1600 -300 0 0 {name=C3b model=cap_cmim w=1.41u l=1.41
 C {devices/lab_pin.sym} 1600 -330 0 1 {name=l101 lab=gate1b}
 C {devices/lab_pin.sym} 1600 -270 0 1 {name=l102 lab=drain1a}
 T {3 fF across, cancelling the pair's Cgd} 1630 -310 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1800 -300 0 0 {name=R3b w=1u l=2.11u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 -300 0 0 {name=R3b w=1u l=2.92u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1800 -330 0 1 {name=l103 lab=vdd12d}
 C {devices/lab_pin.sym} 1800 -270 0 1 {name=l104 lab=drain1b}
 C {devices/capa.sym} 2000 -450 0 0 {name=C4b value=2f}
@@ -215,13 +215,13 @@ C {devices/lab_pin.sym} 0 130 0 1 {name=l118 lab=drain1a}
 C {sg13g2_pr/rhigh.sym} 200 100 0 0 {name=R12 w=0.5u l=14.7u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 200 70 0 1 {name=l119 lab=gate2}
 C {devices/lab_pin.sym} 200 130 0 1 {name=l120 lab=nbias}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=M12 l=0.13u w=8.12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=M12 l=0.13u w=10.15u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 220 0 1 {name=l121 lab=drain2}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l122 lab=gate2}
 C {devices/lab_pin.sym} 20 280 0 1 {name=l123 lab=vss}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l124 lab=vss}
 T {about as wide as the first stage, so its Miller input does not bottleneck the pair} 60 230 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 400 250 0 0 {name=R22 w=1u l=3.26u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 250 0 0 {name=R22 w=1u l=3.61u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 400 220 0 1 {name=l125 lab=vdd12d}
 C {devices/lab_pin.sym} 400 280 0 1 {name=l126 lab=drain2}
 C {devices/capa.sym} 200 400 0 0 {name=C42 value=3f}
@@ -238,12 +238,12 @@ C {devices/lab_pin.sym} 800 130 0 1 {name=l132 lab=drain2}
 C {sg13g2_pr/rhigh.sym} 1000 100 0 0 {name=R13 w=0.5u l=7.36u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1000 70 0 1 {name=l133 lab=gate3}
 C {devices/lab_pin.sym} 1000 130 0 1 {name=l134 lab=nbias}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 250 0 0 {name=M13 l=0.13u w=8.49u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 250 0 0 {name=M13 l=0.13u w=10.61u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 220 0 1 {name=l135 lab=drain3}
 C {devices/lab_pin.sym} 780 250 0 0 {name=l136 lab=gate3}
 C {devices/lab_pin.sym} 820 280 0 1 {name=l137 lab=vss}
 C {devices/lab_pin.sym} 820 250 0 1 {name=l138 lab=vss}
-C {sg13g2_pr/rppd.sym} 1200 250 0 0 {name=R23 w=1u l=3.06u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 250 0 0 {name=R23 w=1u l=3.38u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1200 220 0 1 {name=l139 lab=vdd12d}
 C {devices/lab_pin.sym} 1200 280 0 1 {name=l140 lab=drain3}
 C {devices/capa.sym} 1000 400 0 0 {name=C43 value=3f}
@@ -260,13 +260,13 @@ C {devices/lab_pin.sym} 1600 130 0 1 {name=l146 lab=drain3}
 C {sg13g2_pr/rhigh.sym} 1800 100 0 0 {name=R14 w=0.5u l=15.27u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1800 70 0 1 {name=l147 lab=gate4}
 C {devices/lab_pin.sym} 1800 130 0 1 {name=l148 lab=nbias}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 250 0 0 {name=M14 l=0.13u w=12.04u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 250 0 0 {name=M14 l=0.13u w=15.05u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 220 0 1 {name=l149 lab=out}
 C {devices/lab_pin.sym} 1580 250 0 0 {name=l150 lab=gate4}
 C {devices/lab_pin.sym} 1620 280 0 1 {name=l151 lab=vss}
 C {devices/lab_pin.sym} 1620 250 0 1 {name=l152 lab=vss}
 T {wider to drive the 30 fF input of the next stage} 1660 230 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2000 250 0 0 {name=R24 w=2u l=3.55u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2000 250 0 0 {name=R24 w=2u l=3.93u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2000 220 0 1 {name=l153 lab=vdd12d}
 C {devices/lab_pin.sym} 2000 280 0 1 {name=l154 lab=out}
 C {devices/capa.sym} 1800 400 0 0 {name=C44 value=3f}

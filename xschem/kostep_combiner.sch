@@ -92,12 +92,12 @@ C {devices/lab_pin.sym} 1620 -90 0 1 {name=l39 lab=dummy}
 C {devices/lab_pin.sym} 1580 -60 0 0 {name=l40 lab=dg1}
 C {devices/lab_pin.sym} 1620 -30 0 1 {name=l41 lab=tail1}
 C {devices/lab_pin.sym} 1620 -60 0 1 {name=l42 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 80 0 0 {name=M40 l=1u w=108u ng=27 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 80 0 0 {name=M40 l=1u w=144u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 50 0 1 {name=l43 lab=tail1}
 C {devices/lab_pin.sym} 1180 80 0 0 {name=l44 lab=itap}
 C {devices/lab_pin.sym} 1220 110 0 1 {name=l45 lab=vss}
 C {devices/lab_pin.sym} 1220 80 0 1 {name=l46 lab=vss}
-T {540 uA, twenty-seven units} 1260 60 0 0 0.15 0.15 {}
+T {720 uA, thirty-six units} 1260 60 0 0 0.15 0.15 {}
 C {devices/capa.sym} 0 300 0 0 {name=C50 value=2f}
 C {devices/lab_pin.sym} 0 270 0 1 {name=l47 lab=t1}
 C {devices/lab_pin.sym} 0 330 0 1 {name=l48 lab=vss}
@@ -182,7 +182,7 @@ C {devices/lab_pin.sym} 4020 -90 0 1 {name=l95 lab=dummy}
 C {devices/lab_pin.sym} 3980 -60 0 0 {name=l96 lab=dg2}
 C {devices/lab_pin.sym} 4020 -30 0 1 {name=l97 lab=tail2}
 C {devices/lab_pin.sym} 4020 -60 0 1 {name=l98 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 80 0 0 {name=M41 l=1u w=108u ng=27 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 80 0 0 {name=M41 l=1u w=144u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3620 50 0 1 {name=l99 lab=tail2}
 C {devices/lab_pin.sym} 3580 80 0 0 {name=l100 lab=itap}
 C {devices/lab_pin.sym} 3620 110 0 1 {name=l101 lab=vss}
@@ -271,7 +271,7 @@ C {devices/lab_pin.sym} 6420 -90 0 1 {name=l151 lab=dummy}
 C {devices/lab_pin.sym} 6380 -60 0 0 {name=l152 lab=dg3}
 C {devices/lab_pin.sym} 6420 -30 0 1 {name=l153 lab=tail3}
 C {devices/lab_pin.sym} 6420 -60 0 1 {name=l154 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6000 80 0 0 {name=M42 l=1u w=108u ng=27 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6000 80 0 0 {name=M42 l=1u w=144u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 6020 50 0 1 {name=l155 lab=tail3}
 C {devices/lab_pin.sym} 5980 80 0 0 {name=l156 lab=itap}
 C {devices/lab_pin.sym} 6020 110 0 1 {name=l157 lab=vss}
@@ -309,11 +309,11 @@ C {devices/lab_pin.sym} 5500 270 0 1 {name=l173 lab=tail3}
 C {devices/lab_pin.sym} 5500 330 0 1 {name=l174 lab=vss}
 T {wire} 5520 290 0 0 0.15 0.15 {}
 T {summing and dummy loads} 0 600 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 700 0 0 {name=R1 w=6u l=6.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 700 0 0 {name=R1 w=6u l=7.8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 670 0 1 {name=l175 lab=vdd12}
 C {devices/lab_pin.sym} 0 730 0 1 {name=l176 lab=sum}
-T {290 ohm: the swing at ff_hot, at the cost of a pole of sum near 6 GHz} 30 690 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 400 700 0 0 {name=R2 w=6u l=6.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {345 ohm: the swing at ff_hot, at the cost of a pole of sum near 5 GHz} 30 690 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 400 700 0 0 {name=R2 w=6u l=7.8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 400 670 0 1 {name=l177 lab=vdd12}
 C {devices/lab_pin.sym} 400 730 0 1 {name=l178 lab=dummy}
 C {devices/capa.sym} 800 700 0 0 {name=C2 value=30f}

@@ -52,12 +52,12 @@ C {devices/lab_pin.sym} 580 -620 0 0 {name=l22 lab=gate}
 C {devices/lab_pin.sym} 620 -590 0 1 {name=l23 lab=vdd12}
 C {devices/lab_pin.sym} 620 -620 0 1 {name=l24 lab=vss}
 T {l=0.8u cuts drain feedthrough to 1 mV per 100 mV step. w=1100u keeps the output pole above 300 MHz} 660 -640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 -460 0 0 {name=M7 l=0.8u w=860u ng=34 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 -460 0 0 {name=M7 l=0.8u w=645u ng=26 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -490 0 1 {name=l25 lab=vdd33}
 C {devices/lab_pin.sym} 580 -460 0 0 {name=l26 lab=gate}
 C {devices/lab_pin.sym} 620 -430 0 1 {name=l27 lab=vdd12d}
 C {devices/lab_pin.sym} 620 -460 0 1 {name=l28 lab=vss}
-T {outside the loop. M6's length and density at mid code for the buffer and divider's 5.9 mA} 660 -480 0 0 0.15 0.15 {}
+T {outside the loop. M6's length and density at mid code for the buffer and divider's 4.6 mA} 660 -480 0 0 0.15 0.15 {}
 T {gate hold} 600 -340 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 -260 0 0 {name=M8 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -290 0 1 {name=l29 lab=gate}

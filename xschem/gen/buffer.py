@@ -8,11 +8,11 @@ OUT = sys.argv[1] if len(sys.argv) > 1 else os.path.join(os.path.dirname(os.path
 
 COMMON_SOURCE_STAGES = [
     # stage, input, drain, width, fingers, coupling side, gate resistor length, load width, load length, note
-    (2, "drain1a", "drain2", "8.12u", 4, "10.92u", "14.7u", "1u", "3.26u",
+    (2, "drain1a", "drain2", "10.15u", 4, "10.92u", "14.7u", "1u", "3.61u",
      "about as wide as the first stage, so its Miller input does not bottleneck the pair"),
-    (3, "drain2", "drain3", "8.49u", 4, "11.16u", "7.36u", "1u", "3.06u",
+    (3, "drain2", "drain3", "10.61u", 4, "11.16u", "7.36u", "1u", "3.38u",
      None),
-    (4, "drain3", "out", "12.04u", 6, "13.29u", "15.27u", "2u", "3.55u", "wider to drive the 30 fF input of the next stage"),
+    (4, "drain3", "out", "15.05u", 6, "13.29u", "15.27u", "2u", "3.93u", "wider to drive the 30 fF input of the next stage"),
 ]
 
 
@@ -27,15 +27,15 @@ def buffer():
     ports(s, [("iopin", "vdd12d"), ("iopin", "vss"), ("ipin", "sum"), ("ipin", "dummy"), ("ipin", "ibuf"), ("opin", "out")])
 
     s.text("constant-gm reference", 0, -1300, 0.3)
-    s.text("every stage runs near 90 uA/um, where gm over Cgg is still rising, so its gain tracks rppd over corners",
+    s.text("every stage runs at the reference's density, chosen for the most gain at 6 GHz at ff_hot within 3.6 mA",
            0, -1260)
     s.mos("lv_pmos", "M1", 0, -1200, {"S": "vdd12d", "G": "pbias", "D": "nbias", "B": "vdd12d"}, "4u", "0.5u", 2)
     s.mos("lv_pmos", "M2", 400, -1200, {"S": "vdd12d", "G": "pbias", "D": "pbias", "B": "vdd12d"}, "4u", "0.5u", 2)
     s.mos("lv_nmos", "M3", 0, -1050, {"D": "nbias", "G": "nbias", "S": "vss", "B": "vss"}, "0.64u", "0.13u", 1,
-          "60 uA at 93 uA/um, the density of every common-source stage")
+          "the density of every common-source stage")
     s.mos("lv_nmos", "M4", 400, -1050, {"D": "pbias", "G": "nbias", "S": "reference", "B": "vss"}, "2.57u", "0.13u", 1,
           "K = 4")
-    s.resistor("rppd", "R1", 600, -1050, "reference", "vss", "0.5u", "4.61u", "2.5 kohm, same material as the loads")
+    s.resistor("rppd", "R1", 600, -1050, "reference", "vss", "0.5u", "7.5u", "4 kohm, same material as the loads")
     s.mim("C1", 800, -1050, "nbias", "vss", "10u", "10u")
     s.wire("C90", 1000, -1050, "nbias", "3f")
     s.wire("C91", 1200, -1050, "pbias", "3f")
@@ -74,7 +74,7 @@ def buffer():
         s.mos("lv_nmos", "M2%s" % side, x, -150, {"D": source, "G": "tail", "S": "vss", "B": "vss"}, "19.35u", "0.5u", 8,
               "19 copies of the reference current")
         s.mim("C3%s" % side, x + 400, -300, gate, other, "1.41u", "1.41u", "3 fF across, cancelling the pair's Cgd")
-        s.resistor("rppd", "R3%s" % side, x + 600, -300, "vdd12d", drain, "1u", "2.11u")
+        s.resistor("rppd", "R3%s" % side, x + 600, -300, "vdd12d", drain, "1u", "2.92u")
         s.wire("C4%s" % side, x + 800, -450, gate, "2f")
         s.wire("C5%s" % side, x + 800, -300, drain, "4f")
         s.wire("C6%s" % side, x + 800, -150, source, "3f")

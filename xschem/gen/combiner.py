@@ -7,11 +7,11 @@ from schlib import Schematic
 OUT = sys.argv[1] if len(sys.argv) > 1 else os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 
 UNIT_W, UNIT_L = 4, "1u"
-PREAMP_UNITS, TAP_UNITS = 40, 27
+PREAMP_UNITS, TAP_UNITS = 40, 36
 PREAMP_W, PREAMP_L, PREAMP_NG = "12u", "0.2u", 4
 TAP_W, TAP_L, TAP_NG = "20u", "0.13u", 8
 LOAD_W, LOAD_L = "1u", "4.2u"
-SUM_W, SUM_L = "6u", "6.6u"
+SUM_W, SUM_L = "6u", "7.8u"
 
 
 def ports(sheet, names):
@@ -62,7 +62,7 @@ def pair_slice(sheet, index, tap, dummy):
               "w=20u: switching range 200 to 240 mV; wider lowers the pole of sum" if first else None)
     sheet.mos("lv_nmos", "M%d" % (31 + 2 * index), x + 1600, -60,
               {"D": "dummy", "G": dummy_gate, "S": pair_tail, "B": "vss"}, TAP_W, TAP_L, TAP_NG)
-    tail(sheet, "M%d" % (40 + index), x + 1200, 80, pair_tail, TAP_UNITS, "540 uA, twenty-seven units" if first else None)
+    tail(sheet, "M%d" % (40 + index), x + 1200, 80, pair_tail, TAP_UNITS, "720 uA, thirty-six units" if first else None)
 
     for offset, (net, value) in enumerate([(tap, "2f"), (dummy, "2f"), (tap_input, "4f"), (dummy_input, "4f"),
                                            (tap_gate, "10f"), (dummy_gate, "10f"), (preamp_tail, "5f"),
@@ -85,7 +85,7 @@ def combiner():
 
     s.text("summing and dummy loads", 0, 600, 0.3)
     s.resistor("rppd", "R1", 0, 700, "vdd12", "sum", SUM_W, SUM_L,
-               "290 ohm: the swing at ff_hot, at the cost of a pole of sum near 6 GHz")
+               "345 ohm: the swing at ff_hot, at the cost of a pole of sum near 5 GHz")
     s.resistor("rppd", "R2", 400, 700, "vdd12", "dummy", SUM_W, SUM_L)
     s.wire("C2", 800, 700, "sum", "30f")
     s.wire("C3", 900, 700, "dummy", "30f")

@@ -26,8 +26,8 @@ s.mos("hv_nmos", "M5", 0, 100, {"D": "tail", "G": "en_hv", "S": "ildo", "B": "vs
 s.text("followers", 600, -720, 0.3)
 s.mos("hv_nmos", "M6", 600, -620, {"D": "vdd33", "G": "gate", "S": "vdd12", "B": "vss"}, "1100u", "0.8u", 44,
       "l=0.8u cuts drain feedthrough to 1 mV per 100 mV step. w=1100u keeps the output pole above 300 MHz")
-s.mos("hv_nmos", "M7", 600, -460, {"D": "vdd33", "G": "gate", "S": "vdd12d", "B": "vss"}, "860u", "0.8u", 34,
-      "outside the loop. M6's length and density at mid code for the buffer and divider's 5.9 mA")
+s.mos("hv_nmos", "M7", 600, -460, {"D": "vdd33", "G": "gate", "S": "vdd12d", "B": "vss"}, "645u", "0.8u", 26,
+      "outside the loop. M6's length and density at mid code for the buffer and divider's 4.6 mA")
 
 s.text("gate hold", 600, -340, 0.3)
 s.mos("hv_nmos", "M8", 600, -260, {"D": "gate", "G": "en_hv_b", "S": "vss", "B": "vss"}, "2u", "0.6u", 1,
