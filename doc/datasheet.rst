@@ -2,9 +2,9 @@ KOSTEP datasheet
 ================
 
 KOSTEP is a self-calibrating triple-push ring VCO that gives 6.0 GHz for the serial readout lane of a CMOS image
-sensor, in IHP SG13G2. A three-stage differential ring runs at 2.0 GHz. Three of its phases, 120 degrees apart,
-drive equal taps summed at one node, so the fundamental and second harmonic of the ring cancel there and its third
-harmonic adds. A 5-bit tail-current code sets the frequency, and the calibration logic ``kostep_cal`` finds the
+sensor, in IHP SG13G2. A three-stage differential ring runs at 2.0 GHz. Each stage switches a differential tap
+pair through a limiting pre-amplifier, and the three pairs, 120 degrees apart, steer their currents into one
+summing node, so the fundamental and second harmonic of the ring cancel there and its third harmonic adds. A 5-bit tail-current code sets the frequency, and the calibration logic ``kostep_cal`` finds the
 code at power-up by counting the ring divided by 24 against a 100 MHz reference. The 1.2 V side runs from an
 on-chip regulator on the shared 3.0 to 3.6 V rail.
 
@@ -443,8 +443,8 @@ run as the table above (commit b0440eb).
 
 .. figure:: kostep_ring.png
 
-   The drawn core ``kostep_ring``: the replica, three stages and a dummy stage in a row, and the combiner's six
-   slices.
+   The drawn core ``kostep_ring``: the replica, three stages and a dummy stage in a row, and under each stage the
+   combiner's pair slice.
 
 Noise
 -----

@@ -173,11 +173,11 @@ the plan, 17 to 21 from the review of the changed ring stage, and 22 to 26 from 
        about half of the 6 GHz gain at ff_hot.
      - swing fails at ff_hot
      - The buffer has a differential first stage on the summing and dummy nodes with a degeneration resistor
-       and capacitor, and every stage is biased from a constant-gm reference on rppd. It gains 4.4 to 7.7 at 6
-       GHz over the corners in its own bench, and 4.6 to 6.2 in the out bench at ff_hot, with the gain at 6 GHz
-       0.61 to 0.76 of that at 2 GHz. The summing node was raised instead (pairs at 540 uA, 290 ohm loads).
-       The swing at ff_hot stays under 150 mVpp and is listed in ``signoff/pending``; the attempts are in the
-       design notes (Output swing at ff_hot, Buffer gain at 6 GHz).
+       and capacitor, and every stage is biased from a constant-gm reference on rppd. It gains 6.6 to 9.8 at 6
+       GHz over the corners in its own bench, with the gain at 6 GHz only 0.35 to 0.45 of that at 2 GHz, so the
+       plan's shaping and its gain of 10 at ff_hot are not met (design notes, Buffer gain at 6 GHz). The summing
+       node was raised instead (pairs at 720 uA, 345 ohm loads), and the swing at ff_hot holds with little to
+       spare (design notes, Output swing at ff_hot).
      - out bench, row swing at codes 0 and 31 at every corner, own rows swing_budget and summing_budget, and
        the buffer_gain_h1 to h3 figures
    * - 23
@@ -186,7 +186,8 @@ the plan, 17 to 21 from the review of the changed ring stage, and 22 to 26 from 
      - second_harmonic_rejection_mismatch fails
      - The couplings and their two equal 20 kohm bias resistors sit at each pre-amplifier's inputs, and the
        pre-amplifier is DC-coupled to its pair. Its input pair of 2.4 um2 gives an estimated offset sigma of 3.8
-       mV. Twelve samples on the trial netlist gave gate duties of 48.4 to 51.7%.
+       mV. Twelve samples of the first pre-amplifier combiner on the trial netlist gave gate duties of 48.4 to
+       51.7% and 18.5 dB of second-harmonic rejection at the summing node at worst.
      - out bench, 30-sample row second_harmonic_rejection_mismatch at tt code 16, with gate_duty_min_pct and
        gate_duty_max_pct printed for every run
    * - 24
@@ -209,6 +210,7 @@ the plan, 17 to 21 from the review of the changed ring stage, and 22 to 26 from 
      - With the larger buffer and the divider, vdd12d carries about 5.9 mA from a follower sized for 4.5 mA at
        another length, so the two followers run at different densities and vdd12d can leave the 40 mV budget.
      - vdd12d budget fails, buffer headroom at ss_cold
-     - The vdd12d follower has the in-loop follower's length (0.8 um) and its current density at mid code (860
-       um for 5.9 mA). Before the change vdd12d sat 44 to 49 mV above vdd12 at code 31.
+     - The vdd12d follower has the in-loop follower's length (0.8 um) and its current density at mid code (645
+       um for the buffer's 3.6 mA and the divider's 1.0 mA). Before the change vdd12d sat 44 to 49 mV above
+       vdd12 at code 31.
      - out bench, vdd12d_offset_mv at codes 0 and 31 at every corner

@@ -672,10 +672,10 @@ cascoded input and 10 um taps were each worse.
 Output swing at ff_hot
 ----------------------
 
-The swing row is met at tt and ss_cold but not at ff_hot, where the ring swings least, the pair is least switched
-and the buffer gains least. Attempts at ff_hot code 31, all with the pre-amplifier combiner above; variants were
-made by editing the netlists of commit 729b3a2 (trial netlist) or e96db2a (drawn core, extracted) in scratch
-copies and run with the out bench at 2 ps.
+The swing is smallest at ff_hot, where the ring swings least, the pair is least switched and the buffer gains
+least. Attempts at ff_hot code 31, all with the pre-amplifier combiner above; variants were made by editing the
+netlists of commits 729b3a2 (trial netlist), e96db2a and 823dbbd (drawn core, extracted) in scratch copies and run
+with the out bench (2 ps before the out bench moved to 4 ps, 4 ps after).
 
 .. list-table::
    :header-rows: 1
@@ -684,7 +684,7 @@ copies and run with the out bench at 2 ps.
      - Netlist
      - Summing node h3, mVpp
      - Swing, mVpp
-     - Supply current, mA
+     - Supply current at ff_hot 31, mA
    * - none (600 uA pre-amplifiers, 360 uA pairs, 155 ohm)
      - trial
      - 19.5
@@ -760,29 +760,57 @@ copies and run with the out bench at 2 ps.
      - 28.1
      - 130
      - 16.6
+   * - buffer at a lower density with higher loads (Buffer gain at 6 GHz), 290 ohm, 540 uA pairs
+     - extracted
+     - 25.4
+     - 152.5
+     - 14.9
+   * - the same with the vdd12d follower resized for the buffer's lower current
+     - extracted
+     - 25.3
+     - 143.6
+     - 14.7
+   * - the same with 400 ohm summing loads
+     - extracted
+     - 27.8
+     - 156.4
+     - 14.7
+   * - 720 uA pairs and 345 ohm summing loads (kept)
+     - extracted
+     - 26.6
+     - 152.3
+     - 15.3
 
 The drawn core loses about 28% of the summing node's third harmonic against the trial netlist, because the six
-drain wires and the slices' own wiring put about 45 fF on the summing node, and the buffer gains only 4.6 at 6 GHz
-at ff_hot. Every lever left costs supply current or moves the summing node's pole further under 6 GHz. The
-supply current at tt code 31, the row's only corner, is 14.85 mA against 15, so no lever that draws current fits,
-and the summing load of 400 ohm gives 6% for a pole near 4.4 GHz. The row stays open with its best figure.
+drain wires and the slices' own wiring put about 45 fF on the summing node. Every lever left costs supply current
+or moves the summing node's pole further under 6 GHz, and the supply current at tt code 31 is 14.1 mA against
+15. With 345 or 400 ohm and 540 uA pairs the whole circuit's operating point failed at ss_cold code 31 (gmin and
+source stepping, then the transient operating point), while 345 ohm with 720 uA pairs converged at every corner
+and code tried, so the kept design is that one. It meets the swing at ff_hot with about 2 mV to spare (152.3 mVpp
+at code 31, 174.8 at code 0).
 
 Buffer gain at 6 GHz
 --------------------
 
-Two new buffers were drawn to the plan's rules: a differential first stage on the summing and dummy nodes with a
+Three buffers were drawn to the plan's rules: a differential first stage on the summing and dummy nodes with a
 resistor and capacitor between its sources, common-source stages after it, and every stage biased from a
-constant-gm reference on rppd. A first cut at about 40 uA/um gained 4.8 at 6 GHz at tt and 4.1 at ff_hot, with
-the gain at 6 GHz 0.56 to 0.7 of that at 2 GHz. The kept cut runs every stage near 93 uA/um, where gm over Cgg is
-still rising, neutralises the first pair's Cgd and holds its inputs at 15 fF. In its own small-signal bench
-(``benches/buffer_ac.sp``, summing and dummy nodes driven in antiphase through 300 ohm and 40 fF) it gains 9.4,
-8.5 and 6.5 at 2, 4 and 6 GHz at tt, 12.7, 10.8 and 7.7 at ss_cold and 5.8, 5.5 and 4.4 at ff_hot, at 4.9 mA.
-The gain at 6 GHz stays 0.61 to 0.76 of that at 2 GHz. At about 90 uA/um a stage that drives an equal stage is
-limited by capacitance to a gain of about 2 at 6 GHz, each stage's pole sits near 5 to 6 GHz, and the zero of the
-first stage's degeneration cannot lift three such poles; five stages gave less, loads that rise with frequency
-gave at most 2.3, and stronger high-pass couplings peaked near 4 GHz. The plan's buffer targets (a gain at 6 GHz
-of twice that at 2 GHz, and 10 at ff_hot) are not met; the fundamental and second-harmonic rows hold at every
-corner because the summing node rejects both by 30 dB or more without mismatch.
+constant-gm reference on rppd. The first cut at about 40 uA/um gained 4.8 at 6 GHz at tt and 4.1 at ff_hot, with
+the gain at 6 GHz 0.56 to 0.7 of that at 2 GHz. The second ran every stage near 93 uA/um, neutralised the first
+pair's Cgd and held its inputs at 15 fF; in its own small-signal bench (``benches/buffer_ac.sp``, summing and
+dummy nodes driven in antiphase through 300 ohm and 40 fF) it gained 9.4, 8.5 and 6.5 at 2, 4 and 6 GHz at tt and
+5.8, 5.5 and 4.4 at ff_hot, at 4.9 mA. Its common-source drains sat about 0.45 V above vss at ff_hot with
+gate-source voltages near 0.8 V, on the edge of triode, so its gain fell by half from tt to ff_hot although the
+reference held gm over R. A sweep of the reference resistor, the stage widths and the loads in the same bench
+(scratch netlists) found more gain at 6 GHz at ff_hot at a lower density with higher loads. The kept cut has a 4
+kohm reference, stages 25% wider and loads 1.8 times the second cut's: 21.5, 14.5 and 8.7 at 2, 4 and 6 GHz at
+tt, 13.9, 10.3 and 6.6 at ff_hot and 28.7, 17.5 and 9.8 at ss_cold, at 3.6 mA. Changing the first stage's
+degeneration moved the gain at 6 GHz by at most 3%. At these densities a stage that drives an equal stage is
+limited by capacitance to a gain of about 2 to 3 at 6 GHz and each stage's pole sits near 5 to 6 GHz, so the gain
+at 6 GHz stays 0.35 to 0.45 of that at 2 GHz; five stages gave less, loads that rise with frequency gave at most
+2.3, and stronger high-pass couplings peaked near 4 GHz. The plan's buffer targets (a gain at 6 GHz of twice that
+at 2 GHz and at least that at 4 GHz, and 10 at ff_hot) are not met. The buffer takes about 9 dB off the fundamental
+rejection and about 4 dB off the second harmonic's against the summing node, whose rejection without mismatch is
+30 dB or more.
 
 Couplings and the out bench's settling
 --------------------------------------
@@ -808,7 +836,7 @@ The pre-amplifiers' inputs put about 35 fF on each ring node. On the trial netli
 the drawn core with the DAC reference of 11 units gave only 5.93 GHz at tt code 31, under 6.0 GHz. The DAC
 reference is now 9 units, which raises every tail current by 22% and keeps the base and bit units, so the range
 ratio and the largest step are unchanged. The drawn core then gives 6.29 GHz at tt code 31 and 6.137 GHz at
-ss_cold code 31 (trim bench), and the supply current at tt code 31 rises to 14.85 mA.
+ss_cold code 31 (trim bench).
 
 vdd12d above vdd12
 ------------------
@@ -816,14 +844,18 @@ vdd12d above vdd12
 With the buffer and divider drawing about 5.9 mA, the vdd12d follower of 340 um at L 0.45 um ran at a lower gate
 drive than the in-loop follower of 1100 um at L 0.8 um, and vdd12d sat 44 to 49 mV above vdd12 at code 31 (trial
 netlist), against the budget of 40 mV. The follower now has the in-loop follower's length and its current density
-at mid code (860 um at L 0.8 um). vdd12d then sits -21 to +19 mV from vdd12 over the corners and codes on the
-drawn core.
+at mid code. It was first sized 860 um for 5.9 mA; with the buffer at 3.6 mA vdd12d again sat up to 51 mV above
+vdd12 (ss_cold code 31), and at 645 um for 4.6 mA it sits -24 to +28 mV from vdd12 over the corners and codes on
+the drawn core.
 
-Stage bench operating point at tt
----------------------------------
+Operating points that failed
+----------------------------
 
 With the DAC reference of 10 units the stage bench's operating point failed at tt (gmin and source stepping, then
-"timestep too small"). The bench now sets the rails, vbp and vtail as nodesets, as the whole-circuit benches do.
+"timestep too small"), and with the buffer's new reference the out bench's failed at ss_cold code 31. The stage
+bench now sets the rails, vbp and vtail as nodesets, and the whole-circuit benches also set the buffer's reference
+nodes (nbias and pbias). A guess at the summing node and the pairs' gates, or more gmin and source steps, did not
+help the failing variants of the summing load above.
 
 Drive wires of one length with square couplings
 -----------------------------------------------

@@ -128,8 +128,8 @@ measures its own at every corner.
 the replica, three identical stages and a dummy stage in a row, six ring wires of equal length and layer (the
 closing wire included), and under each stage one identical pair slice (couplings, bias resistors, pre-amplifier,
 tap pair and their tails), placed where its two drive wires from the stage are of one length (99 um each). Only
-the tap and dummy drains leave the slices, in six wires of one length and layer (94 um each) to the summing and
-dummy loads under the middle slice. The cell spans 356 by 236 um (0.084 mm2). `make layout` writes `build/layout/kostep_ring.gds`, and the LVS netlist is the
+the tap and dummy drains leave the slices, in six wires of one length and layer (106 um each) to the summing and
+dummy loads under the middle slice. The cell spans 356 by 248 um (0.088 mm2). `make layout` writes `build/layout/kostep_ring.gds`, and the LVS netlist is the
 same schematics without their estimated wire loads. `make merged` extracts it with `signoff extract` and merges
 the parallel fingers of each transistor into one kit device (`tools/merge_fingers.py`), which both configurations
 simulate, about six times faster than Magic's netlist of single fingers. `make kit-rules` runs the project's own
@@ -186,14 +186,14 @@ operating point with the ring kicked 20 mV off balance.
 
 | Bench | Source | What it runs | Figures judged | Design figures printed | Wall time a run |
 |---|---|---|---|---|---|
-| start | benches/start.sp | the trim search, then 515 ns from en rising at 5 ns at the code it keeps, 2 ps; the final frequency is taken over the run's last 40 ns | settle_ns, fout_ghz, div_ratio, drift_pct of the last 40 ns (own row) | start_code, vdd12, vx, vbp and vtail settle times, largest hv gate voltage with en low and high | 17.3 to 17.7 min |
-| out | benches/out.sp | `kostep` at codes 0 and 31 (and 30 mismatch samples at code 16, tt), 40 ns at 2 ps, measured over the last 15 ns | frej_db, h2rej_db, swing_mvpp, idd_ma, drift_pct, ring_swing_mvpp (own rows) | fout_ghz, div_ratio | 1.2 to 2.0 min |
-| trim | benches/trim.sp | binary search over code (20 ns runs at 2 ps, each code measured over ten periods from 10 ns, the found and next codes judged from the search's own runs), then codes 0 and 31 in 24 ns runs, each measured over its last 10 ns | err_pct, swing_flat_db, drift_pct (own row) | trim_code, fout_code0_ghz, fout_code31_ghz | 5.7 to 6.0 min |
+| start | benches/start.sp | the trim search (12 ns runs, each code measured over ten periods from 4 ns), then 515 ns from en rising at 5 ns at the code it keeps, 2 ps; the final frequency is taken over the run's last 40 ns | settle_ns, fout_ghz, div_ratio, drift_pct of the last 40 ns (own row) | start_code, vdd12, vx, vbp and vtail settle times, largest hv gate voltage with en low and high | 17.3 to 17.7 min |
+| out | benches/out.sp | `kostep` at codes 0 and 31 (and 30 mismatch samples at code 16, tt), 40 ns at 4 ps, measured over the last 15 ns | frej_db, h2rej_db, swing_mvpp, idd_ma, drift_pct, ring_swing_mvpp, sum_h3_mvpp (own rows) | fout_ghz, div_ratio, the summing node's three harmonics, the buffer's gain at each, the duty and phase spacing at the pairs' gates, vdd12d minus vdd12 | 1.2 to 2.0 min |
+| trim | benches/trim.sp | binary search over code (30 ns runs at 2 ps, each code measured over ten periods from 10 ns, the found and next codes judged from the search's own runs), then codes 0 and 31 in 30 ns runs, each measured over its last 10 ns | err_pct, swing_flat_db, drift_pct (own row) | trim_code, fout_code0_ghz, fout_code31_ghz | 5.7 to 6.0 min |
 | ripple | benches/ripple.sp | `kostep` at codes 0 and 31, 30 ns at the corner's rail, then a 100 mV, 10 MHz square with 1 ns edges to 140 ns, 2 ps | dev_pct, drift_pct of the reference window (own row) | vdd12_peak_mv | 5.0 to 5.3 min (at 130 ns) |
 | reg_loop | benches/reg_loop.sp | regulator loop opened at the OTA's feedback input, AC | pm_deg | unity_hz, vdd12_v, vdd12d_v | 2 to 8 s |
 | rep_loop | benches/rep_loop.sp | replica loop opened between the OTA output and the replica load, AC | pm_deg | vbp_v, OTA pair, diode and tail margins (vds less vdsat) | 2 to 3 s |
 | stage | benches/stage.sp | stage 1 at code 31, ring closed at DC and opened for AC | gain | gain_2ghz, ring_cm_v | 3 to 4 s |
-| model | kostep/model_bench.py with benches/model_dac.sp, model_tran.sp and model_cal_tb.sv | DC runs of the DAC with its bias for the tail current of all 32 codes and the fine current's weight, four 24 ns transients of `kostep` at 2 ps side by side (codes 0 and 31, code 16 at the corner's rail and 0.3 V towards 3.3 V), then `kostep_model` with `kostep_cal` in Icarus | cal_err_pct, step_pct, agree_pct, drift_pct (own row) | fmin_ghz, fmax_ghz, range_ratio, cal_code, alpha, g_fine, k_supply_per_v | 77 to 90 s a corner |
+| model | kostep/model_bench.py with benches/model_dac.sp, model_tran.sp and model_cal_tb.sv | DC runs of the DAC with its bias for the tail current of all 32 codes and the fine current's weight, four 30 ns transients of `kostep` at 2 ps side by side (codes 0 and 31, code 16 at the corner's rail and 0.3 V towards 3.3 V), then `kostep_model` with `kostep_cal` in Icarus | cal_err_pct, step_pct, agree_pct, drift_pct (own row) | fmin_ghz, fmax_ghz, range_ratio, cal_code, alpha, g_fine, k_supply_per_v | 77 to 90 s a corner |
 | logic | benches/logic.sh with logic_bench.sv, logic_case.sv and logic_reset.sv | 21 self-checking cases of `kostep_cal` around `kostep_model` in Icarus, and the reset test | failures, unknown_outputs | cases, samples | 8 s |
 | flow | flow/run.py with flow/config.mk and flow/kostep_cal.sdc | the OpenROAD flow scripts on `kostep_cal`, timed at the slow and fast corners with a 5% derate | slack_slow_ns, slack_fast_ns, violations | drc_errors, antenna_nets, flow_wall_s | 122 s |
 | ring | benches/ring.sp (signoff/kostep_ring.toml) | the extracted `kostep_ring` (fingers merged) from a 1.2 V rail with the bias, DAC and buffer schematics and the 30 fF load, codes 0 and 31, 25 ns at 1 ps, measured at the summing node over the last 15 ns | frej_db | fout_ghz, drift_pct, dac_code | 1.2 to 1.6 min |
@@ -208,21 +208,22 @@ first in the configuration did not change that order.
 ## Crossings
 
 Each block's shortest bench was run once at the crossings of the specification's ranges with `make crossings` at
-commit 16ca41c (the extracted `kostep_ring` with the other blocks as schematics, codes 0 and 31 where the bench
+commit bc28cf4 (the extracted `kostep_ring` with the other blocks as schematics, codes 0 and 31 where the bench
 takes a code, no mismatch). Figures are the worse of the two codes unless both are given.
 
-| Crossing | MOS, rail, temperature, passives | reg_loop pm_deg | rep_loop pm_deg | stage gain | out frej_db (0 / 31) | out swing_mvpp (0 / 31) | out h2rej_db |
-|---|---|---|---|---|---|---|---|
-| ss_cold_high | ss, 3.6 V, -20 C, wcs | 75.8 | 71.0 | 6.16 | 15.9 / 15.1 | 67 / 40 | 10.6 |
-| ff_hot_low | ff, 3.0 V, 85 C, bcs | 74.2 | 70.4 | 2.53 | -4.1 / -6.3 | 2.2 / 1.2 | 4.6 |
-| ss_bcs | ss, 3.0 V, -20 C, bcs | 74.2 | 69.1 | 6.03 | 13.7 / 13.1 | 26 / 19 | 11.4 |
-| ff_wcs | ff, 3.6 V, 85 C, wcs | 75.7 | 72.2 | 2.56 | -1.7 / -5.3 | 5.5 / 2.7 | 4.0 |
+| Crossing | MOS, rail, temperature, passives | reg_loop pm_deg | rep_loop pm_deg | stage gain | out frej_db (0 / 31) | out swing_mvpp (0 / 31) | out h2rej_db | supply current at code 31, mA |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold_high | ss, 3.6 V, -20 C, wcs | 78.8 | 76.7 | 6.86 | 35.3 / 26.9 | 1089 / 647 | 24.2 | 13.1 |
+| ff_hot_low | ff, 3.0 V, 85 C, bcs | 77.7 | 76.1 | 2.66 | 17.8 / 18.6 | 153 / 143 | 30.7 | 15.2 |
+| ss_bcs | ss, 3.0 V, -20 C, bcs | 77.7 | 74.3 | 6.76 | 32.6 / 24.6 | 915 / 552 | 39.9 | 13.9 |
+| ff_wcs | ff, 3.6 V, 85 C, wcs | 78.8 | 77.9 | 2.69 | 22.1 / 20.9 | 335 / 230 | 31.9 | 14.4 |
 
 The regulator and replica loops hold their margins at every crossing, every operating point converges, and the
-divider divides by 24.00 in every out run. The replica OTA's tail sits up to 15 mV into triode at ss_bcs and
-ss_cold_high, code 31, as at ss_cold. The crossings behave as the corner of the same MOS does: the slow ones as
-ss_cold, the fast ones as ff_hot, where the stage gain is 2.5 to 2.6 and the output swing and both rejections are
-missed. These are the rows already listed as unmet at those corners, so no new row was added.
+divider divides by 24.00 in every out run. The replica OTA's input pair is up to 0.12 V into triode at code 31 and
+its tail up to 30 mV at ss_bcs and ss_cold_high, code 31 (design notes, Replica OTA at code 31). One row is missed
+at a crossing: at ff_hot_low, code 31, the output swing is 143 mVpp against 150, because the fast corner's smallest
+swing (152 mVpp at ff_hot) loses a few percent more with the lower rail. It is listed in `signoff/pending` under
+its own key. The supply current is judged at tt only; at ff_hot_low code 31 it is 15.2 mA.
 
 ## Documents
 
