@@ -889,3 +889,30 @@ At tt code 16 on the drawn core (commit e96db2a), the out bench at 4 ps gave 29.
 2 ps, in 44 s against 80 s. The out bench's 44 runs in CI (rows, 30 samples and the crossed-drive fault) made the
 largest share of CPU time, so it now steps at 4 ps. The trim, ripple and start benches, whose figures are
 frequencies to 0.05%, keep 2 ps.
+
+Mismatch with the tap pairs
+---------------------------
+
+Thirty samples of the whole circuit with the drawn core at tt code 16 (commit b121c37, ``signoff sim
+signoff/kostep.toml out --corner tt --at code=16 --samples 30``) gave 7.6 to 34.4 dB of fundamental and 10.2 to
+32.5 dB of second-harmonic rejection at out, with 4 and 12 samples under the limits. The summing node carried 3 to
+14 mVpp of fundamental and 1.2 to 12 mVpp of second harmonic against 0.8 and 0.6 mVpp without mismatch, with
+phase spacing errors up to 3.2 degrees and gate duties of 48.1 to 52.9%. A phase spacing error of 3 degrees alone
+leaves the fundamental about 25 dB under the third harmonic at full switching, so most of it comes from pairs that
+are not fully switched: each pair's current then follows its own stage's swing and its pre-amplifier's gain,
+which the samples spread, and its fundamental no longer equals the others'. The buffer then gains 1.7 times more
+at 2 GHz and 1.6 times more at 4 GHz than at 6 GHz (in the samples' median), which takes another 4 to 5 dB off
+each rejection. Two changes that switch the pairs harder were run with the same 30 samples (scratch netlists of
+commit b121c37): pre-amplifier loads of 1.45 kohm gave 6.3 dB and 10.3 dB at worst (27 of 30 samples run) and
+drifted 0.065% at ss_cold code 31, and tap devices of 30 um gave 6.8 dB and 10.0 dB (20 of 30 run). Both rows stay
+open. The levers left are a second limiting stage in each pre-amplifier, pre-amplifier input pairs of four times
+the area to halve their offset, and a buffer whose gain does not fall from 2 to 6 GHz, each of which costs ring
+load, supply current or the swing at ff_hot.
+
+Supply spines of the slices
+---------------------------
+
+The slices take vdd12 and vss through two metal4 spines of about 160 um from stage 1's ports. At 1.2 um wide each
+was about 14 ohm (0.103 ohm a square) for the slices' 4.6 mA, about 60 mV on each rail, which the extraction does
+not show because it gives capacitance only. The spines are now 2.6 um wide (about 6 ohm, 29 mV); 3 um put one of
+them 0.21 um from another metal4 line (M4.b). The drop is not simulated.

@@ -862,7 +862,8 @@ proc clear_x {x top} {
 # drive wires drop from a via 0.6 um under each output port, run down at a place clear of the
 # stage's tail columns and end on the top plate below, outp's on the left one; the slice middle
 # is the first one right of the supply spines at which both wires are of one length
-set spine_width 1.2
+# 2.6 um: about 6 ohm of metal4 each for the slices' 4.6 mA; 3 um meets a metal4 neighbour under M4.b
+set spine_width 2.6
 set via_drop 0.6
 lassign [dict get [lindex $stage 0] vss] vss_slot
 lassign [dict get [lindex $stage 0] vdd12] vdd12_slot
