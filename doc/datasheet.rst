@@ -151,7 +151,7 @@ Electrical characteristics
 
 The table gives every row of the specification, and the project's own rows (budgets and bench validity), with
 the worst figure at each corner over the codes that the row names, from the clean-clone run of ``bash .ci/run``
-at commit b0440eb, which runs ``signoff run signoff/kostep.toml`` and ``signoff run signoff/kostep_ring.toml``.
+at commit 3736ab6, which runs ``signoff run signoff/kostep.toml`` and ``signoff run signoff/kostep_ring.toml``.
 It was printed by ``python3 tools/results_table.py --rst`` from the values of that run. Corners: tt at 3.3 V and
 27 C; ss_cold at 3.0 V, -20 C, slow MOS, worst-case resistors and capacitors; ff_hot at 3.6 V, 85 C, fast MOS,
 best-case passives. The mismatch rows are the worst of 30 samples at tt code 16. The last column says where each
@@ -168,114 +168,16 @@ schematics, the extracted core alone, the model, or the logic. Rows marked (stre
      - ff_hot
      - Unit
      - Netlist
-   * - trim_error
-     - at most 1
-     - 0.4782
-     - 0.09976
-     - 0.04534
-     - %
-     - extracted kostep_ring with schematic blocks
-   * - fundamental_rejection
-     - at least 12
-     - 7.571
-     - 15.14
-     - -5.775
-     - dB
-     - extracted kostep_ring with schematic blocks
-   * - fundamental_rejection_mismatch
-     - at least 12
-     - -23.62
-     - 
-     - 
-     - dB
-     - extracted kostep_ring with schematic blocks
-   * - second_harmonic_rejection
-     - at least 20
-     - 8.401
-     - 10.61
-     - 5.016
-     - dB
-     - extracted kostep_ring with schematic blocks
-   * - second_harmonic_rejection_mismatch
-     - at least 20
-     - -6.81
-     - 
-     - 
-     - dB
-     - extracted kostep_ring with schematic blocks
-   * - swing
-     - at least 150
-     - 10.97
-     - 38.29
-     - 1.321
-     - mV
-     - extracted kostep_ring with schematic blocks
-   * - supply_ripple
-     - at most 0.5
-     - 0.2106
-     - 0.2198
-     - 0.2099
-     - %
-     - extracted kostep_ring with schematic blocks
-   * - calibrated_error
-     - at most 1.5
-     - 0.1675
-     - 0.4452
-     - 0.2772
-     - %
-     - model with the real FSM, parameters from the extracted kostep_ring with schematic blocks
-   * - supply_current
-     - at most 15
-     - 12.01
-     - 
-     - 
-     - mA
-     - extracted kostep_ring with schematic blocks
-   * - regulator_phase_margin
-     - at least 45
-     - 75.05
-     - 75.94
-     - 74.12
-     - deg
-     - extracted kostep_ring with schematic blocks
    * - startup
      - at most 500
-     - 226
-     - 300.7
-     - 249.9
+     - 218
+     - 297.4
+     - 228.5
      - ns
-     - extracted kostep_ring with schematic blocks
-   * - model_agreement
-     - at most 2
-     - 0.3436
-     - 0.41
-     - 0.3274
-     - %
-     - model against the extracted kostep_ring with schematic blocks
-   * - code_step
-     - at most 2
-     - 1.586
-     - 1.606
-     - 1.56
-     - %
-     - model, with the DAC's simulated tail currents
-   * - stage_gain
-     - at least 2.5
-     - 
-     - 6.036
-     - 
-     - V/V
-     - extracted kostep_ring with schematic blocks
-   * - replica_phase_margin
-     - at least 45
-     - 71.15
-     - 71.49
-     - 69.79
-     - deg
      - extracted kostep_ring with schematic blocks
    * - main_typical
      - 5.94 to 6.06
-     - 6.026
+     - 6.031
      - 
      - 
      - GHz
@@ -286,6 +188,104 @@ schematics, the extracted core alone, the model, or the logic. Rows marked (stre
      - 24
      - 24
      - x
+     - extracted kostep_ring with schematic blocks
+   * - trim_error
+     - at most 1
+     - 0.3941
+     - 0.2274
+     - 0.1676
+     - %
+     - extracted kostep_ring with schematic blocks
+   * - fundamental_rejection
+     - at least 12
+     - 24.83
+     - 27.3
+     - 18.71
+     - dB
+     - extracted kostep_ring with schematic blocks
+   * - fundamental_rejection_mismatch
+     - at least 12
+     - 7.657
+     - 
+     - 
+     - dB
+     - extracted kostep_ring with schematic blocks
+   * - second_harmonic_rejection
+     - at least 20
+     - 42.55
+     - 24.21
+     - 31.08
+     - dB
+     - extracted kostep_ring with schematic blocks
+   * - second_harmonic_rejection_mismatch
+     - at least 20
+     - 10.21
+     - 
+     - 
+     - dB
+     - extracted kostep_ring with schematic blocks
+   * - swing
+     - at least 150
+     - 505.4
+     - 638.4
+     - 152.3
+     - mV
+     - extracted kostep_ring with schematic blocks
+   * - supply_ripple
+     - at most 0.5
+     - 0.1707
+     - 0.1383
+     - 0.1882
+     - %
+     - extracted kostep_ring with schematic blocks
+   * - calibrated_error
+     - at most 1.5
+     - 0.1073
+     - 0.4198
+     - 0.3702
+     - %
+     - model with the real FSM, parameters from the extracted kostep_ring with schematic blocks
+   * - supply_current
+     - at most 15
+     - 14.12
+     - 
+     - 
+     - mA
+     - extracted kostep_ring with schematic blocks
+   * - regulator_phase_margin
+     - at least 45
+     - 78.19
+     - 78.93
+     - 77.57
+     - deg
+     - extracted kostep_ring with schematic blocks
+   * - model_agreement
+     - at most 2
+     - 0.733
+     - 0.9026
+     - 0.5795
+     - %
+     - model against the extracted kostep_ring with schematic blocks
+   * - code_step
+     - at most 2
+     - 1.586
+     - 1.618
+     - 1.535
+     - %
+     - model, with the DAC's simulated tail currents
+   * - stage_gain
+     - at least 2.5
+     - 
+     - 6.763
+     - 
+     - V/V
+     - extracted kostep_ring with schematic blocks
+   * - replica_phase_margin
+     - at least 45
+     - 76.66
+     - 77.15
+     - 75.58
+     - deg
      - extracted kostep_ring with schematic blocks
    * - logic_bench
      - at most 0
@@ -324,105 +324,112 @@ schematics, the extracted core alone, the model, or the logic. Rows marked (stre
      - OpenROAD flow on the RTL
    * - fundamental_rejection_stretch (stretch)
      - at least 20
-     - 7.571
-     - 15.14
-     - -5.775
+     - 24.83
+     - 27.3
+     - 18.71
      - dB
      - extracted kostep_ring with schematic blocks
    * - swing_flatness (stretch)
      - at most 2
-     - 3.774
-     - 4.445
-     - 5.826
+     - 4.493
+     - 4.424
+     - 1.228
      - dB
      - extracted kostep_ring with schematic blocks
    * - stage_gain_budget (stretch)
      - at least 4
-     - 3.684
-     - 6.036
-     - 2.555
+     - 4.031
+     - 6.763
+     - 2.685
      - V/V
      - extracted kostep_ring with schematic blocks
    * - ring_swing_budget (stretch)
      - at least 200
-     - 213.7
-     - 235.9
-     - 167.5
+     - 204.2
+     - 230.9
+     - 137.8
      - mV
      - extracted kostep_ring with schematic blocks
    * - swing_budget (stretch)
      - at least 200
-     - 10.97
-     - 38.29
-     - 1.321
+     - 505.4
+     - 638.4
+     - 152.3
+     - mV
+     - extracted kostep_ring with schematic blocks
+   * - summing_budget (stretch)
+     - at least 20
+     - 65.41
+     - 77.33
+     - 20.29
      - mV
      - extracted kostep_ring with schematic blocks
    * - supply_current_budget (stretch)
      - at most 13.5
-     - 12.01
+     - 14.12
      - 
      - 
      - mA
      - extracted kostep_ring with schematic blocks
    * - out_drift
      - at most 0.05
-     - 0.0237
-     - 0.03013
-     - 0.008431
+     - 0.01534
+     - 0.02466
+     - 0.004193
      - %
      - extracted kostep_ring with schematic blocks
    * - trim_drift
      - at most 0.05
-     - 0.01004
-     - 0.01075
-     - 0.009446
+     - 0.02036
+     - 0.03532
+     - 0.007081
      - %
      - extracted kostep_ring with schematic blocks
    * - ripple_drift
      - at most 0.05
-     - 0.02144
-     - 0.02437
-     - 0.01131
+     - 0.01596
+     - 0.02493
+     - 0.00306
      - %
      - extracted kostep_ring with schematic blocks
    * - start_drift
      - at most 0.05
-     - 0.002465
-     - 0.01295
-     - 0.0002501
+     - 0.003715
+     - 0.01311
+     - 0.001708
      - %
      - extracted kostep_ring with schematic blocks
    * - model_drift
      - at most 0.05
-     - 0.0124
-     - 0.01665
-     - 0.009446
+     - 0.02036
+     - 0.03532
+     - 0.006994
      - %
      - extracted kostep_ring with schematic blocks
    * - ring_fundamental_rejection
      - at least 12
-     - 39.48
-     - 20.02
-     - 14.69
+     - 35.57
+     - 22.56
+     - 38.87
      - dB
      - extracted ring
 
-The output swing, both rejection rows and their mismatch rows are not met, and the rejection of the fundamental is
-met only at ss_cold. The triple push works as a frequency source: the drawn core's own summing node rejects the
-fundamental by 14.7 to 39.5 dB, but its third harmonic is so small (0.2 to 1.2 mV) that the fundamental and second
-harmonic left by the buffer set the output. These rows stand unmet in ``signoff/pending`` with their figures, and
-the design notes give the attempts made and the cause. Every other row is met at every corner where it is judged.
+Every row is met at every corner except the two mismatch rows: over 30 samples at tt code 16 the fundamental is
+rejected by 7.7 to 34.1 dB and the second harmonic by 10.2 to 32.4 dB, with 4 and 12 samples under the limits.
+These stand unmet in ``signoff/pending`` with their figures, and the design notes give the attempts made and the
+cause. The swing at ff_hot code 31 holds with about 2 mV to spare.
 
-Further figures of the same run: codes 0 and 31 give 4.59 and 6.62 GHz at tt, 4.50 and 6.52 at ss_cold and 4.79
-and 6.87 at ff_hot, a range of 1.43 to 1.45 to 1. The calibration (model with the real FSM) ends at codes 21, 22
-and 17. From enable, the output settles at 6.026, 5.992 and 6.001 GHz, the supply current at tt code 31 is 12.0 mA,
-and the ring nodes swing at least 167 mVpp.
+Further figures of the same run: codes 0 and 31 give 4.36 and 6.29 GHz at tt, 4.23 and 6.14 at ss_cold and 4.65
+and 6.63 at ff_hot (model bench), a range of 1.42 to 1.45 to 1. The calibration (model with the real FSM) ends at
+codes 26, 29 and 20. From enable, the output settles at 6.031 GHz at tt (code 26), the supply current at tt code
+31 is 14.1 mA, and the ring nodes swing at least 138 mVpp. The summing node carries 20 to 108 mVpp of 6 GHz over
+the corners and codes 0 and 31.
 
 Curves
 ------
 
 The curves were drawn by ``make datasheet`` (``tools/datasheet_plots.py``) from the run folders of the same CI
-run as the table above (commit b0440eb).
+run as the table above (commit 3736ab6).
 
 .. figure:: datasheet_frequency.png
 

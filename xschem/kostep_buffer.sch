@@ -102,7 +102,7 @@ T {the pair's density} 460 -720 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 600 -700 0 0 {name=R2 w=0.5u l=11.79u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 600 -730 0 1 {name=l57 lab=replica}
 C {devices/lab_pin.sym} 600 -670 0 1 {name=l58 lab=vss}
-T {6.3 kohm, 0.38 V, keeping the tails above saturation} 630 -710 0 0 0.15 0.15 {}
+T {6.3 kohm: 0.17 to 0.21 V over the corners, about the tails' saturation voltage} 630 -710 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 800 -700 0 0 {name=C2 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 -730 0 1 {name=l59 lab=bias1}
 C {devices/lab_pin.sym} 800 -670 0 1 {name=l60 lab=vss}

@@ -57,7 +57,7 @@ def buffer():
     s.mos("lv_nmos", "M11", 400, -700, {"D": "bias1", "G": "bias1", "S": "replica", "B": "vss"}, "0.39u", "0.13u", 1,
           "the pair's density")
     s.resistor("rppd", "R2", 600, -700, "replica", "vss", "0.5u", "11.79u",
-               "6.3 kohm, 0.38 V, keeping the tails above saturation")
+               "6.3 kohm: 0.17 to 0.21 V over the corners, about the tails' saturation voltage")
     s.mim("C2", 800, -700, "bias1", "vss", "10u", "10u")
     s.wire("C94", 1000, -700, "tail", "3f")
     s.wire("C95", 1200, -700, "bias1", "3f")
