@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 RING_LEAVES := kostep_stage kostep_replica kostep_combiner
 
-.PHONY: all netlist test signoff main crossings clean layout kit-rules picture merged trial
+.PHONY: all netlist test signoff main crossings clean layout kit-rules picture merged trial buffer-ac
 
 all: netlist
 
@@ -70,6 +70,12 @@ trial: netlist
 	cat $(RING_LEAVES:%=build/netlist/%.spice) spice/kostep_ring.spice >build/trial/kostep_ring.spice
 	cp $(filter-out %/kostep_ring.spice,$(NETLISTS)) build/trial/
 	sed 's#build/netlist/{cell}.spice#build/trial/{cell}.spice#' signoff/kostep.toml >build/trial.toml
+
+# the buffer's small-signal gain from the summing node at typical, with the kit's start-up file for its models
+buffer-ac: netlist
+	@mkdir -p build/buffer_ac
+	cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit build/buffer_ac/
+	cd build/buffer_ac && PDK=$(PDK) ngspice -b ../../benches/buffer_ac.sp | grep ' = '
 
 # the whole circuit from enable at typical, then its spectrum at mid code
 main: netlist

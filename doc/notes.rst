@@ -803,7 +803,8 @@ gate-source voltages near 0.8 V, on the edge of triode, so its gain fell by half
 reference held gm over R. A sweep of the reference resistor, the stage widths and the loads in the same bench
 (scratch netlists) found more gain at 6 GHz at ff_hot at a lower density with higher loads. The kept cut has a 4
 kohm reference, stages 25% wider and loads 1.8 times the second cut's: 21.5, 14.5 and 8.7 at 2, 4 and 6 GHz at
-tt, 13.9, 10.3 and 6.6 at ff_hot and 28.7, 17.5 and 9.8 at ss_cold, at 3.6 mA. Changing the first stage's
+tt at 3.6 mA, with 14.6 and 15.0 fF on the two inputs (``make buffer-ac``), and 13.9, 10.3 and 6.6 at ff_hot and
+28.7, 17.5 and 9.8 at ss_cold (the same deck on each corner's models, scratch copies). Changing the first stage's
 degeneration moved the gain at 6 GHz by at most 3%. At these densities a stage that drives an equal stage is
 limited by capacitance to a gain of about 2 to 3 at 6 GHz and each stage's pole sits near 5 to 6 GHz, so the gain
 at 6 GHz stays 0.35 to 0.45 of that at 2 GHz; five stages gave less, loads that rise with frequency gave at most

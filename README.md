@@ -168,7 +168,8 @@ is run with `signoff sim signoff/kostep.toml BENCH --corner tt`. What is not met
 yet, is listed with its reason in `signoff/pending`, which the run prints. `make crossings` runs each block's
 shortest bench once at the crossings of the ranges (below), outside CI. `make logic` runs the calibration logic's
 bench and reset test in Icarus, `make flow` the OpenROAD flow on it, `make model-params` writes the model's
-parameter files from the model bench, and `make datasheet` draws the datasheet's curves from the folders of the
+parameter files from the model bench, `make buffer-ac` prints the buffer's small-signal gain from the summing node
+at typical, and `make datasheet` draws the datasheet's curves from the folders of the
 last `signoff run signoff/kostep.toml`.
 
 The calibration logic and the model need Icarus Verilog 13 (`iverilog`, `vvp`); the machine's own build is on the
