@@ -59,7 +59,7 @@ T {pre-amplifier} 0 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=R30 w=1u l=4.2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 -230 0 1 {name=l19 lab=vdd12}
 C {devices/lab_pin.sym} 0 -170 0 1 {name=l20 lab=tg1}
-T {1.1 kohm: 900 mV swing at 800 uA, with its pole high enough to keep the drive square} 30 -210 0 0 0.15 0.15 {}
+T {1.1 kohm: 900 mV of differential swing at 800 uA} 30 -210 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 400 -200 0 0 {name=R31 w=1u l=4.2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 400 -230 0 1 {name=l21 lab=vdd12}
 C {devices/lab_pin.sym} 400 -170 0 1 {name=l22 lab=dg1}

@@ -47,7 +47,7 @@ def pair_slice(sheet, index, tap, dummy):
 
     sheet.text("pre-amplifier", x, -300, 0.3)
     sheet.resistor("rppd", "R%d" % (30 + 2 * index), x, -200, "vdd12", tap_gate, LOAD_W, LOAD_L,
-                   "1.1 kohm: 900 mV swing at 800 uA, with its pole high enough to keep the drive square" if first else None)
+                   "1.1 kohm: 900 mV of differential swing at 800 uA" if first else None)
     sheet.resistor("rppd", "R%d" % (31 + 2 * index), x + 400, -200, "vdd12", dummy_gate, LOAD_W, LOAD_L)
     sheet.mos("lv_nmos", "M%d" % (10 + 2 * index), x, -60,
               {"D": dummy_gate, "G": tap_input, "S": preamp_tail, "B": "vss"}, PREAMP_W, PREAMP_L, PREAMP_NG,
