@@ -199,7 +199,7 @@ operating point with the ring kicked 20 mV off balance.
 | ring | benches/ring.sp (signoff/kostep_ring.toml) | the extracted `kostep_ring` (fingers merged) from a 1.2 V rail with the bias, DAC and buffer schematics and the 30 fF load, codes 0 and 31, 25 ns at 1 ps, measured at the summing node over the last 15 ns | frej_db | fout_ghz, drift_pct, dac_code | 110 to 124 s |
 
 Wall times are of single runs in the clean-clone run of `bash .ci/run` at commit 3736ab6, with up to eight runs
-at once (the model bench runs four ngspice of its own). That run took 24.1 minutes on eight cores against 30. The
+at once (the model bench runs four ngspice of its own). That run took 24.1 minutes on eight cores against 30, and the same run at commit fa98295, after changes to documents and comments only, took 24.3 minutes and gave the same figures. The
 start-up rows come first in the locked limits, so the three start runs (about 20 minutes each) begin at once and
 set the length of the run; the out bench steps at 4 ps, which halves its runs against 2 ps (design notes, Out bench
 at 4 ps).
