@@ -198,11 +198,12 @@ operating point with the ring kicked 20 mV off balance.
 | flow | flow/run.py with flow/config.mk and flow/kostep_cal.sdc | the OpenROAD flow scripts on `kostep_cal`, timed at the slow and fast corners with a 5% derate | slack_slow_ns, slack_fast_ns, violations | drc_errors, antenna_nets, flow_wall_s | 124 s |
 | ring | benches/ring.sp (signoff/kostep_ring.toml) | the extracted `kostep_ring` (fingers merged) from a 1.2 V rail with the bias, DAC and buffer schematics and the 30 fF load, codes 0 and 31, 25 ns at 1 ps, measured at the summing node over the last 15 ns | frej_db | fout_ghz, drift_pct, dac_code | 110 to 124 s |
 
-Wall times are of single runs in the clean-clone run of `bash .ci/run` at commit 3736ab6, with up to eight runs
-at once (the model bench runs four ngspice of its own). That run took 24.1 minutes on eight cores against 30, and the same run at commit fa98295, after changes to documents and comments only, took 24.3 minutes and gave the same figures. The
-start-up rows come first in the locked limits, so the three start runs (about 20 minutes each) begin at once and
-set the length of the run; the out bench steps at 4 ps, which halves its runs against 2 ps (design notes, Out bench
-at 4 ps).
+Wall times are of single runs in the clean-clone run of `bash .ci/run` at commit 3736ab6, with up to eight runs at
+once (the model bench runs four ngspice of its own). That run took 24.1 minutes on eight cores against 30, and the
+same run at commit fa98295, after changes to documents and comments only, took 24.3 minutes and gave the same
+figures. The start-up rows come first in the locked limits, so the three start runs (about 20 minutes each) begin
+at once and set the length of the run; the out bench steps at 4 ps, which halves its runs against 2 ps (design
+notes, Out bench at 4 ps).
 
 ## Crossings
 
