@@ -68,7 +68,7 @@ test: netlist kit-rules merged
 trial: netlist
 	@mkdir -p build/trial
 	cat $(RING_LEAVES:%=build/netlist/%.spice) spice/kostep_ring.spice >build/trial/kostep_ring.spice
-	cp $(filter-out %/kostep_ring.spice,$(NETLISTS)) build/trial/
+	cp $(NETLISTS) build/trial/
 	sed 's#build/netlist/{cell}.spice#build/trial/{cell}.spice#' signoff/kostep.toml >build/trial.toml
 
 # the buffer's small-signal gain from the summing node at typical, with the kit's start-up file for its models
