@@ -44,5 +44,12 @@ ac lin 1 6e9 6e9
 let cin_sum_ff = imag(i(vsum)/v(sum))/(2*pi*6e9)*1e15
 let cin_dummy_ff = imag(i(vdummy)/v(dummy))/(2*pi*6e9)*1e15
 print cin_sum_ff cin_dummy_ff
+
+* sum and dummy in phase
+alter einv gain=1
+ac lin 3 2e9 4e9
+let cm_gain = mag(v(out)/v(sum))
+meas ac cm_2g find cm_gain at=2e9
+meas ac cm_4g find cm_gain at=4e9
 .endc
 .end
