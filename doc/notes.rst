@@ -910,6 +910,99 @@ open. The levers left are a second limiting stage in each pre-amplifier, pre-amp
 the area to halve their offset, and a buffer whose gain does not fall from 2 to 6 GHz, each of which costs ring
 load, supply current or the swing at ff_hot.
 
+Pre-amplifier offset loop
+-------------------------
+
+Three sample decks of the out bench with the worst rejections (samples 5, 24 and 30 of a 30-sample run at tt code 16
+on commit 73d4ece) were run again with the mismatch of one group of devices switched off (``mm_ok=0`` in scratch
+copies). This also redraws the other devices' samples, so the figures only point at a cause. With the whole
+combiner's mismatch off, the second-harmonic rejection of sum minus dummy rose from 16.1 to 18.5 dB to 34.0 to
+46.3 dB, and with only the pre-amplifiers' input pairs off to 21.4 to 33.4 dB, more than with the tap pairs,
+their loads, tails or couplings off (at most 24.8 dB). The couplings remove the ring's DC offsets, but the pre-amplifier's own offset still
+moves the crossings at the pairs' gates.
+
+A DC loop was tried in its place: each pre-amplifier input was biased from the opposite output through 60 kohm of
+rhigh instead of the bias divider, so that each side is a diode at DC and the offset at the output shrinks by the
+pre-amplifier's gain at the ring frequency. The loop was drawn in the slices as well (``kostep_ring`` passed DRC,
+LVS and its ring bench with it). Thirty samples at tt code 16 (``signoff sim signoff/kostep.toml out --corner tt
+--at code=16 --samples 30`` on a working copy of commit 73d4ece, and the trial netlists with 12 samples) gave the
+following worst figures. The sum-minus-dummy figures of the extracted loop cover 29 samples, because sample 30's
+waveform was not kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist, bias
+     - Samples
+     - Worst fundamental and second-harmonic rejection at out, dB
+     - Worst of sum minus dummy, dB
+     - Gate duty, %
+   * - trial, divider
+     - 12
+     - 11.3, 12.1
+     - 19.9, 15.8
+     - 48.53 to 51.54
+   * - trial, offset loop
+     - 12
+     - 11.9, 17.2
+     - 18.7, 21.5
+     - 48.96 to 50.68
+   * - extracted, divider
+     - 30
+     - 7.7, 10.2 (4 and 12 samples under the limits)
+     - 17.4, 16.1
+     - 48.13 to 52.90
+   * - extracted, offset loop
+     - 30
+     - 7.6, 15.7 (5 and 8 samples under the limits)
+     - 15.6, 19.3
+     - 49.05 to 50.66
+
+The loop narrowed the gate duty and raised the worst second-harmonic rejection by 5.5 dB, left the fundamental
+rejection where it was, and cost the output swing at ff_hot code 31: 141.2 mVpp against 152.3, because the
+resistors carry the opposite output's 2 GHz back to the input and the ring node (the other corners at codes 0 and
+31 met every out row). Variants at ff_hot code 31, made by editing scratch copies of the extracted decks:
+
+- 120 kohm: 154.9 mVpp, but the loop had not settled within the out bench's 25 ns, with a gate duty of 47.4% and
+  15.2 dB of second-harmonic rejection at ss_cold code 0 without mismatch.
+- two 30 kohm with 200 fF to vss between them: 147.0 mVpp.
+- 60 kohm with pre-amplifier loads of 1.2 kohm: 150.8 mVpp.
+- the filtered loop with 1.2 kohm loads: 157.5 mVpp, but the operating point failed at ss_cold code 31 (gmin and
+  source stepping, then a time step too small). With nodesets at the pre-amplifiers' nodes source stepping
+  converged, but that corner then gave 22.0 and 24.9 dB and a gate duty of 49.83 to 50.25% without mismatch, so
+  the loop had not settled.
+
+No variant met the second-harmonic row over the samples and kept the swing at ff_hot, so the bias divider stays.
+A loop that settles within the benches' window and carries no 2 GHz into the ring is the lever left for the
+second harmonic. The fundamental rejection is limited by the phase spacing of the ring (up to 2.6 degrees in these
+samples) together with the buffer's gain falling from 2 to 6 GHz.
+
+Common mode at the buffer input
+-------------------------------
+
+In the 30 samples with the bias divider, the sum of the summing and dummy nodes carried 3.0 to 16.9 mVpp of 2 GHz,
+and out's 2 GHz over the differential 2 GHz at the buffer input ranged from 2.2 to 40.4, where the differential
+drive alone gives about 10.7. The buffer's bench now also drives both inputs in phase (``make buffer-ac``): 11.0 at 2 GHz and 6.2 at 4
+GHz at tt, against 21.5 and 14.5 in antiphase. The first stage passes 0.69 of the common mode against 1.33 of the
+differential signal to drain1a at 2 GHz, because its two tail devices sit just in triode (0.25 V across them
+against a saturation voltage of 0.29 V at tt) and their gate node follows the sources through Cgd, and the chain
+after drain1a is single-ended. Trials on scratch netlists of the buffer alone, in the AC bench at tt, ff_hot and
+ss_cold:
+
+- shorter tails (10u/0.3u) lowered the common-mode gain only from 11.0 to 10.1 at tt.
+- a differential second stage with a shared tail cut it about 30-fold (0.22 at tt, 0.38 at ff_hot), but gained
+  7.0, 5.1 and 8.0 at 6 GHz at tt, ff_hot and ss_cold against 8.7, 6.6 and 9.8, drew 3.8 mA and left its tail 0.15
+  V in triode at ff_hot. A wider pair at a lower density gained 6.6 at tt.
+- cross-coupled PMOS loads on the first stage lowered the common mode from 10 to 8.6 and the 6 GHz gain from 8.5
+  to 6.9.
+- a degeneration capacitor of 90 or 45 fF in place of 185 fF, twice the degeneration resistor, and 3 kohm gate
+  resistors on the couplings (high-pass corners near 1 to 2 GHz) raised the ratio of the 6 GHz to the 2 GHz gain
+  from 0.40 to at most 0.45 at tt, always with less gain at 6 GHz.
+
+Stacked as tail, pair and resistor load on 1.2 V, a differential stage at these densities gains less at 6 GHz than
+a common-source stage, and the output swing at ff_hot, with about 2 mV to spare, rules each trial out. The buffer
+stays as it is.
+
 Supply spines of the slices
 ---------------------------
 
