@@ -974,8 +974,8 @@ resistors carry the opposite output's 2 GHz back to the input and the ring node 
 
 No variant met the second-harmonic row over the samples and kept the swing at ff_hot, so the bias divider stays.
 A loop that settles within the benches' window and carries no 2 GHz into the ring is the lever left for the
-second harmonic. The fundamental rejection is limited by the phase spacing of the ring (up to 2.6 degrees in these
-samples) together with the buffer's gain falling from 2 to 6 GHz.
+second harmonic. The loop does not touch what limits the fundamental rejection: the ring's phase spacing (up to
+2.6 degrees in these samples), the partly switched pairs and the buffer's gain falling from 2 to 6 GHz.
 
 Common mode at the buffer input
 -------------------------------

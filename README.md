@@ -83,11 +83,15 @@ lands within 0.42% of 6.0 GHz at every corner, the model agrees with the extract
 the largest code step is 1.62%, and the supply current at tt code 31 is 14.1 mA.
 
 The tap pairs make the triple push work: at every corner the summing node carries 20 to 108 mVpp of 6 GHz against
-0.2 to 1.2 mVpp with the single taps before. What is left open is mismatch. The pairs are not fully switched, so
-each stage's swing and its pre-amplifier's gain set its pair's fundamental, and the buffer, whose gain falls from
-2 to 6 GHz, takes 4 to 5 dB more off each rejection (design notes, Mismatch with the tap pairs, Buffer gain at 6
-GHz). The two mismatch rows stand with their figures in `signoff/pending`. The start-up, trim and regulator-loop
-benches report that an operating point converged only through ngspice's transient fallback; their rows are met.
+0.2 to 1.2 mVpp with the single taps before. What is left open is mismatch. The ring's phase spacing and the partly
+switched pairs leave the fundamental 17.4 dB under the third harmonic at worst between the summing and dummy nodes
+(the same 30 samples run again at commit 73d4ece), the pre-amplifiers' offsets move the pairs' gate duty by up to
+2.9%, and the buffer, whose gain falls from 2 to 6 GHz and which passes the inputs' common mode, takes 4 to 8 dB
+more off each rejection (design notes, Mismatch with the tap pairs, Buffer gain at 6 GHz, Common mode at the buffer
+input). An offset loop in the pre-amplifiers raised the worst second-harmonic rejection to 15.7 dB but cost the
+swing at ff_hot, so it was not kept (design notes, Pre-amplifier offset loop). The two mismatch rows stand with
+their figures in `signoff/pending`. The start-up, trim and regulator-loop benches report that an operating point
+converged only through ngspice's transient fallback; their rows are met.
 
 ## Blocks
 
