@@ -222,13 +222,14 @@ takes a code, no mismatch). Figures are the worse of the two codes unless both a
 | ss_bcs | ss, 3.0 V, -20 C, bcs | 77.7 | 74.3 | 6.76 | 32.8 / 24.8 | 915 / 552 | 39.9 | 13.9 |
 | ff_wcs | ff, 3.6 V, 85 C, wcs | 78.8 | 77.9 | 2.69 | 22.5 / 21.4 | 335 / 230 | 31.9 | 14.3 |
 
-The regulator and replica loops hold their margins at every crossing, and the divider divides by 24.00 in every
-out run. Every operating point converges, the first one of the replica loop bench at ff_hot_low code 31 only
-through ngspice's transient fallback after gmin and source stepping failed. The replica OTA's input pair is up to 0.12 V into triode at code 31 and
-its tail up to 30 mV at ss_bcs and ss_cold_high, code 31 (design notes, Replica OTA at code 31). One row is missed
-at a crossing: at ff_hot_low, code 31, the output swing is 143 mVpp against 150, because the fast corner's smallest
-swing (152 mVpp at ff_hot) loses a few percent more with the lower rail. It is listed in `signoff/pending` under
-its own key. The supply current is judged at tt only; at ff_hot_low code 31 it is 15.2 mA.
+The regulator and replica loops hold their margins at every crossing, and the divider divides by 24.00 in every out
+run. Every operating point converges, the first one of the replica loop bench at ff_hot_low code 31 only through
+ngspice's transient fallback after gmin and source stepping failed. The replica OTA's input pair is up to 0.12 V
+into triode at code 31 and its tail up to 30 mV at ss_bcs and ss_cold_high, code 31 (design notes, Replica OTA at
+code 31). One row is missed at a crossing: at ff_hot_low, code 31, the output swing is 143 mVpp against 150,
+because the fast corner's smallest swing (152 mVpp at ff_hot) loses a few percent more with the lower rail. It is
+listed in `signoff/pending` under its own key. The supply current is judged at tt only; at ff_hot_low code 31 it is
+15.2 mA.
 
 ## Documents
 
