@@ -1,7 +1,7 @@
 * references and code bits, each through a real source impedance
 .param code=16 ifine=10u
 * ring common mode at the balanced operating point, for a 20 mV differential kick
-.param ring_cm=1.07
+.param ring_cm=1.09
 .param bit0={floor(code)-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)} bit2={floor(code/4)-2*floor(code/8)}
 .param bit3={floor(code/8)-2*floor(code/16)} bit4={floor(code/16)-2*floor(code/32)}
 

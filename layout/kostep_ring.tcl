@@ -6,18 +6,18 @@
 # drawn sideways so that both outputs see the same wiring, and the dummy stage's pair is shorted
 # out of LVS
 set stage_lower {
-    {m1 nmos 24 0.13 6 {outn inp tail}}
+    {m1 nmos 20 0.13 5 {outn inp tail}}
     {m6 nmos 20 0.13 4 {outn outp cross}}
 }
 set stage_lower_right {
     {m7 nmos 20 0.13 4 {outp outn cross}}
-    {m2 nmos 24 0.13 6 {outp inn tail}}
+    {m2 nmos 20 0.13 5 {outp inn tail}}
 }
 set stage_upper {
-    {m3 pmos 16.2 0.13 12 {outn vbp vdd12}}
+    {m3 pmos 24.9 0.2 12 {outn vbp vdd12}}
 }
 set stage_upper_right {
-    {m4 pmos 16.2 0.13 12 {outp vbp vdd12}}
+    {m4 pmos 24.9 0.2 12 {outp vbp vdd12}}
 }
 
 # tail units in two columns, one drain net a column
@@ -28,11 +28,12 @@ foreach unit {0 1 2 3 4 5 6 7 8 9} {
 foreach unit {0 1 2 3 4 5 6 7 8} {
     lappend stage_tails [list m8_$unit nmos 12 3 3 {cross vtail vss}] 1
 }
+lappend stage_tails {m9 nmos 8 3 2 {cross vtail vss}} 1
 
 set replica_devices {
-    {m2 pmos 1.7 0.13 2 {out fb vdd12}}
-    {m1 nmos 2.4 0.13 1 {out vdd12 tail}}
-    {m4 nmos 2.22 0.13 1 {out vdd12 cross}}
+    {m2 pmos 2.53 0.2 2 {out fb vdd12}}
+    {m1 nmos 2 0.13 1 {out vdd12 tail}}
+    {m4 nmos 2.07 0.13 1 {out vdd12 cross}}
     {m3 nmos 12 3 3 {tail vtail vss}}
     {m11 nmos 12 3 3 {cross vtail vss}}
     {m7 pmos 3 1 1 {d1 d1 vdd12}}
@@ -54,15 +55,12 @@ set slice_couplings {
     {c10 cmim 8.2 16.1 1 {t it}}
     {c11 cmim 8.2 16.1 1 {d id}}
 }
-set slice_upper_left {
-    {r20 rhigh 0.5 6.1 1 {it bias}}
-    {r21 rhigh 0.5 6.1 1 {id bias}}
-}
+set slice_upper_left {}
 set slice_upper_right {
-    {r10 rhigh 0.5 12 1 {vdd12 bias}}
-    {r11 rhigh 0.5 25 1 {bias vss}}
     {r30 rppd 1 4.2 1 {vdd12 tg}}
     {r31 rppd 1 4.2 1 {vdd12 dg}}
+    {r20 rhigh 0.5 18.3 1 {it dg}}
+    {r21 rhigh 0.5 18.3 1 {id tg}}
 }
 set slice_preamp {
     {m10 nmos 12 0.2 4 {dg it ptail}}
@@ -78,11 +76,11 @@ set slice_pair {
 set tail_unit {4 1}
 set slice_tails {
     {m20 ptail 40 10 left}
-    {m40 tail 36 9 right}
+    {m40 tail 27 9 right}
 }
 
 # trunk bands of the slice, and the nets that run its whole width to the next slice
-set upper_band {tg dg id it bias vdd12 vss}
+set upper_band {tg dg id it vdd12 vss}
 set lower_band {vss itap ptail tail}
 set slice_shared {vss vdd12 itap}
 

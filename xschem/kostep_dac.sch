@@ -16,17 +16,17 @@ C {devices/ipin.sym} -400 -760 0 0 {name=p9 lab=code4}
 C {devices/opin.sym} -400 -730 0 0 {name=p10 lab=vtail}
 T {reference diode} 0 -760 0 0 0.3 0.3 {}
 T {each source has a switch at the same current density to cancel the switch drop} 0 -730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -640 0 0 {name=M1 l=0.13u w=18u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -640 0 0 {name=M1 l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -610 0 1 {name=l1 lab=sref}
 C {devices/lab_pin.sym} -20 -640 0 0 {name=l2 lab=vss}
 C {devices/lab_pin.sym} 20 -670 0 1 {name=l3 lab=vdd12}
 C {devices/lab_pin.sym} 20 -640 0 1 {name=l4 lab=vdd12}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -440 0 0 {name=M2 l=2u w=18u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -440 0 0 {name=M2 l=2u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -410 0 1 {name=l5 lab=idac}
 C {devices/lab_pin.sym} -20 -440 0 0 {name=l6 lab=idac}
 C {devices/lab_pin.sym} 20 -470 0 1 {name=l7 lab=sref}
 C {devices/lab_pin.sym} 20 -440 0 1 {name=l8 lab=vdd12}
-T {9 units: 2.2 uA a unit from the 20 uA of idac, so that code 31 clears 6.0 GHz at ss_cold with the pre-amplifiers on the drawn ring} 40 -400 0 0 0.2 0.2 {}
+T {8 units: 2.5 uA a unit from the 20 uA of idac, so that code 31 clears 6.0 GHz at every corner on the drawn ring} 40 -400 0 0 0.2 0.2 {}
 T {fine diode} 400 -760 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -640 0 0 {name=M3 l=0.13u w=24u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -610 0 1 {name=l9 lab=sfine}

@@ -13,24 +13,24 @@ C {devices/opin.sym} -400 -850 0 0 {name=p6 lab=vbp}
 C {devices/ipin.sym} -400 -820 0 0 {name=p7 lab=fb}
 C {devices/opin.sym} -400 -790 0 0 {name=p8 lab=vx}
 T {half stage} 0 -560 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -440 0 0 {name=M2 l=0.13u w=1.7u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -440 0 0 {name=M2 l=0.2u w=2.53u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -410 0 1 {name=l1 lab=out}
 C {devices/lab_pin.sym} -20 -440 0 0 {name=l2 lab=fb}
 C {devices/lab_pin.sym} 20 -470 0 1 {name=l3 lab=vdd12}
 C {devices/lab_pin.sym} 20 -440 0 1 {name=l4 lab=vdd12}
-T {two tail units against a stage's nineteen: 2/9.5 of a stage load} 40 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -240 0 0 {name=M1 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {6 tail fingers against a stage's 59: 6/59 of a stage load} 40 -400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -240 0 0 {name=M1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l5 lab=out}
 C {devices/lab_pin.sym} -20 -240 0 0 {name=l6 lab=vdd12}
 C {devices/lab_pin.sym} 20 -210 0 1 {name=l7 lab=tail}
 C {devices/lab_pin.sym} 20 -240 0 1 {name=l8 lab=vss}
 T {one tenth of the input pair} 40 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -240 0 0 {name=M4 l=0.13u w=2.22u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -240 0 0 {name=M4 l=0.13u w=2.07u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -270 0 1 {name=l9 lab=out}
 C {devices/lab_pin.sym} 380 -240 0 0 {name=l10 lab=vdd12}
 C {devices/lab_pin.sym} 420 -210 0 1 {name=l11 lab=cross}
 C {devices/lab_pin.sym} 420 -240 0 1 {name=l12 lab=vss}
-T {one ninth of the cross pair} 440 -200 0 0 0.2 0.2 {}
+T {3/29 of the cross pair} 440 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -40 0 0 {name=M3 l=3u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l13 lab=tail}
 C {devices/lab_pin.sym} -20 -40 0 0 {name=l14 lab=vtail}

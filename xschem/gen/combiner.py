@@ -7,7 +7,7 @@ from schlib import Schematic
 OUT = sys.argv[1] if len(sys.argv) > 1 else os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 
 UNIT_W, UNIT_L = 4, "1u"
-PREAMP_UNITS, TAP_UNITS = 40, 36
+PREAMP_UNITS, TAP_UNITS = 40, 27
 PREAMP_W, PREAMP_L, PREAMP_NG = "12u", "0.2u", 4
 TAP_W, TAP_L, TAP_NG = "20u", "0.13u", 8
 LOAD_W, LOAD_L = "1u", "4.2u"
@@ -29,21 +29,19 @@ def pair_slice(sheet, index, tap, dummy):
     number = index + 1
     first = index == 0
     x = 2400 * index
-    tap_input, dummy_input, bias = "it%d" % number, "id%d" % number, "bias%d" % number
+    tap_input, dummy_input = "it%d" % number, "id%d" % number
     tap_gate, dummy_gate = "tg%d" % number, "dg%d" % number
     preamp_tail, pair_tail = "ptail%d" % number, "tail%d" % number
 
     sheet.text("slice %d" % number, x, -700, 0.3)
-    sheet.resistor("rhigh", "R%d" % (10 + 2 * index), x, -600, "vdd12", bias, "0.5u", "12u",
-                   "bias near 0.8 V, 10 uA" if first else None)
-    sheet.resistor("rhigh", "R%d" % (11 + 2 * index), x, -480, bias, "vss", "0.5u", "25u")
-
+    sheet.text("each input is biased from the opposite output, so the pre-amplifier nulls its own offset at DC",
+               x, -660)
     sheet.mim("C%d" % (10 + 2 * index), x + 400, -600, tap, tap_input, "8.2u", "16.1u",
               "200 fF: five times the pre-amplifier's input, which then sees 0.84 of the ring swing" if first else None)
     sheet.mim("C%d" % (11 + 2 * index), x + 400, -480, dummy, dummy_input, "8.2u", "16.1u")
-    sheet.resistor("rhigh", "R%d" % (20 + 2 * index), x + 800, -600, tap_input, bias, "0.5u", "6.1u",
-                   "20 kohm: 60 times the input's reactance at 2 GHz, settles with 5 ns" if first else None)
-    sheet.resistor("rhigh", "R%d" % (21 + 2 * index), x + 800, -480, dummy_input, bias, "0.5u", "6.1u")
+    sheet.resistor("rhigh", "R%d" % (20 + 2 * index), x + 800, -600, tap_input, dummy_gate, "0.5u", "18.3u",
+                   "60 kohm: 150 times the input's reactance at 2 GHz, offset loop settles in about 4 ns" if first else None)
+    sheet.resistor("rhigh", "R%d" % (21 + 2 * index), x + 800, -480, dummy_input, tap_gate, "0.5u", "18.3u")
 
     sheet.text("pre-amplifier", x, -300, 0.3)
     sheet.resistor("rppd", "R%d" % (30 + 2 * index), x, -200, "vdd12", tap_gate, LOAD_W, LOAD_L,
@@ -62,7 +60,7 @@ def pair_slice(sheet, index, tap, dummy):
               "w=20u: switching range 200 to 240 mV; wider lowers the pole of sum" if first else None)
     sheet.mos("lv_nmos", "M%d" % (31 + 2 * index), x + 1600, -60,
               {"D": "dummy", "G": dummy_gate, "S": pair_tail, "B": "vss"}, TAP_W, TAP_L, TAP_NG)
-    tail(sheet, "M%d" % (40 + index), x + 1200, 80, pair_tail, TAP_UNITS, "720 uA, thirty-six units" if first else None)
+    tail(sheet, "M%d" % (40 + index), x + 1200, 80, pair_tail, TAP_UNITS, "540 uA, twenty-seven units" if first else None)
 
     for offset, (net, value) in enumerate([(tap, "2f"), (dummy, "2f"), (tap_input, "4f"), (dummy_input, "4f"),
                                            (tap_gate, "10f"), (dummy_gate, "10f"), (preamp_tail, "5f"),

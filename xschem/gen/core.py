@@ -85,13 +85,13 @@ def stage():
     sh = Sheet("kostep_stage", [("io", "vdd12"), ("io", "vss"), ("in", "inp"), ("in", "inn"),
                                 ("out", "outp"), ("out", "outn"), ("in", "vtail"), ("in", "vbp")])
     sh.group(0, -560, "triode loads")
-    pm(0, -440, sh, "M3", "outn", "vbp", "vdd12", "16.2u", "0.13u", 12,
-       "w=16.2u: deep in triode, so the stage gains enough at ff_hot; vbp near 0.18 V at ss_cold code 31")
-    pm(400, -440, sh, "M4", "outp", "vbp", "vdd12", "16.2u", "0.13u", 12)
+    pm(0, -440, sh, "M3", "outn", "vbp", "vdd12", "24.9u", "0.2u", 12,
+       "l=0.2u: the kit's 2 nm length mismatch is 1% of it, which sets the phases' spacing")
+    pm(400, -440, sh, "M4", "outp", "vbp", "vdd12", "24.9u", "0.2u", 12)
     sh.group(0, -260, "input pair")
-    nm(0, -160, sh, "M1", "outn", "inp", "tail", "24u", "0.13u", 6,
-       "w=24u: high current density wins back the speed that the cross pair costs")
-    nm(400, -160, sh, "M2", "outp", "inn", "tail", "24u", "0.13u", 6)
+    nm(0, -160, sh, "M1", "outn", "inp", "tail", "20u", "0.13u", 5,
+       "w=20u: high current density wins back the speed that the cross pair costs")
+    nm(400, -160, sh, "M2", "outp", "inn", "tail", "20u", "0.13u", 5)
     sh.group(800, -260, "cross pair")
     nm(800, -160, sh, "M6", "outn", "outp", "cross", "20u", "0.13u", 4,
        "w=20u: more width slows the ring, less loses swing at ff_hot code 0")
@@ -101,13 +101,15 @@ def stage():
        "l=3u: tail current moves under 0.2% per 10 mV on vdd12")
     sh.group(800, 40, "cross tail")
     nm(800, 140, sh, "M8[8:0]", "cross", "vtail", "vss", "12u", "3u", 3,
-       "nine units against ten: the input pair always overrides, so the ring holds no DC state")
+       "29 fingers against 30: the input pair still overrides, so the ring holds no DC state")
+    nm(1200, 140, sh, "M9", "cross", "vtail", "vss", "8u", "3u", 2,
+       "two more fingers: the stage gains enough at ff_hot to swing the pairs")
     sh.group(1600, -560, "layout parasitics")
     sh.text(1600, -530, "from the extracted core: wiring and coupling between the other phases, and the drain stripes")
     sh.text(1600, -510, "of each device to its source, 0.34 to 0.49 fF a micrometre of width")
     x = 1600
     for out in ("outp", "outn"):
-        for other, value in (("vss", "20f"), ("cross", "7f"), ("tail", "8f"), ("vdd12", "8f"), ("vbp", "2f")):
+        for other, value in (("vss", "20f"), ("cross", "7f"), ("tail", "7f"), ("vdd12", "12f"), ("vbp", "3f")):
             sh.wire(x, -440, out, value, other)
             x += 100
     sh.wire(x, -440, "outp", "4f", "outn")
@@ -124,10 +126,10 @@ def replica():
     sh = Sheet("kostep_replica", [("io", "vdd12"), ("io", "vss"), ("in", "vref"), ("in", "vtail"),
                                   ("in", "irep"), ("out", "vbp"), ("in", "fb"), ("out", "vx")])
     sh.group(0, -560, "half stage")
-    pm(0, -440, sh, "M2", "out", "fb", "vdd12", "1.7u", "0.13u", 2,
-       "two tail units against a stage's nineteen: 2/9.5 of a stage load")
-    nm(0, -240, sh, "M1", "out", "vdd12", "tail", "2.4u", "0.13u", 1, "one tenth of the input pair")
-    nm(400, -240, sh, "M4", "out", "vdd12", "cross", "2.22u", "0.13u", 1, "one ninth of the cross pair")
+    pm(0, -440, sh, "M2", "out", "fb", "vdd12", "2.53u", "0.2u", 2,
+       "6 tail fingers against a stage's 59: 6/59 of a stage load")
+    nm(0, -240, sh, "M1", "out", "vdd12", "tail", "2u", "0.13u", 1, "one tenth of the input pair")
+    nm(400, -240, sh, "M4", "out", "vdd12", "cross", "2.07u", "0.13u", 1, "3/29 of the cross pair")
     nm(0, -40, sh, "M3", "tail", "vtail", "vss", "12u", "3u", 3)
     nm(400, -40, sh, "M11", "cross", "vtail", "vss", "12u", "3u", 3)
     sh.group(800, -560, "reference 400 mV below vdd12")
@@ -164,12 +166,12 @@ def dac():
                               ("in", "code0"), ("in", "code1"), ("in", "code2"), ("in", "code3"),
                               ("in", "code4"), ("out", "vtail")])
     unit_w, unit_l, sw_w = 2, 2, 2
-    nref, nfine, nbase = 9, 12, 39
+    nref, nfine, nbase = 8, 12, 39
     sh.group(0, -760, "reference diode")
     sh.text(0, -730, "each source has a switch at the same current density to cancel the switch drop")
     pm(0, -640, sh, "M1", "sref", "vss", "vdd12", f"{nref * sw_w}u", "0.13u", nref)
     pm(0, -440, sh, "M2", "idac", "idac", "sref", f"{nref * unit_w}u", f"{unit_l}u", nref,
-       "9 units: 2.2 uA a unit from the 20 uA of idac, so that code 31 clears 6.0 GHz at ss_cold with the pre-amplifiers on the drawn ring")
+       "8 units: 2.5 uA a unit from the 20 uA of idac, so that code 31 clears 6.0 GHz at every corner on the drawn ring")
     sh.group(400, -760, "fine diode")
     pm(400, -640, sh, "M3", "sfine", "vss", "vdd12", f"{nfine * sw_w}u", "0.13u", nfine)
     pm(400, -440, sh, "M4", "ifn", "ifn", "sfine", f"{nfine * unit_w}u", f"{unit_l}u", nfine,
