@@ -8,7 +8,7 @@ ren en_in en 1k
 
 .options method=gear reltol=1e-4
 .save v(out) v(xk.xcore.p1) v(xk.xcore.n1)
-.tran 2p 30n
+.tran 2p 36n
 
 .control
 set search_from = 10n

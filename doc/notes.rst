@@ -972,10 +972,100 @@ resistors carry the opposite output's 2 GHz back to the input and the ring node 
   converged, but that corner then gave 22.0 and 24.9 dB and a gate duty of 49.83 to 50.25% without mismatch, so
   the loop had not settled.
 
-No variant met the second-harmonic row over the samples and kept the swing at ff_hot, so the bias divider stays.
-A loop that settles within the benches' window and carries no 2 GHz into the ring is the lever left for the
-second harmonic. The loop does not touch what limits the fundamental rejection: the ring's phase spacing (up to
-2.6 degrees in these samples), the partly switched pairs and the buffer's gain falling from 2 to 6 GHz.
+No variant met the second-harmonic row over the samples and kept the swing at ff_hot with the ring as it was.
+The loop does not touch what limits the fundamental rejection: the ring's phase spacing (up to 2.6 degrees in
+these samples), the partly switched pairs and the buffer's gain falling from 2 to 6 GHz. Once the ring swung more
+at ff_hot (Ring swing at ff_hot from the cross pair), the 60 kohm loop was taken in.
+
+Length mismatch of the ring loads
+---------------------------------
+
+The kit draws the length error of a device once for each instance, with a sigma of 2 nm whatever its width and
+fingers, so every device at 0.13 um carries about 1.5% of current mismatch on top of its threshold mismatch.
+Scratch copies of the worst sample decks were run with the length and width sigmas of one group of devices set
+to 1e-15 in a renamed copy of the kit's device, which keeps every other random draw in place (setting a sigma to
+zero, or mm_ok=0, moves the later draws and gives another sample). For sample 5 of the 30 at tt code 16 (commit
+73d4ece), fundamental rejection at out went from 7.7 dB to 16.3 dB with only the length error of the stage and
+replica loads off, and the tap phases' spacing error from 2.42 to 0.78 degrees, against 8.6 dB for the tap pairs and no change
+for the pre-amplifiers and the buffer. The loads set each stage's delay, so their length error sets the phases'
+spacing.
+
+Loads of twice the length and width (0.26 um) gave 14.6 dB at worst over the six worst samples, and loads of 0.2
+um at 1.54 times the width 13.2 dB, but the ring ran 10% and 5% slower at code 16 (edited copies of the extracted
+decks). With the DAC reference at 8 units to win back the frequency, the stage
+gained less at ff_hot, and the swing at ff_hot code 0 fell to 137 and 109 mVpp against 150 (loads of 36 um at
+0.26 um and 28.2 um at 0.2 um, drawn and extracted,
+``signoff sim signoff/kostep.toml out --corner tt,ss_cold,ff_hot --at code=0,31 --samples 0``).
+
+Ring swing at ff_hot from the cross pair
+----------------------------------------
+
+The cross tail of nine units against the input tail's ten left the stage a gain of 2.7 at ff_hot against the
+budget of 4, and the output swing there about 2 mV above its limit. Two more fingers of the unit device on the
+cross tail (29 against 30) raised the swing at ff_hot to 178 and 192 mVpp at codes 31 and 0, against 152 and 175,
+with every corner's operating point converging and no DC state at ss_cold code 0 (edited copies of the extracted
+decks of commit 73d4ece). Drawn that way, the ring ran 3% slower, 5.94 GHz at ss_cold code 31, and with the DAC
+reference at 8 units the operating point failed at ss_cold at both codes. A cross pair of 16 um against 20 won
+7.5 to 10% of frequency back, but the swing at ff_hot fell to 89 to 99 mVpp.
+
+The kept ring combines them: loads of 24.9 um at 0.2 um, 29 cross-tail fingers, an input pair of 20 um (20% less
+capacitance on the previous stage) and the DAC reference at 8 units, with the pre-amplifiers' offset loop and pair
+tails of 540 uA (27 units) to hold the supply current. On the drawn and extracted core (the working copy committed as
+95ec015, ``signoff sim signoff/kostep.toml out --corner tt,ss_cold,ff_hot --at code=0,31 --samples 0``)
+code 31 gives 6.14, 6.16 and 6.20 GHz at tt, ss_cold and ff_hot, the swing is at least 306 mVpp, and the supply
+current at tt code 31 is 14.3 mA. Thirty samples at tt code 16 (``signoff sim signoff/kostep.toml out --corner tt
+--at code=16 --samples 30``) gave the following worst figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ring and combiner
+     - Worst fundamental and second-harmonic rejection at out, dB
+     - Samples under 12 and 20 dB
+     - Worst of sum minus dummy, dB
+   * - before (commit 73d4ece)
+     - 7.7, 10.2
+     - 4, 12
+     - 17.4, 16.1
+   * - kept ring, bias divider
+     - 12.1, 15.7 (29 samples; sample 21's operating point failed)
+     - 0, 13
+     - 24.3, 19.7
+   * - kept ring and offset loop
+     - 14.7, 14.4
+     - 0, 1
+     - 22.2, 18.8
+
+The one sample under the second-harmonic limit (sample 2, 14.4 dB) has its gates' duty within 49.86 to 50.02%,
+so its second harmonic comes after them. With the tap pairs' mismatch off in the same way as above it gave 29.5
+dB, and with only their threshold and mobility terms off 20.4 dB. Tap pairs of 0.2 um length raised it to 16.7 dB
+but lowered the fundamental rejection of samples 1 and 13 by 1.5 to 1.8 dB and cost a quarter of the swing at
+ff_hot, so they stay at 0.13 um.
+
+Operating point with the kept ring
+----------------------------------
+
+Sample 21 of the first 30-sample run of the kept ring failed gmin and source stepping and then the transient
+operating point. The ring's balanced common mode had moved from 1.07 to about 1.10 V, and with the benches' guess
+at 1.09 V it converged by Newton alone. The trim bench at ss_cold then lost the operating point in its search, at
+codes 25 and 27. Near gm_x R of 1 the ring left free has several solutions close together, and which codes fail
+moved with every change tried: with a guess at the pair gates, 1 of the 32 codes at ss_cold failed with the 20 mV
+kick, 1 with 10 mV (and 3 more only through the transient operating point), 8 with 4 mV, and 6 with the ring's
+guess at 1.10 V (operating points alone, from the out bench's deck at each code, tt and ff_hot converging at every
+code). Holding all six ring nodes with .ic made all 96 operating points converge, but holding them at one common
+mode left the couplings to settle after the start, and out drifted by up to 0.095% at ss_cold code 0. The ring is
+now held near the state that the kick gives the other two stages in a free solution (the second stage 80 mV and the
+third 220 mV off balance, both a little under the first stage's common mode): every one of the 96 operating
+points converges, and out drifts by at most 0.041% over the corners at codes 0 and 31.
+
+Offset loop and the benches' settling
+-------------------------------------
+
+The offset loop's 60 kohm with the couplings' 240 fF settle in about 14 ns, and the model bench's 30 ns runs
+drifted by 0.051% over their last 10 ns at ss_cold against the own row's 0.05%. Resistors of 20 kohm settled it
+(0.045%) but loaded the ring at ff_hot, whose swing fell to 154 mVpp at code 0. The trim and model runs now last 36
+ns (0.028% at ss_cold in the model bench), which adds about a fifth to their time and leaves the start bench the
+longest in CI.
 
 Common mode at the buffer input
 -------------------------------
