@@ -23,8 +23,9 @@ vdriven driven 0 dc 0 ac -0.5
 cdrivep p1 drivep 1T
 cdriven n1 driven 1T
 
-* a guess at the rails and the bias, without which the operating point fails at some corners
+* a guess at the rails, the bias and the pair gates, without which the operating point fails at some corners
 .nodeset v(vdd12)=1.19 v(vdd12d)=1.2 v(xcore.vbp)=0.3 v(xcore.vtail)=0.5
++ v(xcore.tg1)=0.78 v(xcore.dg1)=0.78 v(xcore.tg2)=0.78 v(xcore.dg2)=0.78 v(xcore.tg3)=0.78 v(xcore.dg3)=0.78
 
 .control
 op

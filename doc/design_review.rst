@@ -139,9 +139,11 @@ the plan, 17 to 21 from the review of the changed ring stage, and 22 to 26 from 
      - gm/Id moves with code as well as corner, so no fixed ratio of cross tail to input tail gives a stage gain
        of 4 at ff_hot and code 31 and keeps gm_x R under 1 at ss_cold and code 0.
      - risk to swing and rejection at ff_hot, or a latched stage at ss_cold
-     - The input tail is larger than the cross tail at every code, so the ring cannot hold a DC state.
-       Hysteresis at ss_cold low codes is accepted where the ring swing holds, the ring starts from enable and
-       the frequency rises with every code.
+     - The input tail is larger than the cross tail at every code (30 fingers of the unit device against 29),
+       so the ring cannot hold a DC state. Hysteresis at ss_cold low codes is accepted where the ring swing
+       holds, the ring starts from enable and the frequency rises with every code. With 27 cross fingers the
+       stage gained 2.7 at ff_hot and the output swing held there by about 2 mV; 29 raised it by more than
+       half (design notes, Ring swing at ff_hot from the cross pair).
      - out bench (own row ring_swing_budget at codes 0 and 31), start bench at every corner, trim bench (codes 0
        and 31), stage bench at every corner (own row stage_gain_budget)
    * - 19
@@ -175,19 +177,20 @@ the plan, 17 to 21 from the review of the changed ring stage, and 22 to 26 from 
      - The buffer has a differential first stage on the summing and dummy nodes with a degeneration resistor
        and capacitor, and every stage is biased from a constant-gm reference on rppd. It gains 6.6 to 9.8 at 6
        GHz over the corners in its own bench, with the gain at 6 GHz only 0.35 to 0.45 of that at 2 GHz, so the
-       plan's shaping and its gain of 10 at ff_hot are not met (design notes, Buffer gain at 6 GHz). The summing
-       node was raised instead (pairs at 720 uA, 345 ohm loads), and the swing at ff_hot holds with little to
-       spare (design notes, Output swing at ff_hot).
+       plan's shaping and its gain of 10 at ff_hot are not met (design notes, Buffer gain at 6 GHz). The ring's
+       swing at ff_hot was raised instead by the cross pair's tail (finding 18), and the swing at ff_hot is now
+       about twice its limit with the pairs at 540 uA (design notes, Ring swing at ff_hot from the cross pair).
      - out bench, row swing at codes 0 and 31 at every corner, own rows swing_budget and summing_budget, and
        the buffer_gain_h1 to h3 figures
    * - 23
      - A limiting pre-amplifier DC-coupled to the ring switches at the ring's own crossings, whose duty ran
        46.4 to 53.3% over 12 samples, and a coupling after it removes only about a quarter of that error.
      - second_harmonic_rejection_mismatch fails
-     - The couplings and their two equal 20 kohm bias resistors sit at each pre-amplifier's inputs, and the
-       pre-amplifier is DC-coupled to its pair. Its input pair of 2.4 um2 gives an estimated offset sigma of 3.8
-       mV. Twelve samples of the first pre-amplifier combiner on the trial netlist gave gate duties of 48.4 to
-       51.7% and 18.5 dB of second-harmonic rejection at the summing node at worst.
+     - The couplings sit at each pre-amplifier's inputs, and the pre-amplifier is DC-coupled to its pair. Its
+       input pair of 2.4 um2 gives an estimated offset sigma of 3.8 mV, which alone spread the gate duty over
+       48.1 to 52.9% in 30 samples, so each input is biased from the opposite output through 60 kohm, which
+       nulls the offset at DC: the gate duty then stays within 49.4 to 50.5% (design notes, Pre-amplifier
+       offset loop).
      - out bench, 30-sample row second_harmonic_rejection_mismatch at tt code 16, with gate_duty_min_pct and
        gate_duty_max_pct printed for every run
    * - 24
@@ -203,8 +206,8 @@ the plan, 17 to 21 from the review of the changed ring stage, and 22 to 26 from 
      - CI over 30 minutes
      - The start-up rows come first in the locked limits, the start bench's search runs 12 ns from the kick and
        measures from 4 ns, and the out bench steps at 4 ps (within 0.6% of the 2 ps figures). The out bench
-       keeps 25 ns of settling for the pre-amplifiers' couplings, and the trim and model transients grew to 30
-       ns for their drift at ss_cold.
+       keeps 25 ns of settling for the pre-amplifiers' couplings, and the trim and model transients grew to 36
+       ns for their drift at ss_cold with the pre-amplifiers' offset loop.
      - the clean-clone run of ``.ci/run``, with its time and each bench's time in the README
    * - 26
      - With the larger buffer and the divider, vdd12d carries about 5.9 mA from a follower sized for 4.5 mA at
