@@ -2,13 +2,14 @@
 
 KOSTEP is a self-calibrating triple-push ring VCO that gives 6.0 GHz for the serial readout lane of a CMOS image
 sensor, in IHP SG13G2. A three-stage differential ring runs at 2.0 GHz. Each stage has an NMOS input pair and,
-beside it, a cross-coupled NMOS pair on a tail of its own, under PMOS triode loads. Each stage drives, through
-two cap_cmim couplings, a limiting pre-amplifier, which switches a differential tap pair on a tail of its own.
-The tap halves of the three pairs, 120 degrees apart, share one rppd summing load and the dummy halves a matched
-load, so each phase puts a nearly square current into the summing node, the fundamental and second harmonic
-cancel there and the third harmonic adds. A buffer with a differential first stage on the summing and dummy nodes
-drives the 30 fF next stage. A replica half-stage holds the load drop at 400 mV while a 5-bit DAC moves the tail current. Everything on the 1.2 V
-side runs from an on-chip source-follower regulator, because the 3.0 to 3.6 V rail is shared with readout logic.
+beside it, a cross-coupled NMOS pair on a tail of its own, under PMOS triode loads. Each stage drives, through two
+cap_cmim couplings, a limiting pre-amplifier whose inputs are biased from its opposite outputs, so that its offset
+is nulled at DC, and which switches a differential tap pair on a tail of its own. The tap halves of the three
+pairs, 120 degrees apart, share one rppd summing load and the dummy halves a matched load, so each phase puts a
+nearly square current into the summing node, the fundamental and second harmonic cancel there and the third
+harmonic adds. A buffer with a differential first stage on the summing and dummy nodes drives the 30 fF next stage.
+A replica half-stage holds the load drop at 400 mV while a 5-bit DAC moves the tail current. Everything on the 1.2
+V side runs from an on-chip source-follower regulator, because the 3.0 to 3.6 V rail is shared with readout logic.
 At power-up the calibration logic `kostep_cal` sets the code by counting the ring divided by 24 against a 100 MHz
 reference, and a real-number model, `kostep_model`, gives the frequency against code, fine current and supply.
 
@@ -100,9 +101,9 @@ converged only through ngspice's transient fallback; their rows are met.
 | `kostep_ldo` | xschem/kostep_ldo.sch | sg13_hv OTA and source followers for vdd12 and vdd12d, enable shifter |
 | `kostep_bias` | xschem/kostep_bias.sch | iref and ifine mirrors for the OTA tails, the DAC, the taps and the buffer |
 | `kostep_dac` | xschem/kostep_dac.sch | base current, five binary-weighted bits and the fine current into the tail-bias diode |
-| `kostep_stage` | xschem/kostep_stage.sch | NMOS input pair and cross-coupled pair, each on its own tail of unit devices on vtail, PMOS triode loads on vbp |
+| `kostep_stage` | xschem/kostep_stage.sch | NMOS input pair and cross-coupled pair, each on its own tail of unit devices on vtail (30 and 29 fingers), PMOS triode loads of 0.2 um length on vbp |
 | `kostep_replica` | xschem/kostep_replica.sch | half stage with an input and a cross device, each on its own tail unit, and the OTA that sets vbp for a 400 mV load drop |
-| `kostep_combiner` | xschem/kostep_combiner.sch | for each stage a pre-amplifier with cap_cmim couplings and equal bias resistors at its inputs, DC-coupled to a differential tap pair; tails of unit devices from one mirror; rppd summing and dummy loads |
+| `kostep_combiner` | xschem/kostep_combiner.sch | for each stage a pre-amplifier with cap_cmim couplings at its inputs, each input biased from the opposite output so that its offset is nulled at DC, DC-coupled to a differential tap pair; tails of unit devices from one mirror; rppd summing and dummy loads |
 | `kostep_buffer` | xschem/kostep_buffer.sch | neutralised differential first stage on the summing and dummy nodes with a degeneration resistor and capacitor, three common-source stages, all biased from a constant-gm reference on rppd, into the 30 fF next stage |
 | `kostep_div8` | xschem/kostep_div8.sch | differential-to-CMOS converter and three static master-slave divide-by-2 stages |
 | `kostep_ring` | spice/kostep_ring.spice, layout/kostep_ring.tcl | the drawn core: three stages, replica and combiner with both loops closed |
@@ -192,12 +193,12 @@ operating point with the ring kicked 20 mV off balance.
 |---|---|---|---|---|---|
 | start | benches/start.sp | the trim search (12 ns runs, each code measured over ten periods from 4 ns), then 515 ns from en rising at 5 ns at the code it keeps, 2 ps; the final frequency is taken over the run's last 40 ns | settle_ns, fout_ghz, div_ratio, drift_pct of the last 40 ns (own row) | start_code, vdd12, vx, vbp and vtail settle times, largest hv gate voltage with en low and high | 19.8 to 20.3 min |
 | out | benches/out.sp | `kostep` at codes 0 and 31 (and 30 mismatch samples at code 16, tt), 40 ns at 4 ps, measured over the last 15 ns | frej_db, h2rej_db, swing_mvpp, idd_ma, drift_pct, ring_swing_mvpp, sum_h3_mvpp (own rows) | fout_ghz, div_ratio, the summing node's three harmonics, the buffer's gain at each, the duty and phase spacing at the pairs' gates, vdd12d minus vdd12 | 40 to 77 s |
-| trim | benches/trim.sp | binary search over code (30 ns runs at 2 ps, each code measured over ten periods from 10 ns, the found and next codes judged from the search's own runs), then codes 0 and 31 in 30 ns runs, each measured over its last 10 ns | err_pct, swing_flat_db, drift_pct (own row) | trim_code, fout_code0_ghz, fout_code31_ghz | 8.3 to 8.6 min |
+| trim | benches/trim.sp | binary search over code (36 ns runs at 2 ps, each code measured over ten periods from 10 ns, the found and next codes judged from the search's own runs), then codes 0 and 31 in 36 ns runs, each measured over its last 10 ns | err_pct, swing_flat_db, drift_pct (own row) | trim_code, fout_code0_ghz, fout_code31_ghz | 8.3 to 8.6 min |
 | ripple | benches/ripple.sp | `kostep` at codes 0 and 31, 30 ns at the corner's rail, then a 100 mV, 10 MHz square with 1 ns edges to 140 ns, 2 ps | dev_pct, drift_pct of the reference window (own row) | vdd12_peak_mv | 4.6 to 5.9 min |
 | reg_loop | benches/reg_loop.sp | regulator loop opened at the OTA's feedback input, AC | pm_deg | unity_hz, vdd12_v, vdd12d_v | 4 to 18 s |
 | rep_loop | benches/rep_loop.sp | replica loop opened between the OTA output and the replica load, AC | pm_deg | vbp_v, OTA pair, diode and tail margins (vds less vdsat) | 4 to 8 s |
 | stage | benches/stage.sp | stage 1 at code 31, ring closed at DC and opened for AC | gain | gain_2ghz, ring_cm_v | 2 to 6 s |
-| model | kostep/model_bench.py with benches/model_dac.sp, model_tran.sp and model_cal_tb.sv | DC runs of the DAC with its bias for the tail current of all 32 codes and the fine current's weight, four 30 ns transients of `kostep` at 2 ps side by side (codes 0 and 31, code 16 at the corner's rail and 0.3 V towards 3.3 V), then `kostep_model` with `kostep_cal` in Icarus | cal_err_pct, step_pct, agree_pct, drift_pct (own row) | fmin_ghz, fmax_ghz, range_ratio, cal_code, alpha, g_fine, k_supply_per_v | 135 to 147 s a corner |
+| model | kostep/model_bench.py with benches/model_dac.sp, model_tran.sp and model_cal_tb.sv | DC runs of the DAC with its bias for the tail current of all 32 codes and the fine current's weight, four 36 ns transients of `kostep` at 2 ps side by side (codes 0 and 31, code 16 at the corner's rail and 0.3 V towards 3.3 V), then `kostep_model` with `kostep_cal` in Icarus | cal_err_pct, step_pct, agree_pct, drift_pct (own row) | fmin_ghz, fmax_ghz, range_ratio, cal_code, alpha, g_fine, k_supply_per_v | 135 to 147 s a corner |
 | logic | benches/logic.sh with logic_bench.sv, logic_case.sv and logic_reset.sv | 21 self-checking cases of `kostep_cal` around `kostep_model` in Icarus, and the reset test | failures, unknown_outputs | cases, samples | 11 s |
 | flow | flow/run.py with flow/config.mk and flow/kostep_cal.sdc | the OpenROAD flow scripts on `kostep_cal`, timed at the slow and fast corners with a 5% derate | slack_slow_ns, slack_fast_ns, violations | drc_errors, antenna_nets, flow_wall_s | 124 s |
 | ring | benches/ring.sp (signoff/kostep_ring.toml) | the extracted `kostep_ring` (fingers merged) from a 1.2 V rail with the bias, DAC and buffer schematics and the 30 fF load, codes 0 and 31, 25 ns at 1 ps, measured at the summing node over the last 15 ns | frej_db | fout_ghz, drift_pct, dac_code | 110 to 124 s |
