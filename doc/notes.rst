@@ -1040,7 +1040,9 @@ The one sample under the second-harmonic limit (sample 2, 14.4 dB) has its gates
 so its second harmonic comes after them. With the tap pairs' mismatch off in the same way as above it gave 29.5
 dB, and with only their threshold and mobility terms off 20.4 dB. Tap pairs of 0.2 um length raised it to 16.7 dB
 but lowered the fundamental rejection of samples 1 and 13 by 1.5 to 1.8 dB and cost a quarter of the swing at
-ff_hot, so they stay at 0.13 um.
+ff_hot, so they stay at 0.13 um. The third slice's pair alone accounts for it (23.5 dB with only that pair's
+mismatch off). Pairs of 30 um at 0.2 um gave 17.0 dB but lowered samples 1, 13 and 24 to 13.4 to 13.9 dB of
+fundamental rejection, and pairs of 30 um at 0.13 um or pair tails of 360 uA left it at 14.7 dB.
 
 Operating point with the kept ring
 ----------------------------------

@@ -213,24 +213,23 @@ notes, Out bench at 4 ps).
 ## Crossings
 
 Each block's shortest bench was run once at the crossings of the specification's ranges with `make crossings` at
-commit 23ec28b (the extracted `kostep_ring` with the other blocks as schematics, codes 0 and 31 where the bench
+commit 1269382 (the extracted `kostep_ring` with the other blocks as schematics, codes 0 and 31 where the bench
 takes a code, no mismatch). Figures are the worse of the two codes unless both are given.
 
 | Crossing | MOS, rail, temperature, passives | reg_loop pm_deg | rep_loop pm_deg | stage gain | out frej_db (0 / 31) | out swing_mvpp (0 / 31) | out h2rej_db | supply current at code 31, mA |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold_high | ss, 3.6 V, -20 C, wcs | 78.8 | 76.7 | 6.86 | 35.4 / 27.2 | 1089 / 647 | 24.2 | 13.1 |
-| ff_hot_low | ff, 3.0 V, 85 C, bcs | 77.7 | 76.1 | 2.66 | 18.0 / 18.9 | 153 / 143 | 30.7 | 15.2 |
-| ss_bcs | ss, 3.0 V, -20 C, bcs | 77.7 | 74.3 | 6.76 | 32.8 / 24.8 | 915 / 552 | 39.9 | 13.9 |
-| ff_wcs | ff, 3.6 V, 85 C, wcs | 78.8 | 77.9 | 2.69 | 22.5 / 21.4 | 335 / 230 | 31.9 | 14.3 |
+| ss_cold_high | ss, 3.6 V, -20 C, wcs | 78.3 | 75.3 | 6.92 | 37.9 / 29.3 | 1020 / 574 | 32.1 | 13.3 |
+| ff_hot_low | ff, 3.0 V, 85 C, bcs | 77.6 | 78.7 | 3.54 | 23.2 / 25.1 | 288 / 301 | 36.5 | 15.4 |
+| ss_bcs | ss, 3.0 V, -20 C, bcs | 77.5 | 74.2 | 6.83 | 32.9 / 27.0 | 829 / 490 | 42.4 | 14.1 |
+| ff_wcs | ff, 3.6 V, 85 C, wcs | 78.4 | 79.4 | 3.56 | 28.2 / 27.0 | 542 / 417 | 35.0 | 14.5 |
 
-The regulator and replica loops hold their margins at every crossing, and the divider divides by 24.00 in every out
-run. Every operating point converges, the first one of the replica loop bench at ff_hot_low code 31 only through
-ngspice's transient fallback after gmin and source stepping failed. The replica OTA's input pair is up to 0.12 V
-into triode at code 31 and its tail up to 30 mV at ss_bcs and ss_cold_high, code 31 (design notes, Replica OTA at
-code 31). One row is missed at a crossing: at ff_hot_low, code 31, the output swing is 143 mVpp against 150,
-because the fast corner's smallest swing (152 mVpp at ff_hot) loses a few percent more with the lower rail. It is
-listed in `signoff/pending` under its own key. The supply current is judged at tt only; at ff_hot_low code 31 it is
-15.2 mA.
+The regulator and replica loops hold their margins at every crossing, the divider divides by 24.00 in every out
+run, and every row of the specification is met there. Every operating point converges, the first one of the replica
+loop bench at ff_hot_low code 31 only through ngspice's transient fallback after gmin and source stepping failed.
+The replica OTA's input pair is up to 0.19 V into triode at code 31 and its tail up to 34 mV at ss_bcs and
+ss_cold_high, code 31 (design notes, Replica OTA at code 31). The output swing at ff_hot_low code 31, 143 mVpp
+before the ring's cross tail was raised (commit 23ec28b), is now 301 mVpp. The supply current is judged at tt only;
+at ff_hot_low code 31 it is 15.4 mA.
 
 ## Documents
 
