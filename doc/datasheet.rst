@@ -151,7 +151,7 @@ Electrical characteristics
 
 The table gives every row of the specification, and the project's own rows (budgets and bench validity), with
 the worst figure at each corner over the codes that the row names, from the clean-clone run of ``bash .ci/run``
-at commit 3736ab6, which runs ``signoff run signoff/kostep.toml`` and ``signoff run signoff/kostep_ring.toml``.
+at commit 1de6a38, which runs ``signoff run signoff/kostep.toml`` and ``signoff run signoff/kostep_ring.toml``.
 It was printed by ``python3 tools/results_table.py --rst`` from the values of that run. Corners: tt at 3.3 V and
 27 C; ss_cold at 3.0 V, -20 C, slow MOS, worst-case resistors and capacitors; ff_hot at 3.6 V, 85 C, fast MOS,
 best-case passives. The mismatch rows are the worst of 30 samples at tt code 16. The last column says where each
@@ -170,14 +170,14 @@ schematics, the extracted core alone, the model, or the logic. Rows marked (stre
      - Netlist
    * - startup
      - at most 500
-     - 218
-     - 297.4
-     - 228.5
+     - 229.3
+     - 284
+     - 236.3
      - ns
      - extracted kostep_ring with schematic blocks
    * - main_typical
      - 5.94 to 6.06
-     - 6.031
+     - 6.005
      - 
      - 
      - GHz
@@ -191,100 +191,100 @@ schematics, the extracted core alone, the model, or the logic. Rows marked (stre
      - extracted kostep_ring with schematic blocks
    * - trim_error
      - at most 1
-     - 0.3941
-     - 0.2274
-     - 0.1676
+     - 0.08361
+     - 0.3021
+     - 0.1299
      - %
      - extracted kostep_ring with schematic blocks
    * - fundamental_rejection
      - at least 12
-     - 24.83
-     - 27.3
-     - 18.71
+     - 27.97
+     - 29.31
+     - 23.61
      - dB
      - extracted kostep_ring with schematic blocks
    * - fundamental_rejection_mismatch
      - at least 12
-     - 7.657
+     - 14.67
      - 
      - 
      - dB
      - extracted kostep_ring with schematic blocks
    * - second_harmonic_rejection
      - at least 20
-     - 42.55
-     - 24.21
-     - 31.08
+     - 40.18
+     - 32.02
+     - 36.74
      - dB
      - extracted kostep_ring with schematic blocks
    * - second_harmonic_rejection_mismatch
      - at least 20
-     - 10.21
+     - 14.37
      - 
      - 
      - dB
      - extracted kostep_ring with schematic blocks
    * - swing
      - at least 150
-     - 505.4
-     - 638.4
-     - 152.3
+     - 510.5
+     - 565.5
+     - 306.1
      - mV
      - extracted kostep_ring with schematic blocks
    * - supply_ripple
      - at most 0.5
-     - 0.1707
-     - 0.1383
-     - 0.1882
+     - 0.1535
+     - 0.1719
+     - 0.1392
      - %
      - extracted kostep_ring with schematic blocks
    * - calibrated_error
      - at most 1.5
-     - 0.1073
-     - 0.4198
-     - 0.3702
+     - 0.2247
+     - 0.0008
+     - 0.2325
      - %
      - model with the real FSM, parameters from the extracted kostep_ring with schematic blocks
    * - supply_current
      - at most 15
-     - 14.12
+     - 14.3
      - 
      - 
      - mA
      - extracted kostep_ring with schematic blocks
    * - regulator_phase_margin
      - at least 45
-     - 78.19
-     - 78.93
-     - 77.57
+     - 77.97
+     - 78.44
+     - 77.53
      - deg
      - extracted kostep_ring with schematic blocks
    * - model_agreement
      - at most 2
-     - 0.733
-     - 0.9026
-     - 0.5795
+     - 0.9727
+     - 0.8409
+     - 0.9587
      - %
      - model against the extracted kostep_ring with schematic blocks
    * - code_step
      - at most 2
-     - 1.586
-     - 1.618
-     - 1.535
+     - 1.472
+     - 1.564
+     - 1.363
      - %
      - model, with the DAC's simulated tail currents
    * - stage_gain
      - at least 2.5
      - 
-     - 6.763
+     - 6.836
      - 
      - V/V
      - extracted kostep_ring with schematic blocks
    * - replica_phase_margin
      - at least 45
-     - 76.66
-     - 77.15
-     - 75.58
+     - 77.29
+     - 75.81
+     - 78.05
      - deg
      - extracted kostep_ring with schematic blocks
    * - logic_bench
@@ -324,112 +324,112 @@ schematics, the extracted core alone, the model, or the logic. Rows marked (stre
      - OpenROAD flow on the RTL
    * - fundamental_rejection_stretch (stretch)
      - at least 20
-     - 24.83
-     - 27.3
-     - 18.71
+     - 27.97
+     - 29.31
+     - 23.61
      - dB
      - extracted kostep_ring with schematic blocks
    * - swing_flatness (stretch)
      - at most 2
-     - 4.493
-     - 4.424
-     - 1.228
+     - 3.892
+     - 4.952
+     - 0.0459
      - dB
      - extracted kostep_ring with schematic blocks
    * - stage_gain_budget (stretch)
      - at least 4
-     - 4.031
-     - 6.763
-     - 2.685
+     - 4.941
+     - 6.836
+     - 3.561
      - V/V
      - extracted kostep_ring with schematic blocks
    * - ring_swing_budget (stretch)
      - at least 200
-     - 204.2
-     - 230.9
-     - 137.8
+     - 220.5
+     - 239.6
+     - 177.1
      - mV
      - extracted kostep_ring with schematic blocks
    * - swing_budget (stretch)
      - at least 200
-     - 505.4
-     - 638.4
-     - 152.3
+     - 510.5
+     - 565.5
+     - 306.1
      - mV
      - extracted kostep_ring with schematic blocks
    * - summing_budget (stretch)
      - at least 20
-     - 65.41
-     - 77.33
-     - 20.29
+     - 63.01
+     - 64.99
+     - 35.39
      - mV
      - extracted kostep_ring with schematic blocks
    * - supply_current_budget (stretch)
      - at most 13.5
-     - 14.12
+     - 14.3
      - 
      - 
      - mA
      - extracted kostep_ring with schematic blocks
    * - out_drift
      - at most 0.05
-     - 0.01534
-     - 0.02466
-     - 0.004193
+     - 0.02826
+     - 0.04084
+     - 0.0155
      - %
      - extracted kostep_ring with schematic blocks
    * - trim_drift
      - at most 0.05
-     - 0.02036
-     - 0.03532
-     - 0.007081
+     - 0.02015
+     - 0.03002
+     - 0.01175
      - %
      - extracted kostep_ring with schematic blocks
    * - ripple_drift
      - at most 0.05
-     - 0.01596
-     - 0.02493
-     - 0.00306
+     - 0.0236
+     - 0.03721
+     - 0.01598
      - %
      - extracted kostep_ring with schematic blocks
    * - start_drift
      - at most 0.05
-     - 0.003715
-     - 0.01311
-     - 0.001708
+     - 0.001882
+     - 0.01091
+     - 0.0004103
      - %
      - extracted kostep_ring with schematic blocks
    * - model_drift
      - at most 0.05
-     - 0.02036
-     - 0.03532
-     - 0.006994
+     - 0.02015
+     - 0.03002
+     - 0.01175
      - %
      - extracted kostep_ring with schematic blocks
    * - ring_fundamental_rejection
      - at least 12
-     - 35.57
-     - 22.56
-     - 38.87
+     - 46.38
+     - 27.88
+     - 54.61
      - dB
      - extracted ring
 
-Every row is met at every corner except the two mismatch rows: over 30 samples at tt code 16 the fundamental is
-rejected by 7.7 to 34.1 dB and the second harmonic by 10.2 to 32.4 dB, with 4 and 12 samples under the limits.
-These stand unmet in ``signoff/pending`` with their figures, and the design notes give the attempts made and the
-cause. The swing at ff_hot code 31 holds with about 2 mV to spare.
+Every row is met at every corner except second_harmonic_rejection_mismatch: over 30 samples at tt code 16 the
+fundamental is rejected by 14.7 to 43.2 dB and the second harmonic by 14.4 to 40.1 dB, with one sample (sample 2)
+under its limit. That row stands unmet in ``signoff/pending`` with its figures, and the design notes give the
+attempts made and the cause.
 
-Further figures of the same run: codes 0 and 31 give 4.36 and 6.29 GHz at tt, 4.23 and 6.14 at ss_cold and 4.65
-and 6.63 at ff_hot (model bench), a range of 1.42 to 1.45 to 1. The calibration (model with the real FSM) ends at
-codes 26, 29 and 20. From enable, the output settles at 6.031 GHz at tt (code 26), the supply current at tt code
-31 is 14.1 mA, and the ring nodes swing at least 138 mVpp. The summing node carries 20 to 108 mVpp of 6 GHz over
-the corners and codes 0 and 31.
+Further figures of the same run: codes 0 and 31 give 4.37 and 6.14 GHz at tt, 4.30 and 6.16 at ss_cold and 4.53 and
+6.21 at ff_hot (model bench), a range of 1.37 to 1.43 to 1, narrower than the specification's 1.45 to 1 at ff_hot.
+The calibration (model with the real FSM) ends at codes 28, 28 and 27. From enable, the output settles at 6.005 GHz
+at tt (code 28), the supply current at tt code 31 is 14.3 mA, and the ring nodes swing at least 177 mVpp. The
+summing node carries 35 to 89 mVpp of 6 GHz over the corners and codes 0 and 31.
 
 Curves
 ------
 
 The curves were drawn by ``make datasheet`` (``tools/datasheet_plots.py``) from the run folders of the same CI
-run as the table above (commit 3736ab6).
+run as the table above (commit 1de6a38).
 
 .. figure:: datasheet_frequency.png
 

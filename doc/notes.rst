@@ -881,6 +881,9 @@ The replica holds the load drop at 400 mV by pulling vbp lower as the tail curre
 to 0.34 V over the corners with the DAC of 9 units (0.20 to 0.37 V with 11 units), under the 0.3 V that the plan
 gives at ss_cold, and the OTA's input pair is 0.07 to 0.10 V into triode there. The replica loop still has 84 to
 86 degrees of phase margin at code 31; the lower loop gain at code 31 is left as it is.
+With the kept ring and the DAC of 8 units (CI at commit 1de6a38), vbp at code 31 is 0.14 to 0.23 V, the OTA's
+input pair is 0.12 to 0.18 V into triode and its tail up to 34 mV at ss_cold, and the replica loop has 90 to 92
+degrees of phase margin there; at code 0 vbp is 0.29 to 0.40 V with 76 to 78 degrees.
 
 Out bench at 4 ps
 -----------------
@@ -1068,6 +1071,16 @@ drifted by 0.051% over their last 10 ns at ss_cold against the own row's 0.05%. 
 (0.045%) but loaded the ring at ff_hot, whose swing fell to 154 mVpp at code 0. The trim and model runs now last 36
 ns (0.028% at ss_cold in the model bench), which adds about a fifth to their time and leaves the start bench the
 longest in CI.
+
+DAC range with the kept ring
+----------------------------
+
+With the stronger cross pair and the longer loads, the frequency follows the tail current less closely (alpha of
+0.55 to 0.63 over the corners, model bench of ``make model-params`` at commit 1269382), so the DAC's 39 base units
+now give a range of 1.37 to 1.43 to 1 against 1.42 to 1.45 before (CI at commit 3736ab6), under the specification's
+1.45 to 1 at ff_hot. 6.0 GHz stays inside the range at every corner with 2.3 to 3.5% to spare at code 31, and the
+largest step is 1.56%. Fewer base units would widen the range at the cost of step size and of the margin at code
+31; that was not done in this change.
 
 Common mode at the buffer input
 -------------------------------

@@ -45,7 +45,7 @@ C {devices/lab_pin.sym} 400 -450 0 1 {name=l10 lab=id1}
 C {sg13g2_pr/rhigh.sym} 800 -600 0 0 {name=R20 w=0.5u l=18.3u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 800 -630 0 1 {name=l11 lab=it1}
 C {devices/lab_pin.sym} 800 -570 0 1 {name=l12 lab=dg1}
-T {60 kohm: 150 times the input's reactance at 2 GHz, offset loop settles in about 4 ns} 830 -610 0 0 0.15 0.15 {}
+T {60 kohm: less loads the ring at ff_hot, more settles too slowly for the benches} 830 -610 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 800 -480 0 0 {name=R21 w=0.5u l=18.3u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 800 -510 0 1 {name=l13 lab=id1}
 C {devices/lab_pin.sym} 800 -450 0 1 {name=l14 lab=tg1}
@@ -80,7 +80,7 @@ C {devices/lab_pin.sym} 1220 -90 0 1 {name=l31 lab=sum}
 C {devices/lab_pin.sym} 1180 -60 0 0 {name=l32 lab=tg1}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l33 lab=tail1}
 C {devices/lab_pin.sym} 1220 -60 0 1 {name=l34 lab=vss}
-T {w=20u: switching range 200 to 240 mV; wider lowers the pole of sum} 1260 -80 0 0 0.15 0.15 {}
+T {w=20u: wider lowers the pole of sum} 1260 -80 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -60 0 0 {name=M31 l=0.13u w=20u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -90 0 1 {name=l35 lab=dummy}
 C {devices/lab_pin.sym} 1580 -60 0 0 {name=l36 lab=dg1}

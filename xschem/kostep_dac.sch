@@ -50,7 +50,7 @@ C {devices/lab_pin.sym} 820 -410 0 1 {name=l21 lab=vtail}
 C {devices/lab_pin.sym} 780 -440 0 0 {name=l22 lab=idac}
 C {devices/lab_pin.sym} 820 -470 0 1 {name=l23 lab=sbase}
 C {devices/lab_pin.sym} 820 -440 0 1 {name=l24 lab=vdd12}
-T {39 units: range 1.43 to 1.45 to 1, largest step 1.61%, at alpha 0.64 to 0.66} 840 -400 0 0 0.2 0.2 {}
+T {39 units: range 1.37 to 1.43 to 1, largest step 1.56%, at alpha 0.55 to 0.63} 840 -400 0 0 0.2 0.2 {}
 T {fine current} 1200 -760 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -640 0 0 {name=M7[2:0] l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -610 0 1 {name=l25 lab=sfo[2:0]}

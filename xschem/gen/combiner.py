@@ -40,7 +40,7 @@ def pair_slice(sheet, index, tap, dummy):
               "200 fF: five times the pre-amplifier's input, which then sees 0.84 of the ring swing" if first else None)
     sheet.mim("C%d" % (11 + 2 * index), x + 400, -480, dummy, dummy_input, "8.2u", "16.1u")
     sheet.resistor("rhigh", "R%d" % (20 + 2 * index), x + 800, -600, tap_input, dummy_gate, "0.5u", "18.3u",
-                   "60 kohm: 150 times the input's reactance at 2 GHz, offset loop settles in about 4 ns" if first else None)
+                   "60 kohm: less loads the ring at ff_hot, more settles too slowly for the benches" if first else None)
     sheet.resistor("rhigh", "R%d" % (21 + 2 * index), x + 800, -480, dummy_input, tap_gate, "0.5u", "18.3u")
 
     sheet.text("pre-amplifier", x, -300, 0.3)
@@ -57,7 +57,7 @@ def pair_slice(sheet, index, tap, dummy):
     sheet.text("tap pair", x + 1200, -300, 0.3)
     sheet.mos("lv_nmos", "M%d" % (30 + 2 * index), x + 1200, -60,
               {"D": "sum", "G": tap_gate, "S": pair_tail, "B": "vss"}, TAP_W, TAP_L, TAP_NG,
-              "w=20u: switching range 200 to 240 mV; wider lowers the pole of sum" if first else None)
+              "w=20u: wider lowers the pole of sum" if first else None)
     sheet.mos("lv_nmos", "M%d" % (31 + 2 * index), x + 1600, -60,
               {"D": "dummy", "G": dummy_gate, "S": pair_tail, "B": "vss"}, TAP_W, TAP_L, TAP_NG)
     tail(sheet, "M%d" % (40 + index), x + 1200, 80, pair_tail, TAP_UNITS, "540 uA, twenty-seven units" if first else None)

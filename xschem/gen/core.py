@@ -179,7 +179,7 @@ def dac():
     sh.group(800, -760, "base current")
     pm(800, -640, sh, "M5", "sbase", "vss", "vdd12", f"{nbase * sw_w}u", "0.13u", nbase)
     pm(800, -440, sh, "M6", "vtail", "idac", "sbase", f"{nbase * unit_w}u", f"{unit_l}u", nbase,
-       "39 units: range 1.43 to 1.45 to 1, largest step 1.61%, at alpha 0.64 to 0.66")
+       "39 units: range 1.37 to 1.43 to 1, largest step 1.56%, at alpha 0.55 to 0.63")
     sh.group(1200, -760, "fine current")
     pm(1200, -640, sh, "M7[2:0]", "sfo[2:0]", "vss", "vdd12", f"{sw_w}u", "0.13u", 1)
     pm(1200, -440, sh, "M8[2:0]", "vtail", "ifn", "sfo[2:0]", f"{unit_w}u", f"{unit_l}u", 1)

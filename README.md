@@ -26,73 +26,76 @@ reference, and a real-number model, `kostep_model`, gives the frequency against 
 ## Results
 
 The table was printed by `python3 tools/results_table.py signoff/kostep.toml VALUES signoff/kostep_ring.toml
-VALUES` from the values of `bash .ci/run` on a clean clone at commit 3736ab6 (empty HOME, exit 0, 24.1 minutes on
+VALUES` from the values of `bash .ci/run` on a clean clone at commit 1de6a38 (empty HOME, exit 0, 26.0 minutes on
 eight cores), which runs `signoff run` on both configurations: `kostep` ends in SIGNOFF OPEN and `kostep_ring` in
 SIGNOFF PASS. Each figure is the worst over the codes that the row names at that corner, and the mismatch rows are
 the worst of 30 samples at tt. Every transistor row of the whole circuit ran on the extracted `kostep_ring` (its
 parallel fingers merged) with the regulator, bias, DAC, buffer and divider as schematics, and the drawn core's own
 row on the extracted cell alone. The model rows come from the model with parameters that its bench measured on the
 same circuit at that corner, the logic rows from Icarus and the flow rows from the OpenROAD flow. Corners: tt at
-3.3 V and 27 C; ss_cold at 3.0 V, -20 C, slow MOS, worst-case resistors and capacitors; ff_hot at 3.6 V, 85 C,
-fast MOS, best-case passives.
+3.3 V and 27 C; ss_cold at 3.0 V, -20 C, slow MOS, worst-case resistors and capacitors; ff_hot at 3.6 V, 85 C, fast
+MOS, best-case passives.
 
 | Row | Limit | tt | ss_cold | ff_hot | Unit | Netlist |
 |---|---|---|---|---|---|---|
-| startup | at most 500 | 218 | 297.4 | 228.5 | ns | extracted kostep_ring with schematic blocks |
-| main_typical | 5.94 to 6.06 | 6.031 |  |  | GHz | extracted kostep_ring with schematic blocks |
+| startup | at most 500 | 229.3 | 284 | 236.3 | ns | extracted kostep_ring with schematic blocks |
+| main_typical | 5.94 to 6.06 | 6.005 |  |  | GHz | extracted kostep_ring with schematic blocks |
 | main_corners | 23.9 to 24.1 | 24 | 24 | 24 | x | extracted kostep_ring with schematic blocks |
-| trim_error | at most 1 | 0.3941 | 0.2274 | 0.1676 | % | extracted kostep_ring with schematic blocks |
-| fundamental_rejection | at least 12 | 24.83 | 27.3 | 18.71 | dB | extracted kostep_ring with schematic blocks |
-| fundamental_rejection_mismatch | at least 12 | 7.657 |  |  | dB | extracted kostep_ring with schematic blocks |
-| second_harmonic_rejection | at least 20 | 42.55 | 24.21 | 31.08 | dB | extracted kostep_ring with schematic blocks |
-| second_harmonic_rejection_mismatch | at least 20 | 10.21 |  |  | dB | extracted kostep_ring with schematic blocks |
-| swing | at least 150 | 505.4 | 638.4 | 152.3 | mV | extracted kostep_ring with schematic blocks |
-| supply_ripple | at most 0.5 | 0.1707 | 0.1383 | 0.1882 | % | extracted kostep_ring with schematic blocks |
-| calibrated_error | at most 1.5 | 0.1073 | 0.4198 | 0.3702 | % | model with the real FSM, parameters from the extracted kostep_ring with schematic blocks |
-| supply_current | at most 15 | 14.12 |  |  | mA | extracted kostep_ring with schematic blocks |
-| regulator_phase_margin | at least 45 | 78.19 | 78.93 | 77.57 | deg | extracted kostep_ring with schematic blocks |
-| model_agreement | at most 2 | 0.733 | 0.9026 | 0.5795 | % | model against the extracted kostep_ring with schematic blocks |
-| code_step | at most 2 | 1.586 | 1.618 | 1.535 | % | model, with the DAC's simulated tail currents |
-| stage_gain | at least 2.5 |  | 6.763 |  | V/V | extracted kostep_ring with schematic blocks |
-| replica_phase_margin | at least 45 | 76.66 | 77.15 | 75.58 | deg | extracted kostep_ring with schematic blocks |
+| trim_error | at most 1 | 0.08361 | 0.3021 | 0.1299 | % | extracted kostep_ring with schematic blocks |
+| fundamental_rejection | at least 12 | 27.97 | 29.31 | 23.61 | dB | extracted kostep_ring with schematic blocks |
+| fundamental_rejection_mismatch | at least 12 | 14.67 |  |  | dB | extracted kostep_ring with schematic blocks |
+| second_harmonic_rejection | at least 20 | 40.18 | 32.02 | 36.74 | dB | extracted kostep_ring with schematic blocks |
+| second_harmonic_rejection_mismatch | at least 20 | 14.37 |  |  | dB | extracted kostep_ring with schematic blocks |
+| swing | at least 150 | 510.5 | 565.5 | 306.1 | mV | extracted kostep_ring with schematic blocks |
+| supply_ripple | at most 0.5 | 0.1535 | 0.1719 | 0.1392 | % | extracted kostep_ring with schematic blocks |
+| calibrated_error | at most 1.5 | 0.2247 | 0.0008 | 0.2325 | % | model with the real FSM, parameters from the extracted kostep_ring with schematic blocks |
+| supply_current | at most 15 | 14.3 |  |  | mA | extracted kostep_ring with schematic blocks |
+| regulator_phase_margin | at least 45 | 77.97 | 78.44 | 77.53 | deg | extracted kostep_ring with schematic blocks |
+| model_agreement | at most 2 | 0.9727 | 0.8409 | 0.9587 | % | model against the extracted kostep_ring with schematic blocks |
+| code_step | at most 2 | 1.472 | 1.564 | 1.363 | % | model, with the DAC's simulated tail currents |
+| stage_gain | at least 2.5 |  | 6.836 |  | V/V | extracted kostep_ring with schematic blocks |
+| replica_phase_margin | at least 45 | 77.29 | 75.81 | 78.05 | deg | extracted kostep_ring with schematic blocks |
 | logic_bench | at most 0 | 0 |  |  |  | model and RTL in Icarus |
 | logic_reset | at most 0 | 0 |  |  |  | RTL in Icarus |
 | flow_slack_slow | at least 0 | 0.3305 |  |  | ns | OpenROAD flow on the RTL |
 | flow_slack_fast | at least 0 | 0.1079 |  |  | ns | OpenROAD flow on the RTL |
 | flow_violations | at most 0 | 0 |  |  |  | OpenROAD flow on the RTL |
-| fundamental_rejection_stretch (stretch) | at least 20 | 24.83 | 27.3 | 18.71 | dB | extracted kostep_ring with schematic blocks |
-| swing_flatness (stretch) | at most 2 | 4.493 | 4.424 | 1.228 | dB | extracted kostep_ring with schematic blocks |
-| stage_gain_budget (stretch) | at least 4 | 4.031 | 6.763 | 2.685 | V/V | extracted kostep_ring with schematic blocks |
-| ring_swing_budget (stretch) | at least 200 | 204.2 | 230.9 | 137.8 | mV | extracted kostep_ring with schematic blocks |
-| swing_budget (stretch) | at least 200 | 505.4 | 638.4 | 152.3 | mV | extracted kostep_ring with schematic blocks |
-| summing_budget (stretch) | at least 20 | 65.41 | 77.33 | 20.29 | mV | extracted kostep_ring with schematic blocks |
-| supply_current_budget (stretch) | at most 13.5 | 14.12 |  |  | mA | extracted kostep_ring with schematic blocks |
-| out_drift | at most 0.05 | 0.01534 | 0.02466 | 0.004193 | % | extracted kostep_ring with schematic blocks |
-| trim_drift | at most 0.05 | 0.02036 | 0.03532 | 0.007081 | % | extracted kostep_ring with schematic blocks |
-| ripple_drift | at most 0.05 | 0.01596 | 0.02493 | 0.00306 | % | extracted kostep_ring with schematic blocks |
-| start_drift | at most 0.05 | 0.003715 | 0.01311 | 0.001708 | % | extracted kostep_ring with schematic blocks |
-| model_drift | at most 0.05 | 0.02036 | 0.03532 | 0.006994 | % | extracted kostep_ring with schematic blocks |
-| ring_fundamental_rejection | at least 12 | 35.57 | 22.56 | 38.87 | dB | extracted ring |
+| fundamental_rejection_stretch (stretch) | at least 20 | 27.97 | 29.31 | 23.61 | dB | extracted kostep_ring with schematic blocks |
+| swing_flatness (stretch) | at most 2 | 3.892 | 4.952 | 0.0459 | dB | extracted kostep_ring with schematic blocks |
+| stage_gain_budget (stretch) | at least 4 | 4.941 | 6.836 | 3.561 | V/V | extracted kostep_ring with schematic blocks |
+| ring_swing_budget (stretch) | at least 200 | 220.5 | 239.6 | 177.1 | mV | extracted kostep_ring with schematic blocks |
+| swing_budget (stretch) | at least 200 | 510.5 | 565.5 | 306.1 | mV | extracted kostep_ring with schematic blocks |
+| summing_budget (stretch) | at least 20 | 63.01 | 64.99 | 35.39 | mV | extracted kostep_ring with schematic blocks |
+| supply_current_budget (stretch) | at most 13.5 | 14.3 |  |  | mA | extracted kostep_ring with schematic blocks |
+| out_drift | at most 0.05 | 0.02826 | 0.04084 | 0.0155 | % | extracted kostep_ring with schematic blocks |
+| trim_drift | at most 0.05 | 0.02015 | 0.03002 | 0.01175 | % | extracted kostep_ring with schematic blocks |
+| ripple_drift | at most 0.05 | 0.0236 | 0.03721 | 0.01598 | % | extracted kostep_ring with schematic blocks |
+| start_drift | at most 0.05 | 0.001882 | 0.01091 | 0.0004103 | % | extracted kostep_ring with schematic blocks |
+| model_drift | at most 0.05 | 0.02015 | 0.03002 | 0.01175 | % | extracted kostep_ring with schematic blocks |
+| ring_fundamental_rejection | at least 12 | 46.38 | 27.88 | 54.61 | dB | extracted ring |
 
-Every row is run and gives a value, the 30 mismatch samples included. Every row is met at every corner except the
-two mismatch rows, and all four planted faults are caught (the crossed drive wires of one slice, the layout, the
-DAC bit and the logic slip). The output swing is 152 to 1078 mVpp over the corners and codes 0 and 31, the
-fundamental is rejected by 18.7 to 35.3 dB and the second harmonic by 24.2 to 46.4 dB; the swing at ff_hot code 31
-holds with about 2 mV to spare. Over the 30 samples the fundamental is rejected by 7.7 to 34.1 dB and the second
-harmonic by 10.2 to 32.4 dB, with 4 and 12 samples under their limits. The calibration (model with the real FSM)
-lands within 0.42% of 6.0 GHz at every corner, the model agrees with the extracted core within 0.9% at code 16,
-the largest code step is 1.62%, and the supply current at tt code 31 is 14.1 mA.
+Every row is run and gives a value, the 30 mismatch samples included. Every row is met at every corner except
+second_harmonic_rejection_mismatch, and all four planted faults are caught (the crossed drive wires of one slice,
+the layout, the DAC bit and the logic slip). The output swing is 306 to 1008 mVpp over the corners and codes 0 and
+31, the fundamental is rejected by 23.6 to 37.8 dB and the second harmonic by 32.0 to 47.5 dB. Over the 30 samples
+the fundamental is rejected by 14.7 to 43.2 dB, and the second harmonic by 14.4 to 40.1 dB with one sample under
+its limit. The calibration (model with the real FSM) lands within 0.24% of 6.0 GHz at every corner, the model
+agrees with the extracted core within 0.98% at code 16, the largest code step is 1.56%, and the supply current at
+tt code 31 is 14.3 mA. The code range is 1.37 to 1.43 to 1 over the corners, narrower than the specification's 1.45
+to 1 at ff_hot, and 6.0 GHz lies inside it at every corner with at least 2.3% to spare (design notes, DAC range
+with the kept ring).
 
-The tap pairs make the triple push work: at every corner the summing node carries 20 to 108 mVpp of 6 GHz against
-0.2 to 1.2 mVpp with the single taps before. What is left open is mismatch. The ring's phase spacing and the partly
-switched pairs leave the fundamental 17.4 dB under the third harmonic at worst between the summing and dummy nodes
-(the same 30 samples run again at commit 73d4ece), the pre-amplifiers' offsets move the pairs' gate duty by up to
-2.9%, and the buffer, whose gain falls from 2 to 6 GHz and which passes the inputs' common mode, takes 4 to 8 dB
-more off each rejection (design notes, Mismatch with the tap pairs, Buffer gain at 6 GHz, Common mode at the buffer
-input). An offset loop in the pre-amplifiers raised the worst second-harmonic rejection to 15.7 dB but cost the
-swing at ff_hot, so it was not kept (design notes, Pre-amplifier offset loop). The two mismatch rows stand with
-their figures in `signoff/pending`. The start-up, trim and regulator-loop benches report that an operating point
-converged only through ngspice's transient fallback; their rows are met.
+The tap pairs make the triple push work: at every corner the summing node carries 35 to 89 mVpp of 6 GHz. The
+mismatch rows were held back by the ring and the pre-amplifiers. The kit draws a length error of 2 nm sigma for
+each device, and in the ring's triode loads at 0.13 um it set the spacing of the three phases; the loads are now
+0.2 um long. The pre-amplifiers' offsets moved the pairs' gate duty by up to 2.9% (CI at commit 3736ab6); each
+pre-amplifier's inputs are now biased from its opposite outputs, which holds the gate duty within 49.4 to 50.5% in
+this run. Both cost swing at ff_hot, which two more fingers on each cross tail win back (design notes, Length
+mismatch of the ring loads, Pre-amplifier offset loop, Ring swing at ff_hot from the cross pair). What is left open
+is sample 2 of the 30, whose second harmonic comes from one tap pair's mismatch (18.8 dB between the summing and
+dummy nodes), with the buffer gaining 1.7 times more at 4 GHz than at 6 GHz; it stands with its figures in
+`signoff/pending`. The regulator-loop bench reports that an operating point converged only through ngspice's
+transient fallback; its rows are met.
 
 ## Blocks
 
@@ -191,24 +194,24 @@ operating point with the ring kicked 20 mV off balance.
 
 | Bench | Source | What it runs | Figures judged | Design figures printed | Wall time a run |
 |---|---|---|---|---|---|
-| start | benches/start.sp | the trim search (12 ns runs, each code measured over ten periods from 4 ns), then 515 ns from en rising at 5 ns at the code it keeps, 2 ps; the final frequency is taken over the run's last 40 ns | settle_ns, fout_ghz, div_ratio, drift_pct of the last 40 ns (own row) | start_code, vdd12, vx, vbp and vtail settle times, largest hv gate voltage with en low and high | 19.8 to 20.3 min |
-| out | benches/out.sp | `kostep` at codes 0 and 31 (and 30 mismatch samples at code 16, tt), 40 ns at 4 ps, measured over the last 15 ns | frej_db, h2rej_db, swing_mvpp, idd_ma, drift_pct, ring_swing_mvpp, sum_h3_mvpp (own rows) | fout_ghz, div_ratio, the summing node's three harmonics, the buffer's gain at each, the duty and phase spacing at the pairs' gates, vdd12d minus vdd12 | 40 to 77 s |
-| trim | benches/trim.sp | binary search over code (36 ns runs at 2 ps, each code measured over ten periods from 10 ns, the found and next codes judged from the search's own runs), then codes 0 and 31 in 36 ns runs, each measured over its last 10 ns | err_pct, swing_flat_db, drift_pct (own row) | trim_code, fout_code0_ghz, fout_code31_ghz | 8.3 to 8.6 min |
-| ripple | benches/ripple.sp | `kostep` at codes 0 and 31, 30 ns at the corner's rail, then a 100 mV, 10 MHz square with 1 ns edges to 140 ns, 2 ps | dev_pct, drift_pct of the reference window (own row) | vdd12_peak_mv | 4.6 to 5.9 min |
-| reg_loop | benches/reg_loop.sp | regulator loop opened at the OTA's feedback input, AC | pm_deg | unity_hz, vdd12_v, vdd12d_v | 4 to 18 s |
-| rep_loop | benches/rep_loop.sp | replica loop opened between the OTA output and the replica load, AC | pm_deg | vbp_v, OTA pair, diode and tail margins (vds less vdsat) | 4 to 8 s |
-| stage | benches/stage.sp | stage 1 at code 31, ring closed at DC and opened for AC | gain | gain_2ghz, ring_cm_v | 2 to 6 s |
-| model | kostep/model_bench.py with benches/model_dac.sp, model_tran.sp and model_cal_tb.sv | DC runs of the DAC with its bias for the tail current of all 32 codes and the fine current's weight, four 36 ns transients of `kostep` at 2 ps side by side (codes 0 and 31, code 16 at the corner's rail and 0.3 V towards 3.3 V), then `kostep_model` with `kostep_cal` in Icarus | cal_err_pct, step_pct, agree_pct, drift_pct (own row) | fmin_ghz, fmax_ghz, range_ratio, cal_code, alpha, g_fine, k_supply_per_v | 135 to 147 s a corner |
-| logic | benches/logic.sh with logic_bench.sv, logic_case.sv and logic_reset.sv | 21 self-checking cases of `kostep_cal` around `kostep_model` in Icarus, and the reset test | failures, unknown_outputs | cases, samples | 11 s |
-| flow | flow/run.py with flow/config.mk and flow/kostep_cal.sdc | the OpenROAD flow scripts on `kostep_cal`, timed at the slow and fast corners with a 5% derate | slack_slow_ns, slack_fast_ns, violations | drc_errors, antenna_nets, flow_wall_s | 124 s |
-| ring | benches/ring.sp (signoff/kostep_ring.toml) | the extracted `kostep_ring` (fingers merged) from a 1.2 V rail with the bias, DAC and buffer schematics and the 30 fF load, codes 0 and 31, 25 ns at 1 ps, measured at the summing node over the last 15 ns | frej_db | fout_ghz, drift_pct, dac_code | 110 to 124 s |
+| start | benches/start.sp | the trim search (12 ns runs, each code measured over ten periods from 4 ns), then 515 ns from en rising at 5 ns at the code it keeps, 2 ps; the final frequency is taken over the run's last 40 ns | settle_ns, fout_ghz, div_ratio, drift_pct of the last 40 ns (own row) | start_code, vdd12, vx, vbp and vtail settle times, largest hv gate voltage with en low and high | 19.8 to 20.5 min |
+| out | benches/out.sp | `kostep` at codes 0 and 31 (and 30 mismatch samples at code 16, tt), 40 ns at 4 ps, measured over the last 15 ns | frej_db, h2rej_db, swing_mvpp, idd_ma, drift_pct, ring_swing_mvpp, sum_h3_mvpp (own rows) | fout_ghz, div_ratio, the summing node's three harmonics, the buffer's gain at each, the duty and phase spacing at the pairs' gates, vdd12d minus vdd12 | 39 to 86 s |
+| trim | benches/trim.sp | binary search over code (36 ns runs at 2 ps, each code measured over ten periods from 10 ns, the found and next codes judged from the search's own runs), then codes 0 and 31 in 36 ns runs, each measured over its last 10 ns | err_pct, swing_flat_db, drift_pct (own row) | trim_code, fout_code0_ghz, fout_code31_ghz | 9.9 to 10.1 min |
+| ripple | benches/ripple.sp | `kostep` at codes 0 and 31, 30 ns at the corner's rail, then a 100 mV, 10 MHz square with 1 ns edges to 140 ns, 2 ps | dev_pct, drift_pct of the reference window (own row) | vdd12_peak_mv | 4.6 to 6.3 min |
+| reg_loop | benches/reg_loop.sp | regulator loop opened at the OTA's feedback input, AC | pm_deg | unity_hz, vdd12_v, vdd12d_v | 4 to 20 s |
+| rep_loop | benches/rep_loop.sp | replica loop opened between the OTA output and the replica load, AC | pm_deg | vbp_v, OTA pair, diode and tail margins (vds less vdsat) | 3 to 9 s |
+| stage | benches/stage.sp | stage 1 at code 31, ring closed at DC and opened for AC | gain | gain_2ghz, ring_cm_v | 4 to 7 s |
+| model | kostep/model_bench.py with benches/model_dac.sp, model_tran.sp and model_cal_tb.sv | DC runs of the DAC with its bias for the tail current of all 32 codes and the fine current's weight, four 36 ns transients of `kostep` at 2 ps side by side (codes 0 and 31, code 16 at the corner's rail and 0.3 V towards 3.3 V), then `kostep_model` with `kostep_cal` in Icarus | cal_err_pct, step_pct, agree_pct, drift_pct (own row) | fmin_ghz, fmax_ghz, range_ratio, cal_code, alpha, g_fine, k_supply_per_v | 150 to 172 s a corner |
+| logic | benches/logic.sh with logic_bench.sv, logic_case.sv and logic_reset.sv | 21 self-checking cases of `kostep_cal` around `kostep_model` in Icarus, and the reset test | failures, unknown_outputs | cases, samples | 7 s |
+| flow | flow/run.py with flow/config.mk and flow/kostep_cal.sdc | the OpenROAD flow scripts on `kostep_cal`, timed at the slow and fast corners with a 5% derate | slack_slow_ns, slack_fast_ns, violations | drc_errors, antenna_nets, flow_wall_s | 138 s |
+| ring | benches/ring.sp (signoff/kostep_ring.toml) | the extracted `kostep_ring` (fingers merged) from a 1.2 V rail with the bias, DAC and buffer schematics and the 30 fF load, codes 0 and 31, 25 ns at 1 ps, measured at the summing node over the last 15 ns | frej_db | fout_ghz, drift_pct, dac_code | 113 to 128 s |
 
-Wall times are of single runs in the clean-clone run of `bash .ci/run` at commit 3736ab6, with up to eight runs at
-once (the model bench runs four ngspice of its own). That run took 24.1 minutes on eight cores against 30, and the
-same run at commit fa98295, after changes to documents and comments only, took 24.3 minutes and gave the same
-figures. The start-up rows come first in the locked limits, so the three start runs (about 20 minutes each) begin
-at once and set the length of the run; the out bench steps at 4 ps, which halves its runs against 2 ps (design
-notes, Out bench at 4 ps).
+Wall times are of single runs in the clean-clone run of `bash .ci/run` at commit 1de6a38, with up to eight runs at
+once (the model bench runs four ngspice of its own). That run took 26.0 minutes on eight cores against 30. The
+commits after it change documents, comments, generated schematic text and the pending reasons only, and give the
+same netlists. The start-up rows come first in the locked limits, so the three start runs (about 20 minutes each)
+begin at once and set the length of the run; the out bench steps at 4 ps, which halves its runs against 2 ps
+(design notes, Out bench at 4 ps).
 
 ## Crossings
 
