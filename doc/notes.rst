@@ -1082,6 +1082,25 @@ now give a range of 1.37 to 1.43 to 1 against 1.42 to 1.45 before (CI at commit 
 largest step is 1.56%. Fewer base units would widen the range at the cost of step size and of the margin at code
 31; that was not done in this change.
 
+Second harmonic of one sample
+-----------------------------
+
+In the CI run at commit 1de6a38 only sample 2 of the 30 misses the second-harmonic row (14.4 dB at out, 18.8 dB
+between the summing and dummy nodes). Scratch copies of its deck with one device's mismatch terms set to 1e-15 (as
+in Length mismatch of the ring loads) gave 18.7 dB with the third slice's tap device clean, 17.0 dB with its dummy
+device clean and 23.5 dB with both, and with both devices 18.3 dB for only their threshold and mobility terms
+clean and 17.4 dB for only their length and width terms. Both terms of both devices add to that pair's offset.
+
+The sensitivity was taken from the deck without mismatch at tt code 16 with a DC source in series with the third
+slice's tap gate: 5 mV gave 28.7 dB and 10 mV 23.5 dB at out, against 42.1 dB without it. A shifted threshold moves
+both crossings of the pair's current, and its second harmonic goes up about as fast as the third harmonic falls
+short of a square wave's, because the pairs switch over a fair part of each period. Sample 2's pair therefore
+carries the equivalent of about 25 mV, far more than the 3.4 mV sigma of its threshold alone, because the length
+error at 0.13 um also moves the threshold. The levers are a drive with a steeper crossing (a second limiting stage
+in each pre-amplifier, about 0.2 to 0.8 mA more), tap pairs longer than 0.13 um at a width that keeps the
+pre-amplifier's pole (0.2 um at 20 and 30 um was tried, above), and a buffer that gains no more at 4 GHz than at 6
+GHz, which alone would add 4.4 dB.
+
 Common mode at the buffer input
 -------------------------------
 
