@@ -1093,8 +1093,9 @@ clean and 17.4 dB for only their length and width terms. Both terms of both devi
 
 The sensitivity was taken from the deck without mismatch at tt code 16 with a DC source in series with the third
 slice's tap gate: 5 mV gave 28.7 dB and 10 mV 23.5 dB at out, against 42.1 dB without it. A shifted threshold moves
-both crossings of the pair's current, and its second harmonic goes up about as fast as the third harmonic falls
-short of a square wave's, because the pairs switch over a fair part of each period. Sample 2's pair therefore
+both crossings of the pair's current, and because the pairs switch over a fair part of each period, the third
+harmonic at the summing node is about half of a square wave's, so the same shift weighs about twice as much
+against it, and the buffer takes 4.4 dB more. Sample 2's pair therefore
 carries the equivalent of about 25 mV, far more than the 3.4 mV sigma of its threshold alone, because the length
 error at 0.13 um also moves the threshold. The levers are a drive with a steeper crossing (a second limiting stage
 in each pre-amplifier, about 0.2 to 0.8 mA more), tap pairs longer than 0.13 um at a width that keeps the
