@@ -93,9 +93,9 @@ pre-amplifier's inputs are now biased from its opposite outputs, which holds the
 this run. Both cost swing at ff_hot, which two more fingers on each cross tail win back (design notes, Length
 mismatch of the ring loads, Pre-amplifier offset loop, Ring swing at ff_hot from the cross pair). What is left open
 is sample 2 of the 30, whose second harmonic comes from one tap pair's mismatch (18.8 dB between the summing and
-dummy nodes), with the buffer gaining 1.7 times more at 4 GHz than at 6 GHz; it stands with its figures in
-`signoff/pending`. The regulator-loop bench reports that an operating point converged only through ngspice's
-transient fallback; its rows are met.
+dummy nodes), with the buffer gaining 1.7 times more at 4 GHz than at 6 GHz (design notes, Second harmonic of one
+sample); it stands with its figures in `signoff/pending`. The regulator-loop bench reports that an operating point
+converged only through ngspice's transient fallback; its rows are met.
 
 ## Blocks
 
