@@ -916,13 +916,13 @@ load, supply current or the swing at ff_hot.
 Pre-amplifier offset loop
 -------------------------
 
-Three sample decks of the out bench with the worst rejections (samples 5, 24 and 30 of a 30-sample run at tt code 16
-on commit 73d4ece) were run again with the mismatch of one group of devices switched off (``mm_ok=0`` in scratch
+Three sample decks of the out bench with the worst rejections (samples 5, 24 and 30 of a 30-sample run at tt code
+16 on commit 73d4ece) were run again with the mismatch of one group of devices switched off (``mm_ok=0`` in scratch
 copies). This also redraws the other devices' samples, so the figures only point at a cause. With the whole
-combiner's mismatch off, the second-harmonic rejection of sum minus dummy rose from 16.1 to 18.5 dB to 34.0 to
-46.3 dB, and with only the pre-amplifiers' input pairs off to 21.4 to 33.4 dB, more than with the tap pairs,
-their loads, tails or couplings off (at most 24.8 dB). The couplings remove the ring's DC offsets, but the pre-amplifier's own offset still
-moves the crossings at the pairs' gates.
+combiner's mismatch off, the second-harmonic rejection of sum minus dummy rose from 16.1 to 18.5 dB to 34.0 to 46.3
+dB, and with only the pre-amplifiers' input pairs off to 21.4 to 33.4 dB, more than with the tap pairs, their
+loads, tails or couplings off (at most 24.8 dB). The couplings remove the ring's DC offsets, but the
+pre-amplifier's own offset still moves the crossings at the pairs' gates.
 
 A DC loop was tried in its place: each pre-amplifier input was biased from the opposite output through 60 kohm of
 rhigh instead of the bias divider, so that each side is a diode at DC and the offset at the output shrinks by the
@@ -985,11 +985,11 @@ Length mismatch of the ring loads
 
 The kit draws the length error of a device once for each instance, with a sigma of 2 nm whatever its width and
 fingers, so every device at 0.13 um carries about 1.5% of current mismatch on top of its threshold mismatch.
-Scratch copies of the worst sample decks were run with the length and width sigmas of one group of devices set
-to 1e-15 in a renamed copy of the kit's device, which keeps every other random draw in place (setting a sigma to
-zero, or mm_ok=0, moves the later draws and gives another sample). For sample 5 of the 30 at tt code 16 (commit
-73d4ece), fundamental rejection at out went from 7.7 dB to 16.3 dB with only the length error of the stage and
-replica loads off, and the tap phases' spacing error from 2.42 to 0.78 degrees, against 8.6 dB for the tap pairs and no change
+Scratch copies of the worst sample decks were run with the length and width sigmas of one group of devices set to
+1e-15 in a renamed copy of the kit's device, which keeps every other random draw in place (setting a sigma to zero,
+or mm_ok=0, moves the later draws and gives another sample). For sample 5 of the 30 at tt code 16 (commit 73d4ece),
+fundamental rejection at out went from 7.7 dB to 16.3 dB with only the length error of the stage and replica loads
+off, and the tap phases' spacing error from 2.42 to 0.78 degrees, against 8.6 dB for the tap pairs and no change
 for the pre-amplifiers and the buffer. The loads set each stage's delay, so their length error sets the phases'
 spacing.
 
@@ -1009,15 +1009,16 @@ cross tail (29 against 30) raised the swing at ff_hot to 178 and 192 mVpp at cod
 with every corner's operating point converging and no DC state at ss_cold code 0 (edited copies of the extracted
 decks of commit 73d4ece). Drawn that way, the ring ran 3% slower, 5.94 GHz at ss_cold code 31, and with the DAC
 reference at 8 units the operating point failed at ss_cold at both codes. A cross pair of 16 um against 20 won
-7.5 to 10% of frequency back, but the swing at ff_hot fell to 89 to 99 mVpp.
+7.5 to 10% of frequency back, but the swing at ff_hot fell to 89 to 99 mVpp. In the CI run at commit 1de6a38 the
+kept stage gains 3.56 at ff_hot, still under the budget of 4 (own stretch row stage_gain_budget).
 
 The kept ring combines them: loads of 24.9 um at 0.2 um, 29 cross-tail fingers, an input pair of 20 um (20% less
 capacitance on the previous stage) and the DAC reference at 8 units, with the pre-amplifiers' offset loop and pair
-tails of 540 uA (27 units) to hold the supply current. On the drawn and extracted core (the working copy committed as
-95ec015, ``signoff sim signoff/kostep.toml out --corner tt,ss_cold,ff_hot --at code=0,31 --samples 0``)
-code 31 gives 6.14, 6.16 and 6.20 GHz at tt, ss_cold and ff_hot, the swing is at least 306 mVpp, and the supply
-current at tt code 31 is 14.3 mA. Thirty samples at tt code 16 (``signoff sim signoff/kostep.toml out --corner tt
---at code=16 --samples 30``) gave the following worst figures.
+tails of 540 uA (27 units) to hold the supply current. On the drawn and extracted core (the working copy committed
+as 95ec015, ``signoff sim signoff/kostep.toml out --corner tt,ss_cold,ff_hot --at code=0,31 --samples 0``) code 31
+gives 6.14, 6.16 and 6.20 GHz at tt, ss_cold and ff_hot, the swing is at least 306 mVpp, and the supply current at
+tt code 31 is 14.3 mA. Thirty samples at tt code 16 (``signoff sim signoff/kostep.toml out --corner tt --at code=16
+--samples 30``) gave the following worst figures.
 
 .. list-table::
    :header-rows: 1
@@ -1052,16 +1053,17 @@ Operating point with the kept ring
 
 Sample 21 of the first 30-sample run of the kept ring failed gmin and source stepping and then the transient
 operating point. The ring's balanced common mode had moved from 1.07 to about 1.10 V, and with the benches' guess
-at 1.09 V it converged by Newton alone. The trim bench at ss_cold then lost the operating point in its search, at
-codes 25 and 27. Near gm_x R of 1 the ring left free has several solutions close together, and which codes fail
-moved with every change tried: with a guess at the pair gates, 1 of the 32 codes at ss_cold failed with the 20 mV
-kick, 1 with 10 mV (and 3 more only through the transient operating point), 8 with 4 mV, and 6 with the ring's
-guess at 1.10 V (operating points alone, from the out bench's deck at each code, tt and ff_hot converging at every
-code). Holding all six ring nodes with .ic made all 96 operating points converge, but holding them at one common
-mode left the couplings to settle after the start, and out drifted by up to 0.095% at ss_cold code 0. The ring is
-now held near the state that the kick gives the other two stages in a free solution (the second stage 80 mV and the
-third 220 mV off balance, both a little under the first stage's common mode): every one of the 96 operating
-points converges, and out drifts by at most 0.041% over the corners at codes 0 and 31.
+at 1.09 V it converged by Newton alone. The trim bench at ss_cold then lost the operating point in its search, and
+the out bench's operating point failed at ss_cold codes 25 and 27. Near gm_x R of 1 the ring left free has several
+solutions close together, and which codes fail moved with every change tried: with a guess at the pair gates, 1 of
+the 32 codes at ss_cold failed with the 20 mV kick, 1 with 10 mV (and 3 more only through the transient operating
+point), 8 with 4 mV, and 6 with the ring's guess at 1.10 V (operating points alone, from the out bench's deck at
+each code, tt and ff_hot converging at every code). Holding all six ring nodes with .ic made all 96 operating
+points converge, but holding them at one common mode left the couplings to settle after the start, and out drifted
+by up to 0.095% at ss_cold code 0. The ring is now held near the state that the kick gives the other two stages in
+a free solution (the second stage 80 mV and the third 220 mV off balance, both a little under the first stage's
+common mode): every one of the 96 operating points converges, and out drifts by at most 0.041% over the corners at
+codes 0 and 31.
 
 Offset loop and the benches' settling
 -------------------------------------
@@ -1094,11 +1096,11 @@ clean and 17.4 dB for only their length and width terms. Both terms of both devi
 The sensitivity was taken from the deck without mismatch at tt code 16 with a DC source in series with the third
 slice's tap gate: 5 mV gave 28.7 dB and 10 mV 23.5 dB at out, against 42.1 dB without it. A shifted threshold moves
 both crossings of the pair's current, and because the pairs switch over a fair part of each period, the third
-harmonic at the summing node is about half of a square wave's, so the same shift weighs about twice as much
-against it, and the buffer takes 4.4 dB more. Sample 2's pair therefore
-carries the equivalent of about 25 mV, far more than the 3.4 mV sigma of its threshold alone, because the length
-error at 0.13 um also moves the threshold. The levers are a drive with a steeper crossing (a second limiting stage
-in each pre-amplifier, about 0.2 to 0.8 mA more), tap pairs longer than 0.13 um at a width that keeps the
+harmonic at the summing node is about half of a square wave's, so the same shift weighs about twice as much against
+it, and the buffer takes 4.4 dB more. Sample 2's pair therefore carries the equivalent of 25 to 30 mV, far more
+than the 3.4 mV sigma of its threshold terms alone; its length and width terms, which at 0.13 um also move the
+threshold, add about as much (above). The levers are a drive with a steeper crossing (a second limiting stage in
+each pre-amplifier, about 0.2 to 0.8 mA more), tap pairs longer than 0.13 um at a width that keeps the
 pre-amplifier's pole (0.2 um at 20 and 30 um was tried, above), and a buffer that gains no more at 4 GHz than at 6
 GHz, which alone would add 4.4 dB.
 
@@ -1107,12 +1109,12 @@ Common mode at the buffer input
 
 In the 30 samples with the bias divider, the sum of the summing and dummy nodes carried 3.0 to 16.9 mVpp of 2 GHz,
 and out's 2 GHz over the differential 2 GHz at the buffer input ranged from 2.2 to 40.4, where the differential
-drive alone gives about 10.7. The buffer's bench now also drives both inputs in phase (``make buffer-ac``): 11.0 at 2 GHz and 6.2 at 4
-GHz at tt, against 21.5 and 14.5 in antiphase. The first stage passes 0.69 of the common mode against 1.33 of the
-differential signal to drain1a at 2 GHz, because its two tail devices sit just in triode (0.25 V across them
-against a saturation voltage of 0.29 V at tt) and their gate node follows the sources through Cgd, and the chain
-after drain1a is single-ended. Trials on scratch netlists of the buffer alone, in the AC bench at tt, ff_hot and
-ss_cold:
+drive alone gives about 10.7. The buffer's bench now also drives both inputs in phase (``make buffer-ac``): 11.0 at
+2 GHz and 6.2 at 4 GHz at tt, against 21.5 and 14.5 in antiphase. The first stage passes 0.69 of the common mode
+against 1.33 of the differential signal to drain1a at 2 GHz, because its two tail devices sit just in triode (0.25
+V across them against a saturation voltage of 0.29 V at tt) and their gate node follows the sources through Cgd,
+and the chain after drain1a is single-ended. Trials on scratch netlists of the buffer alone, in the AC bench at tt,
+ff_hot and ss_cold:
 
 - shorter tails (10u/0.3u) lowered the common-mode gain only from 11.0 to 10.1 at tt.
 - a differential second stage with a shared tail cut it about 30-fold (0.22 at tt, 0.38 at ff_hot), but gained
