@@ -69,8 +69,8 @@ C {devices/lab_pin.sym} 1220 170 0 1 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 1220 140 0 1 {name=l36 lab=vss}
 T {two more fingers: the stage gains enough at ff_hot to swing the pairs} 1240 180 0 0 0.2 0.2 {}
 T {layout parasitics} 1600 -560 0 0 0.3 0.3 {}
-T {from the extracted core: wiring and coupling between the other phases, and the drain stripes} 1600 -530 0 0 0.2 0.2 {}
-T {of each device to its source, 0.34 to 0.49 fF a micrometre of width} 1600 -510 0 0 0.2 0.2 {}
+T {from the extracted core with 0.13 um loads: wiring and coupling between the other phases, and the} 1600 -530 0 0 0.2 0.2 {}
+T {drain stripes of each device to its source, 0.34 to 0.49 fF a micrometre; vdd12, vbp and tail scaled to the new widths} 1600 -510 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1600 -440 0 0 {name=C101 value=20f}
 C {devices/lab_pin.sym} 1600 -470 0 1 {name=l37 lab=outp}
 C {devices/lab_pin.sym} 1600 -410 0 1 {name=l38 lab=vss}

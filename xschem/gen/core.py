@@ -105,8 +105,8 @@ def stage():
     nm(1200, 140, sh, "M9", "cross", "vtail", "vss", "8u", "3u", 2,
        "two more fingers: the stage gains enough at ff_hot to swing the pairs")
     sh.group(1600, -560, "layout parasitics")
-    sh.text(1600, -530, "from the extracted core: wiring and coupling between the other phases, and the drain stripes")
-    sh.text(1600, -510, "of each device to its source, 0.34 to 0.49 fF a micrometre of width")
+    sh.text(1600, -530, "from the extracted core with 0.13 um loads: wiring and coupling between the other phases, and the")
+    sh.text(1600, -510, "drain stripes of each device to its source, 0.34 to 0.49 fF a micrometre; vdd12, vbp and tail scaled to the new widths")
     x = 1600
     for out in ("outp", "outn"):
         for other, value in (("vss", "20f"), ("cross", "7f"), ("tail", "7f"), ("vdd12", "12f"), ("vbp", "3f")):
