@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 RING_LEAVES := kostep_stage kostep_replica kostep_combiner
 
-.PHONY: all netlist test signoff main crossings clean layout kit-rules picture merged trial buffer-ac
+.PHONY: all netlist test signoff main crossings range clean layout kit-rules picture merged trial buffer-ac
 
 all: netlist
 
@@ -92,6 +92,13 @@ crossings: netlist
 	  signoff sim benches/crossings.toml $$b --corner $$c --samples 0 --out build/crossings/$$c/$$b \
 	  >build/crossings/$$c-$$b.log 2>&1' RUN; status=$$?; \
 	tail -n +1 build/crossings/*.log; exit $$status
+
+# codes 0 and 31 and the replica's drop at every crossing of 3.0 and 3.6 V with -20 and 85 C, for tt, ss and ff
+# transistors with each corner's own passives, once, outside CI
+RANGE_JOBS ?= 7
+range: netlist merged
+	signoff sim signoff/kostep.toml out rep_loop --corner tt,ss_cold,ff_hot --at code=0,31 --at vdd=3.0,3.6 \
+	  --at temp=-20,85 --samples 0 -j $(RANGE_JOBS) --out build/range
 
 clean:
 	rm -rf build

@@ -18,8 +18,8 @@ vinject fb vbp dc 0 ac 1
 op
 let vbp_v = v(vbp)
 let drop_mv = (v(vdd12)-v(xcore.xreplica.out))*1000
-let ota_pair_margin_v = @n.xcore.xreplica.xm6.nsg13_lv_nmos[vds]-@n.xcore.xreplica.xm6.nsg13_lv_nmos[vdss]
-let ota_diode_margin_v = @n.xcore.xreplica.xm5.nsg13_lv_nmos[vds]-@n.xcore.xreplica.xm5.nsg13_lv_nmos[vdss]
+let ota_pair_margin_v = @n.xcore.xreplica.xm6.nsg13_hv_nmos[vds]-@n.xcore.xreplica.xm6.nsg13_hv_nmos[vdss]
+let ota_diode_margin_v = @n.xcore.xreplica.xm5.nsg13_hv_nmos[vds]-@n.xcore.xreplica.xm5.nsg13_hv_nmos[vdss]
 let ota_tail_margin_v = @n.xcore.xreplica.xm10.nsg13_lv_nmos[vds]-@n.xcore.xreplica.xm10.nsg13_lv_nmos[vdss]
 print drop_mv vbp_v ota_pair_margin_v ota_diode_margin_v ota_tail_margin_v
 ac dec 40 1e3 1e10

@@ -1,6 +1,6 @@
 # device sizes, one row per device: name, kind, width, length, fingers, drain gate source
-# (nmos, pmos), plus ends (rppd, rhigh) or top and bottom plate (cmim); pmos bulks are vdd12
-# and nmos bulks the substrate
+# (nmos, pmos, hvnmos), plus ends (rppd, rhigh) or top and bottom plate (cmim); pmos bulks are
+# vdd12 and nmos bulks the substrate
 
 # ring stage rows, each split at the middle gap where the ring ports rise; the right halves are
 # drawn sideways so that both outputs see the same wiring, and the dummy stage's pair is shorted
@@ -38,8 +38,8 @@ set replica_devices {
     {m11 nmos 12 3 3 {cross vtail vss}}
     {m7 pmos 3 1 1 {d1 d1 vdd12}}
     {m8 pmos 3 1 1 {vbp d1 vdd12}}
-    {m5 nmos 1 0.13 1 {d1 out ota}}
-    {m6 nmos 1 0.13 1 {vbp vx ota}}
+    {m5 hvnmos 8 0.45 2 {d1 out ota}}
+    {m6 hvnmos 8 0.45 2 {vbp vx ota}}
     {m10 nmos 40 0.5 4 {ota irep vss}}
     {m9 nmos 20 0.5 2 {irep irep vss}}
     {r1 rppd 1 100 1 {vref vx}}
@@ -196,8 +196,9 @@ proc place_device {cell_name device x y {flip 0}} {
     lassign $device name kind width length fingers nets
     box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
     switch $kind {
-        nmos - pmos {
-            set generator sg13g2::sg13_lv_$kind
+        nmos - pmos - hvnmos {
+            set generator [dict get {nmos sg13_lv_nmos pmos sg13_lv_pmos hvnmos sg13_hv_nmos} $kind]
+            set generator sg13g2::$generator
             set parameters [dict merge [${generator}_defaults] [list w [snap [expr {double($width) / $fingers}]] \
                 l $length nf $fingers guard 1 botc 0 conn_gates 1 viagate 0 set_y_to_guard 0.8]]
         }
@@ -226,7 +227,7 @@ proc place_device {cell_name device x y {flip 0}} {
     }
 
     switch $kind {
-        nmos - pmos {
+        nmos - pmos - hvnmos {
             lassign $nets drain gate source
             set finger [expr {double($width) / $fingers}]
             set source_y [expr {$dy - $finger / 2 - 0.3}]

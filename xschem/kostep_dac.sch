@@ -40,17 +40,17 @@ C {devices/lab_pin.sym} 420 -470 0 1 {name=l15 lab=sfine}
 C {devices/lab_pin.sym} 420 -440 0 1 {name=l16 lab=vdd12}
 T {12 units against 3: 0 to 3 units for 0 to 20 uA} 440 -400 0 0 0.2 0.2 {}
 T {base current} 800 -760 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -640 0 0 {name=M5 l=0.13u w=78u ng=39 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -640 0 0 {name=M5 l=0.13u w=84u ng=42 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -610 0 1 {name=l17 lab=sbase}
 C {devices/lab_pin.sym} 780 -640 0 0 {name=l18 lab=vss}
 C {devices/lab_pin.sym} 820 -670 0 1 {name=l19 lab=vdd12}
 C {devices/lab_pin.sym} 820 -640 0 1 {name=l20 lab=vdd12}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -440 0 0 {name=M6 l=2u w=78u ng=39 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -440 0 0 {name=M6 l=2u w=84u ng=42 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -410 0 1 {name=l21 lab=vtail}
 C {devices/lab_pin.sym} 780 -440 0 0 {name=l22 lab=idac}
 C {devices/lab_pin.sym} 820 -470 0 1 {name=l23 lab=sbase}
 C {devices/lab_pin.sym} 820 -440 0 1 {name=l24 lab=vdd12}
-T {39 units: range 1.37 to 1.43 to 1, largest step 1.56%, at alpha 0.55 to 0.63} 840 -400 0 0 0.2 0.2 {}
+T {42 units: code 31 still gives 6.11 GHz when slow and hot} 840 -400 0 0 0.2 0.2 {}
 T {fine current} 1200 -760 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -640 0 0 {name=M7[2:0] l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -610 0 1 {name=l25 lab=sfo[2:0]}

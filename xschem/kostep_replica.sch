@@ -68,13 +68,13 @@ C {devices/lab_pin.sym} 2020 -410 0 1 {name=l33 lab=vbp}
 C {devices/lab_pin.sym} 1980 -440 0 0 {name=l34 lab=d1}
 C {devices/lab_pin.sym} 2020 -470 0 1 {name=l35 lab=vdd12}
 C {devices/lab_pin.sym} 2020 -440 0 1 {name=l36 lab=vdd12}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -240 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -240 0 0 {name=M5 l=0.45u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -270 0 1 {name=l37 lab=d1}
 C {devices/lab_pin.sym} 1580 -240 0 0 {name=l38 lab=out}
 C {devices/lab_pin.sym} 1620 -210 0 1 {name=l39 lab=ota}
 C {devices/lab_pin.sym} 1620 -240 0 1 {name=l40 lab=vss}
-T {l=0.13u: highest vt, the pair stays saturated down to vbp of 0.8 V - vt} 1640 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -240 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {hv pair: its higher vt lets the OTA pull vbp down to 0.08 V, which code 31 needs when hot} 1640 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -240 0 0 {name=M6 l=0.45u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -270 0 1 {name=l41 lab=vbp}
 C {devices/lab_pin.sym} 1980 -240 0 0 {name=l42 lab=vx}
 C {devices/lab_pin.sym} 2020 -210 0 1 {name=l43 lab=ota}

@@ -142,9 +142,9 @@ def replica():
     sh.group(1600, -560, "error amplifier")
     pm(1600, -440, sh, "M7", "d1", "d1", "vdd12", "3u", "1u", 1, "diode near vbp to cancel the pair's vds offset")
     pm(2000, -440, sh, "M8", "vbp", "d1", "vdd12", "3u", "1u", 1)
-    nm(1600, -240, sh, "M5", "d1", "out", "ota", "1u", "0.13u", 1,
-       "l=0.13u: highest vt, the pair stays saturated down to vbp of 0.8 V - vt")
-    nm(2000, -240, sh, "M6", "vbp", "vx", "ota", "1u", "0.13u", 1)
+    nm(1600, -240, sh, "M5", "d1", "out", "ota", "8u", "0.45u", 2,
+       "hv pair: its higher vt lets the OTA pull vbp down to 0.08 V, which code 31 needs when hot", kind="hvn")
+    nm(2000, -240, sh, "M6", "vbp", "vx", "ota", "8u", "0.45u", 2, kind="hvn")
     nm(2000, -40, sh, "M10", "ota", "irep", "vss", "40u", "0.5u", 4, "40 uA tail, low vdsat")
     nm(1600, -40, sh, "M9", "irep", "irep", "vss", "20u", "0.5u", 2)
     sh.dev("cmim", "C2", 2400, -240, {"p": "vbp", "m": "vdd12"}, None, w="36.5e-6", l="36.5e-6")
@@ -166,7 +166,7 @@ def dac():
                               ("in", "code0"), ("in", "code1"), ("in", "code2"), ("in", "code3"),
                               ("in", "code4"), ("out", "vtail")])
     unit_w, unit_l, sw_w = 2, 2, 2
-    nref, nfine, nbase = 8, 12, 39
+    nref, nfine, nbase = 8, 12, 42
     sh.group(0, -760, "reference diode")
     sh.text(0, -730, "each source has a switch at the same current density to cancel the switch drop")
     pm(0, -640, sh, "M1", "sref", "vss", "vdd12", f"{nref * sw_w}u", "0.13u", nref)
@@ -179,7 +179,7 @@ def dac():
     sh.group(800, -760, "base current")
     pm(800, -640, sh, "M5", "sbase", "vss", "vdd12", f"{nbase * sw_w}u", "0.13u", nbase)
     pm(800, -440, sh, "M6", "vtail", "idac", "sbase", f"{nbase * unit_w}u", f"{unit_l}u", nbase,
-       "39 units: range 1.37 to 1.43 to 1, largest step 1.56%, at alpha 0.55 to 0.63")
+       "42 units: code 31 still gives 6.11 GHz when slow and hot")
     sh.group(1200, -760, "fine current")
     pm(1200, -640, sh, "M7[2:0]", "sfo[2:0]", "vss", "vdd12", f"{sw_w}u", "0.13u", 1)
     pm(1200, -440, sh, "M8[2:0]", "vtail", "ifn", "sfo[2:0]", f"{unit_w}u", f"{unit_l}u", 1)
