@@ -1137,3 +1137,73 @@ The slices take vdd12 and vss through two metal4 spines of about 160 um from sta
 was about 14 ohm (0.103 ohm a square) for the slices' 4.6 mA, about 60 mV on each rail, which the extraction does
 not show because it gives capacitance only. The spines are now 2.6 um wide (about 6 ohm, 29 mV); 3 um put one of
 them 0.21 um from another metal4 line (M4.b). The drop is not simulated.
+
+6.0 GHz out of the code range when hot
+--------------------------------------
+
+The three corners pair slow transistors with cold and fast ones with hot, so no run had typical or slow
+transistors at 85 C, where the ring is slowest. There code 31 gave 5.900 GHz at tt and 5.676 GHz at ss_cold (3.0 V,
+worst-case passives), 1.67% and 5.40% under 6.0 GHz (``signoff sim signoff/kostep.toml trim --corner tt,ss_cold
+--at temp=85`` on the circuit of commit 3d1a50b), and a held code lost about 0.065% a degree. The replica's lv OTA
+could not pull vbp below 0.11 to 0.23 V at code 31, so the load dropped 453 to 510 mV there, the ring slowed and the
+top codes were compressed (0.65% a step at ss_cold and 85 C against 1.5% at the bottom).
+
+Scratch copies of the out bench's decks on the extracted core of commit 3d1a50b, with device lines edited and no
+layout change, gave these figures at code 31. The ideal loop is a controlled source driving vbp from the replica's
+output and vx, set to hold the drop at 400 mV or a little above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Replica and loads
+     - Drop at ff_hot, mV
+     - Swing at ff_hot, mVpp
+     - ss_cold at 85 C, GHz
+   * - lv OTA (before)
+     - 486
+     - 306
+     - 5.673
+   * - ideal loop at 400 mV
+     - 396
+     - 95
+     - 6.337
+   * - ideal loop, 20, 40 and 60 mV above
+     - 416, 435, 455
+     - 155, 207, 252
+     - 6.190, 6.060, 5.945
+   * - lv OTA, loads 1.4 times wider
+     - 432
+     - 17
+     - 6.217
+   * - lv OTA, loads 1.4 times wider, cross pair 32 um
+     - 432
+     - 326
+     - 5.190
+   * - hv OTA pair 4/0.45 um
+     - 428
+     - 187
+     - 6.015
+   * - hv OTA pair 8/0.45 um, DAC base 42 units
+     - 432
+     - 184
+     - 6.125
+
+Holding the drop at 400 mV wins the frequency back, but the stage gain at ff_hot code 31 rests on the drop above
+400 mV, and there the swing falls under its limit. Wider loads hold the drop with the old OTA, but for a given drop
+they run nearer saturation, where a triode load's small-signal resistance at the balanced point is lower, so the
+stage gains less at every code: at 1.4 times the ring stopped at ff_hot and at tt 85 C at code 0, and 1.2 and 1.3
+times with the ideal loop stopped it at ff_hot. Wider cross pairs (24 to 32 um) won the swing back only by losing
+more frequency than the loads won. The lv OTA itself cannot go lower, because its pair's sources sit about a
+threshold under the replica's 0.8 V: a narrower pair (0.5 um) or twice its tail current still left 484 to 495 mV
+at ss_cold and 85 C (``rep_loop`` operating points on scratch netlists).
+
+The OTA's input pair is now an sg13_hv_nmos of 8/0.45 um. Its higher threshold lowers the tail node, and the OTA
+pulls vbp down to about 0.08 V with its tail in triode, where the replica loop keeps 8.5 to 45 dB of DC gain and 62
+to 105 degrees of phase margin at the crossings. Other hv pairs of 2 to 16 um at 0.45 to 2 um, and tails 2 and 4
+times wider, gave drops at ss_cold and 85 C within 10 mV of the kept pair's. A pair of 4/0.6 um brought the loop's
+unity-gain frequency down to 10 to 35 MHz, and the out bench then drifted by 0.081% at ss_cold code 0; the kept
+pair runs at 17 to 111 MHz. The DAC base went from 39 to 42 units for the margin at code 31 when slow and hot. The
+drop at code 31 is then 412 to 435 mV at the three corners, but 443 to 453 mV at 85 C with typical and slow
+transistors, where the loads would need vbp of about 0.06 V for 400 mV; that stands in ``signoff/pending``
+(replica_drop_hot). The lower drop at the top codes costs swing and gain at ff_hot code 31 (306 to 189 mVpp, stage
+gain 3.56 to 2.95), both inside their limits.
