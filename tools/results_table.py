@@ -41,6 +41,13 @@ def bound(row):
     return f"at least {row['min']}" if "min" in row else f"at most {row['max']}"
 
 
+def worst(row, values):
+    """The value nearest its limit, or farthest past it; for a row with both bounds, the nearer of the two."""
+    if "min" in row and "max" in row:
+        return min(values, key=lambda value: min(value - row["min"], row["max"] - value))
+    return (min if "min" in row else max)(values)
+
+
 def drawn_cells(config_path):
     with open(config_path, "rb") as handle:
         config = tomllib.load(handle)
@@ -71,7 +78,7 @@ def table(config_path, values_path):
         for corner in CORNERS:
             values = found[name].get(corner)
             if values:
-                cells.append(f"{(min if 'min' in row else max)(values):.4g}")
+                cells.append(f"{worst(row, values):.4g}")
             else:
                 judged = ["tt"] if "samples" in row else row.get("corners", CORNERS)
                 cells.append("no value" if corner in judged else "")
