@@ -149,14 +149,17 @@ calibration is ignored, and one after done starts a new calibration from code 16
 Electrical characteristics
 --------------------------
 
-The table gives every row of the specification, and the project's own rows (budgets and bench validity), with
-the worst figure at each corner over the codes that the row names, from the clean-clone run of ``bash .ci/run``
-at commit 1de6a38, which runs ``signoff run signoff/kostep.toml`` and ``signoff run signoff/kostep_ring.toml``.
-It was printed by ``python3 tools/results_table.py --rst`` from the values of that run. Corners: tt at 3.3 V and
-27 C; ss_cold at 3.0 V, -20 C, slow MOS, worst-case resistors and capacitors; ff_hot at 3.6 V, 85 C, fast MOS,
-best-case passives. The mismatch rows are the worst of 30 samples at tt code 16. The last column says where each
-figure comes from: the whole circuit with the drawn and extracted core ``kostep_ring`` and the other blocks as
-schematics, the extracted core alone, the model, or the logic. Rows marked (stretch) are printed and gate nothing.
+The table gives every row of the specification, and the project's own rows (budgets, the frequency rows at the
+other end of the temperature range, the replica's load drop and bench validity), with the worst figure at each
+corner over the codes that the row names (for a row with two limits, the figure nearest either), from the
+clean-clone run of ``bash .ci/run`` at commit 30fbc19, which runs ``signoff run signoff/kostep.toml`` and ``signoff
+run signoff/kostep_ring.toml``. It was printed by ``python3 tools/results_table.py --rst`` from the values of that
+run. Corners: tt at 3.3 V and 27 C; ss_cold at 3.0 V, -20 C, slow MOS, worst-case resistors and capacitors; ff_hot
+at 3.6 V, 85 C, fast MOS, best-case passives. The rows ending in _hot run at 85 C and those ending in _cold at -20
+C, each at its corner's supply and passives. The mismatch rows are the worst of 30 samples at tt code 16. The last
+column says where each figure comes from: the whole circuit with the drawn and extracted core ``kostep_ring`` and
+the other blocks as schematics, the extracted core alone, the model, or the logic. Rows marked (stretch) are
+printed and gate nothing.
 
 .. list-table::
    :header-rows: 1
@@ -170,14 +173,14 @@ schematics, the extracted core alone, the model, or the logic. Rows marked (stre
      - Netlist
    * - startup
      - at most 500
-     - 229.3
-     - 284
-     - 236.3
+     - 265.7
+     - 328.7
+     - 233.6
      - ns
      - extracted kostep_ring with schematic blocks
    * - main_typical
      - 5.94 to 6.06
-     - 6.005
+     - 5.986
      - 
      - 
      - GHz
@@ -191,100 +194,100 @@ schematics, the extracted core alone, the model, or the logic. Rows marked (stre
      - extracted kostep_ring with schematic blocks
    * - trim_error
      - at most 1
-     - 0.08361
-     - 0.3021
-     - 0.1299
+     - 0.1884
+     - 0.3715
+     - 0.09954
      - %
      - extracted kostep_ring with schematic blocks
    * - fundamental_rejection
      - at least 12
-     - 27.97
-     - 29.31
-     - 23.61
+     - 26.35
+     - 27.76
+     - 22.37
      - dB
      - extracted kostep_ring with schematic blocks
    * - fundamental_rejection_mismatch
      - at least 12
-     - 14.67
+     - 12.9
      - 
      - 
      - dB
      - extracted kostep_ring with schematic blocks
    * - second_harmonic_rejection
      - at least 20
-     - 40.18
-     - 32.02
-     - 36.74
+     - 38.03
+     - 30.87
+     - 32.86
      - dB
      - extracted kostep_ring with schematic blocks
    * - second_harmonic_rejection_mismatch
      - at least 20
-     - 14.37
+     - 16.55
      - 
      - 
      - dB
      - extracted kostep_ring with schematic blocks
    * - swing
      - at least 150
-     - 510.5
-     - 565.5
-     - 306.1
+     - 385.1
+     - 457.8
+     - 189.1
      - mV
      - extracted kostep_ring with schematic blocks
    * - supply_ripple
      - at most 0.5
-     - 0.1535
-     - 0.1719
-     - 0.1392
+     - 0.1659
+     - 0.1999
+     - 0.1367
      - %
      - extracted kostep_ring with schematic blocks
    * - calibrated_error
      - at most 1.5
-     - 0.2247
-     - 0.0008
-     - 0.2325
+     - 0.4391
+     - 0.4178
+     - 0.2374
      - %
      - model with the real FSM, parameters from the extracted kostep_ring with schematic blocks
    * - supply_current
      - at most 15
-     - 14.3
+     - 14.51
      - 
      - 
      - mA
      - extracted kostep_ring with schematic blocks
    * - regulator_phase_margin
      - at least 45
-     - 77.97
-     - 78.44
-     - 77.53
+     - 78.03
+     - 78.5
+     - 77.59
      - deg
      - extracted kostep_ring with schematic blocks
    * - model_agreement
      - at most 2
-     - 0.9727
-     - 0.8409
-     - 0.9587
+     - 0.367
+     - 0.01096
+     - 0.6444
      - %
      - model against the extracted kostep_ring with schematic blocks
    * - code_step
      - at most 2
-     - 1.472
-     - 1.564
-     - 1.363
+     - 1.533
+     - 1.595
+     - 1.437
      - %
      - model, with the DAC's simulated tail currents
    * - stage_gain
      - at least 2.5
      - 
-     - 6.836
+     - 5.182
      - 
      - V/V
      - extracted kostep_ring with schematic blocks
    * - replica_phase_margin
      - at least 45
-     - 77.29
-     - 75.81
-     - 78.05
+     - 70.51
+     - 68.26
+     - 71.64
      - deg
      - extracted kostep_ring with schematic blocks
    * - logic_bench
@@ -324,112 +327,160 @@ schematics, the extracted core alone, the model, or the logic. Rows marked (stre
      - OpenROAD flow on the RTL
    * - fundamental_rejection_stretch (stretch)
      - at least 20
-     - 27.97
-     - 29.31
-     - 23.61
+     - 26.35
+     - 27.76
+     - 22.37
      - dB
      - extracted kostep_ring with schematic blocks
    * - swing_flatness (stretch)
      - at most 2
-     - 3.892
-     - 4.952
-     - 0.0459
+     - 5.555
+     - 6.264
+     - 2.71
      - dB
      - extracted kostep_ring with schematic blocks
    * - stage_gain_budget (stretch)
      - at least 4
-     - 4.941
-     - 6.836
-     - 3.561
+     - 3.863
+     - 5.182
+     - 2.947
      - V/V
      - extracted kostep_ring with schematic blocks
    * - ring_swing_budget (stretch)
      - at least 200
-     - 220.5
-     - 239.6
-     - 177.1
+     - 218.9
+     - 241
+     - 172.2
      - mV
      - extracted kostep_ring with schematic blocks
    * - swing_budget (stretch)
      - at least 200
-     - 510.5
-     - 565.5
-     - 306.1
+     - 385.1
+     - 457.8
+     - 189.1
      - mV
      - extracted kostep_ring with schematic blocks
    * - summing_budget (stretch)
      - at least 20
-     - 63.01
-     - 64.99
-     - 35.39
+     - 52.57
+     - 58.13
+     - 31.45
      - mV
      - extracted kostep_ring with schematic blocks
    * - supply_current_budget (stretch)
      - at most 13.5
-     - 14.3
+     - 14.51
      - 
      - 
      - mA
      - extracted kostep_ring with schematic blocks
+   * - trim_error_hot
+     - at most 1
+     - 0.196
+     - 0.1676
+     - 
+     - %
+     - extracted kostep_ring with schematic blocks
+   * - trim_error_cold
+     - at most 1
+     - 
+     - 
+     - 0.3212
+     - %
+     - extracted kostep_ring with schematic blocks
+   * - calibrated_error_hot
+     - at most 1.5
+     - 0.1976
+     - 0.2555
+     - 
+     - %
+     - model with the real FSM, parameters from the extracted kostep_ring with schematic blocks
+   * - calibrated_error_cold
+     - at most 1.5
+     - 
+     - 
+     - 0.3047
+     - %
+     - model with the real FSM, parameters from the extracted kostep_ring with schematic blocks
+   * - replica_drop
+     - 360 to 440
+     - 423.7
+     - 411.7
+     - 435.4
+     - mV
+     - extracted kostep_ring with schematic blocks
+   * - replica_drop_hot
+     - 360 to 440
+     - 443.7
+     - 451.5
+     - 
+     - mV
+     - extracted kostep_ring with schematic blocks
    * - out_drift
      - at most 0.05
-     - 0.02826
-     - 0.04084
-     - 0.0155
+     - 0.01536
+     - 0.02753
+     - 0.0002069
      - %
      - extracted kostep_ring with schematic blocks
    * - trim_drift
      - at most 0.05
-     - 0.02015
-     - 0.03002
-     - 0.01175
+     - 0.01222
+     - 0.02162
+     - 0.005897
      - %
      - extracted kostep_ring with schematic blocks
    * - ripple_drift
      - at most 0.05
-     - 0.0236
-     - 0.03721
-     - 0.01598
+     - 0.01966
+     - 0.03485
+     - 0.01056
      - %
      - extracted kostep_ring with schematic blocks
    * - start_drift
      - at most 0.05
-     - 0.001882
-     - 0.01091
-     - 0.0004103
+     - 0.004846
+     - 0.02371
+     - 0.0008519
      - %
      - extracted kostep_ring with schematic blocks
    * - model_drift
      - at most 0.05
-     - 0.02015
-     - 0.03002
-     - 0.01175
+     - 0.01222
+     - 0.02162
+     - 0.00549
      - %
      - extracted kostep_ring with schematic blocks
    * - ring_fundamental_rejection
      - at least 12
-     - 46.38
-     - 27.88
-     - 54.61
+     - 48.91
+     - 31.89
+     - 50.46
      - dB
      - extracted ring
 
-Every row is met at every corner except second_harmonic_rejection_mismatch: over 30 samples at tt code 16 the
-fundamental is rejected by 14.7 to 43.2 dB and the second harmonic by 14.4 to 40.1 dB, with one sample (sample 2)
-under its limit. That row stands unmet in ``signoff/pending`` with its figures, and the design notes give the
-attempts made and the cause.
+Every row is met at every corner except second_harmonic_rejection_mismatch and replica_drop_hot. Over 30 samples at
+tt code 16 the fundamental is rejected by 12.9 to 32.0 dB and the second harmonic by 16.6 to 35.9 dB, with two
+samples (3 and 13) under its limit. At 85 C with typical and slow transistors the replica's load drops 444 and 452
+mV at code 31, over the 440 mV of its row, because the loads there would need vbp of about 0.06 V, below the 0.08 V
+that the replica's OTA reaches. Both rows stand unmet in ``signoff/pending`` with their figures, and the design
+notes give the attempts made and the causes.
 
-Further figures of the same run: codes 0 and 31 give 4.37 and 6.14 GHz at tt, 4.30 and 6.16 at ss_cold and 4.53 and
-6.21 at ff_hot (model bench), a range of 1.37 to 1.43 to 1, narrower than the specification's 1.45 to 1 at ff_hot.
-The calibration (model with the real FSM) ends at codes 28, 28 and 27. From enable, the output settles at 6.005 GHz
-at tt (code 28), the supply current at tt code 31 is 14.3 mA, and the ring nodes swing at least 177 mVpp. The
-summing node carries 35 to 89 mVpp of 6 GHz over the corners and codes 0 and 31.
+Further figures of the same run: codes 0 and 31 give 4.63 and 6.63 GHz at tt, 4.54 and 6.60 at ss_cold and 4.79 and
+6.71 at ff_hot (model bench), a range of 1.40 to 1.45 to 1, and at the other end of the temperature range 4.57 and
+6.39 GHz at tt and 4.39 and 6.12 at ss_cold at 85 C and 4.89 and 7.05 at ff_hot at -20 C, 1.39 to 1.44 to 1. The
+calibration (model with the real FSM) ends at codes 21, 21 and 19 at the three corners and at 24, 29 and 15 at the
+other end of the temperature range. From enable, the output settles at 5.986 GHz at tt (code 20), the supply
+current at tt code 31 is 14.5 mA, and the ring nodes swing at least 172 mVpp. The summing node carries 31 to 85
+mVpp of 6 GHz over the corners and codes 0 and 31. At every crossing of 3.0 and 3.6 V with -20 and 85 C for tt,
+ss and ff transistors, code 31 gives at least 6.11 GHz and code 0 at most 4.90 GHz (``make range`` at commit
+30fbc19).
 
 Curves
 ------
 
 The curves were drawn by ``make datasheet`` (``tools/datasheet_plots.py``) from the run folders of the same CI
-run as the table above (commit 1de6a38).
+run as the table above (commit 30fbc19).
 
 .. figure:: datasheet_frequency.png
 

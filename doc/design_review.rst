@@ -5,7 +5,8 @@ The plan of KOSTEP was reviewed before any circuit was drawn. Each finding below
 worked through by hand against the plan, its severity, the change made to the design, and the run that covers
 it. A run named as ``signoff sim signoff/kostep.toml BENCH`` is one bench of ``signoff run
 signoff/kostep.toml``, which CI runs whole at the three corners. Findings 14 to 16 came from a second reading of
-the plan, 17 to 21 from the review of the changed ring stage, and 22 to 26 from the review of the tap pairs. Parts named as not built yet stand in ``signoff/pending``.
+the plan, 17 to 21 from the review of the changed ring stage, 22 to 26 from the review of the tap pairs, and 27
+from runs at the hot end of the temperature range. Parts named as not built yet stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -217,3 +218,8 @@ the plan, 17 to 21 from the review of the changed ring stage, and 22 to 26 from 
        um for the buffer's 3.6 mA and the divider's 1.0 mA). Before the change vdd12d sat 44 to 49 mV above
        vdd12 at code 31.
      - out bench, vdd12d_offset_mv at codes 0 and 31 at every corner
+   * - 27
+     - No corner has typical or slow transistors at 85 C, where code 31 gave 5.68 GHz (510 mV replica drop).
+     - trim_error fails
+     - sg13_hv replica OTA pair, replacing finding 10's fix; DAC base 42 units.
+     - rows trim_error_hot, calibrated_error_hot, replica_drop; ``make range``

@@ -1206,4 +1206,9 @@ pair runs at 17 to 111 MHz. The DAC base went from 39 to 42 units for the margin
 drop at code 31 is then 412 to 435 mV at the three corners, but 443 to 453 mV at 85 C with typical and slow
 transistors, where the loads would need vbp of about 0.06 V for 400 mV; that stands in ``signoff/pending``
 (replica_drop_hot). The lower drop at the top codes costs swing and gain at ff_hot code 31 (306 to 189 mVpp, stage
-gain 3.56 to 2.95), both inside their limits.
+gain 3.56 to 2.95), both inside their limits. In the CI run at commit 30fbc19 the trim search lands within 0.38% of
+6.0 GHz at the three corners and within 0.33% at the other end of the temperature range, and ``make range`` at the
+same commit gives at least 6.11 GHz at code 31 and at most 4.90 GHz at code 0 over every crossing of 3.0 and 3.6 V
+with -20 and 85 C. The new devices also changed the order of the mismatch draws: over the 30 samples the
+fundamental is rejected by 12.9 dB at worst and the second harmonic by 16.6 dB (samples 3 and 13 under 20 dB),
+against 14.7 and 14.4 dB in the earlier draw.
