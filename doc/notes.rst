@@ -1141,12 +1141,12 @@ them 0.21 um from another metal4 line (M4.b). The drop is not simulated.
 6.0 GHz out of the code range when hot
 --------------------------------------
 
-The three corners pair slow transistors with cold and fast ones with hot, so no run had typical or slow
-transistors at 85 C, where the ring is slowest. There code 31 gave 5.900 GHz at tt and 5.676 GHz at ss_cold (3.0 V,
-worst-case passives), 1.67% and 5.40% under 6.0 GHz (``signoff sim signoff/kostep.toml trim --corner tt,ss_cold
---at temp=85`` on the circuit of commit 3d1a50b), and a held code lost about 0.065% a degree. The replica's lv OTA
-could not pull vbp below 0.11 to 0.23 V at code 31, so the load dropped 453 to 510 mV there, the ring slowed and the
-top codes were compressed (0.65% a step at ss_cold and 85 C against 1.5% at the bottom).
+The three corners pair slow transistors with cold and fast ones with hot, so no run had typical or slow transistors
+at 85 C, where the ring is slowest. There code 31 gave 5.900 GHz at tt and 5.676 GHz at ss_cold (3.0 V, worst-case
+passives), 1.67% and 5.40% under 6.0 GHz (``signoff sim signoff/kostep.toml trim --corner tt,ss_cold --at temp=85``
+on the circuit of commit 3d1a50b). At tt code 31 the output fell from 6.138 GHz at 27 C to 5.897 GHz at 85 C, about
+0.07% a degree (out bench, same circuit). The replica's lv OTA could not pull vbp below 0.11 to 0.23 V at code 31,
+so the load dropped 453 to 510 mV there and the ring slowed most at the top codes.
 
 Scratch copies of the out bench's decks on the extracted core of commit 3d1a50b, with device lines edited and no
 layout change, gave these figures at code 31. The ideal loop is a controlled source driving vbp from the replica's
