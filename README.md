@@ -231,7 +231,8 @@ once (the model bench runs four ngspice of its own). That run took 38.1 minutes 
 over the 30 minutes that CI aims at: the rows at the other end of the temperature range add three trim runs of
 about 11 minutes and three model runs, and the rows' part of the run took 34.2 minutes. The start-up rows come
 first in the locked limits, so the three start runs (about 23 minutes each) begin at once; the out bench steps at 4
-ps, which halves its runs against 2 ps (design notes, Out bench at 4 ps).
+ps, which halves its runs against 2 ps (design notes, Out bench at 4 ps). A second clean-clone run at commit
+6d02bf1, beside the locked limits (`signoff lock` passed in it), gave the same values in 36.4 minutes.
 
 ## Crossings
 
