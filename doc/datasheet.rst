@@ -130,6 +130,14 @@ to the clk_div domain through two flops and back again, and the count is read on
 back. If it does not come back within 32 cycles, the calibration ends with error. A start edge during a
 calibration is ignored, and one after done starts a new calibration from code 16.
 
+The code is not corrected after done. The frequency at a held code falls as the temperature rises, so a
+calibration must be started again after the temperature has moved. At tt and 3.0 V, code 31 gives 6.795 GHz at -20
+C and 6.391 GHz at 85 C and code 0 gives 4.700 and 4.581 GHz (``make range`` at commit 30fbc19), about 0.06% and
+0.02% per degree. Near the top codes the 1.5% allowed after calibration (row calibrated_error) is therefore used
+up by a change of about 26 C. At tt and 3.3 V the calibration ends at code 21 at 27 C and at code 24 at 85 C
+(clean-clone CI run at commit 30fbc19). The supply moves a held code's frequency by 0.35% or less from 3.0 to 3.6
+V in the same ``make range`` run.
+
 .. list-table:: Calibration timing with the divided clock running at start (logic bench, tt)
    :header-rows: 1
 
