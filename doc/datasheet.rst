@@ -132,11 +132,12 @@ calibration is ignored, and one after done starts a new calibration from code 16
 
 The code is not corrected after done. The frequency at a held code falls as the temperature rises, so a
 calibration must be started again after the temperature has moved. At tt and 3.0 V, code 31 gives 6.795 GHz at -20
-C and 6.391 GHz at 85 C and code 0 gives 4.700 and 4.581 GHz (``make range`` at commit 30fbc19), about 0.06% and
-0.02% per degree. Near the top codes the 1.5% allowed after calibration (row calibrated_error) is therefore used
-up by a change of about 26 C. At tt and 3.3 V the calibration ends at code 21 at 27 C and at code 24 at 85 C
-(clean-clone CI run at commit 30fbc19). The supply moves a held code's frequency by 0.35% or less from 3.0 to 3.6
-V in the same ``make range`` run.
+C and 6.391 GHz at 85 C and code 0 gives 4.700 and 4.581 GHz (``make range`` at commit 30fbc19, out bench on the
+extracted core with the other blocks as schematics), about 0.06% and 0.02% per degree. Near the top codes the 1.5%
+allowed after calibration (row calibrated_error) is therefore used up by a change of about 26 C. At tt and 3.3 V
+the calibration (model with the real FSM) ends at code 21 at 27 C and at code 24 at 85 C (clean-clone CI run at
+commit 30fbc19). The supply moves a held code's frequency by 0.35% or less from 3.0 to 3.6 V in the same
+``make range`` run.
 
 .. list-table:: Calibration timing with the divided clock running at start (logic bench, tt)
    :header-rows: 1
@@ -474,15 +475,15 @@ mV at code 31, over the 440 mV of its row, because the loads there would need vb
 that the replica's OTA reaches. Both rows stand unmet in ``signoff/pending`` with their figures, and the design
 notes give the attempts made and the causes.
 
-Further figures of the same run: codes 0 and 31 give 4.63 and 6.63 GHz at tt, 4.54 and 6.60 at ss_cold and 4.79 and
-6.71 at ff_hot (model bench), a range of 1.40 to 1.45 to 1, and at the other end of the temperature range 4.57 and
-6.39 GHz at tt and 4.39 and 6.12 at ss_cold at 85 C and 4.89 and 7.05 at ff_hot at -20 C, 1.39 to 1.44 to 1. The
-calibration (model with the real FSM) ends at codes 21, 21 and 19 at the three corners and at 24, 29 and 15 at the
-other end of the temperature range. From enable, the output settles at 5.986 GHz at tt (code 20), the supply
+Further figures of the same run: codes 0 and 31 give 4.63 and 6.63 GHz at tt, 4.54 and 6.60 at ss_cold and 4.79
+and 6.71 at ff_hot (model bench), a range of 1.40 to 1.45 to 1, and at the other end of the temperature range 4.57
+and 6.39 GHz at tt and 4.39 and 6.12 at ss_cold at 85 C and 4.89 and 7.05 at ff_hot at -20 C, 1.39 to 1.44 to 1.
+The calibration (model with the real FSM) ends at codes 21, 21 and 19 at the three corners and at 24, 29 and 15 at
+the other end of the temperature range. From enable, the output settles at 5.986 GHz at tt (code 20), the supply
 current at tt code 31 is 14.5 mA, and the ring nodes swing at least 172 mVpp. The summing node carries 31 to 85
-mVpp of 6 GHz over the corners and codes 0 and 31. At every crossing of 3.0 and 3.6 V with -20 and 85 C for tt,
-ss and ff transistors, code 31 gives at least 6.11 GHz and code 0 at most 4.90 GHz (``make range`` at commit
-30fbc19).
+mVpp of 6 GHz over the corners and codes 0 and 31. At every crossing of 3.0 and 3.6 V with -20 and 85 C for tt, ss
+and ff transistors, code 31 gives at least 6.11 GHz and code 0 at most 4.90 GHz (``make range`` at commit 30fbc19,
+out bench on the extracted core with the other blocks as schematics).
 
 Curves
 ------

@@ -252,8 +252,8 @@ run, and every row of the specification is met there. Every operating point conv
 fallback. The supply current is judged at tt only; at ff_hot_low code 31 it is 15.6 mA.
 
 `make range` runs codes 0 and 31 of the out bench and the replica bench at every crossing of 3.0 and 3.6 V with -20
-and 85 C, for each corner's transistors and passives. At commit 30fbc19 it gave these output frequencies and
-replica drops (fine current at mid-range).
+and 85 C, for each corner's transistors and passives, on the extracted `kostep_ring` with the other blocks as
+schematics. At commit 30fbc19 it gave these output frequencies and replica drops (fine current at mid-range).
 
 | Transistors, passives | Rail, V | Temperature, C | Code 0, GHz | Code 31, GHz | Drop at code 31, mV |
 |---|---|---|---|---|---|
@@ -271,8 +271,8 @@ replica drops (fine current at mid-range).
 | ff, bcs | 3.6 | 85 | 4.793 | 6.706 | 435.4 |
 
 6.0 GHz lies inside the code range at every crossing: code 31 is 1.9% above it at the slowest (ss, 3.0 V, 85 C,
-where the trim search keeps code 28) and code 0 18% under it at the fastest (ff, 3.0 V, -20 C). The drop at code 0
-is 402 to 409 mV everywhere.
+where the trim bench of the clean-clone CI run at 30fbc19 keeps code 28) and code 0 18% under it at the fastest
+(ff, 3.0 V, -20 C). The drop at code 0 is 402 to 409 mV everywhere.
 
 ## Documents
 
