@@ -232,7 +232,8 @@ over the 30 minutes that CI aims at: the rows at the other end of the temperatur
 about 11 minutes and three model runs, and the rows' part of the run took 34.2 minutes. The start-up rows come
 first in the locked limits, so the three start runs (about 23 minutes each) begin at once; the out bench steps at 4
 ps, which halves its runs against 2 ps (design notes, Out bench at 4 ps). A second clean-clone run at commit
-6d02bf1, beside the locked limits (`signoff lock` passed in it), gave the same values in 36.4 minutes.
+6d02bf1, beside the locked limits (`signoff lock` passed in it), gave the same values in 36.4 minutes, and a third
+at commit 2f38286, which changed the datasheet only, printed the same results table in 36.5 minutes.
 
 ## Crossings
 
